@@ -1,0 +1,44 @@
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES := opamp tgate
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+CONFIG := signoff/readout_cell.toml
+FRAME_RUN := build/signoff/readout_cell.sim.frame/spec/frame/tt
+
+.PHONY: all netlist frame tint-check ron-check pytest signoff test clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem exits 1 without a netlist when HOME has no .xschem
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
+
+# one typical frame and its plot
+frame: netlist
+	signoff sim $(CONFIG) frame --corner tt
+	python3 doc/plot_frame.py $(FRAME_RUN)/frame.dat build/plots/frame_tt.png
+
+# window against I Tint / Cint at three integration times, recorded in build/
+tint-check: netlist
+	signoff sim $(CONFIG) tint --corner tt --at tint=1u,10u,100u | tee build/tint_check.txt
+
+# switch on-resistance and leakage at every corner
+ron-check: netlist
+	signoff sim $(CONFIG) tgate_ron | tee build/ron_check.txt
+
+pytest:
+	python3 -m pytest -q
+
+signoff: netlist
+	signoff run $(CONFIG)
+
+test: netlist pytest signoff
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,235 @@
+"""Figures of the transient and ac decks, from the data that each deck writes.
+
+Run after the deck in its run folder: python3 benches/post.py BENCH [FOLDER]
+"""
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from readout.measure import (  # noqa: E402
+    MeasurementError,
+    best_fit_deviation,
+    crossings,
+    mean_over,
+    phase_margin,
+    read_wrdata,
+    settling_time,
+    value_at,
+    vector,
+)
+
+FULL_SCALE = 0.5
+READ_DELAY = 6e-6
+SETTLE_BAND = 1e-3
+
+
+def phase_edges(time, vectors, name, rising):
+    level = 0.5 * float(vector(vectors, "v(vdd)").mean())
+    return crossings(time, vector(vectors, f"v({name})"), level, rising)
+
+
+def readouts(time, vectors):
+    """Column bus value of each frame, READ_DELAY after S3 closes."""
+    out = vector(vectors, "v(out)")
+    return [value_at(time, out, edge + READ_DELAY) for edge in phase_edges(time, vectors, "phi_3", True)
+            if edge + READ_DELAY <= time[-1]]
+
+
+def frame(folder):
+    time, vectors = read_wrdata(os.path.join(folder, "frame.dat"))
+    reads = readouts(time, vectors)
+    if len(reads) != 4:
+        raise MeasurementError(f"expected 4 frames read out, found {len(reads)}")
+    dark_first, dark, bright, dark_after = reads
+    vl = float(vector(vectors, "v(vl)").mean())
+
+    # one whole frame after start-up, between falls of phi_4
+    starts = phase_edges(time, vectors, "phi_4", False)
+    if len(starts) < 3:
+        raise MeasurementError("fewer than two whole frames in the run")
+    power = -vector(vectors, "v(vdd)") * vector(vectors, "i(vdd)")
+    power_w = mean_over(time, power, starts[1], starts[2])
+    if power_w <= 0:
+        raise MeasurementError(f"supply power {power_w:g} W is not positive")
+
+    return {
+        "net_fullscale_v": bright - dark,
+        "dark_offset_mv": 1e3 * (dark - vl),
+        "dark_after_bright_mv": 1e3 * (dark_after - dark),
+        "power_uw": 1e6 * power_w,
+    }
+
+
+def transfer(folder):
+    time, vectors = read_wrdata(os.path.join(folder, "transfer.dat"))
+    reads = readouts(time, vectors)
+    if len(reads) != 11:
+        raise MeasurementError(f"expected 11 frames read out, found {len(reads)}")
+
+    # the detector steps evenly from 0 to 5 nA, so the frame index is the input
+    deviation, slope = best_fit_deviation(range(len(reads)), reads)
+    return {
+        "inl_pct": 100.0 * deviation / FULL_SCALE,
+        "gain_v_per_na": 2 * slope,
+        "net_fullscale_v": reads[-1] - reads[0],
+    }
+
+
+def pedestal(folder):
+    time, vectors = read_wrdata(os.path.join(folder, "pedestal.dat"))
+    reads = readouts(time, vectors)
+    if len(reads) != 1:
+        raise MeasurementError(f"expected 1 frame read out, found {len(reads)}")
+    vl = float(vector(vectors, "v(vl)").mean())
+    return {"dark_mv": 1e3 * (reads[0] - vl)}
+
+
+def settle(folder):
+    time, vectors = read_wrdata(os.path.join(folder, "settle.dat"))
+    out = vector(vectors, "v(out)")
+    closes = phase_edges(time, vectors, "phi_3", True)
+    opens = phase_edges(time, vectors, "phi_3", False)
+    if len(closes) != 2:
+        raise MeasurementError(f"expected 2 transfers, found {len(closes)}")
+
+    # final value just before the next sample phase, or at the end of the run
+    times = []
+    for close in closes:
+        later = [edge for edge in opens if edge > close]
+        end = later[0] - 0.1e-6 if later else time[-1]
+        final = value_at(time, out, end)
+        window = time <= end
+        times.append(settling_time(time[window], out[window], close, final, SETTLE_BAND))
+
+    # charge sharing on v2 at the dark transfer, across the S3 edge
+    v1 = vector(vectors, "v(xcell.v1)")
+    v2 = vector(vectors, "v(xcell.v2)")
+    before, after = closes[0] - 0.2e-6, closes[0] + 4e-6
+    step1 = value_at(time, v1, after) - value_at(time, v1, before)
+    step2 = value_at(time, v2, after) - value_at(time, v2, before)
+    if abs(step1) < 0.1:
+        raise MeasurementError(f"v1 moved only {step1:g} V at the transfer")
+
+    return {
+        "settle_us": 1e6 * max(times),
+        "settle_dark_us": 1e6 * times[0],
+        "settle_bright_us": 1e6 * times[1],
+        "cp2_share": 1.0 - step2 / step1,
+    }
+
+
+TINT_CHARGE = 0.4e-12
+CINT = 1.0e-12
+
+
+def tint(folder):
+    time, vectors = read_wrdata(os.path.join(folder, "tint.dat"))
+    reads = readouts(time, vectors)
+    if len(reads) != 2:
+        raise MeasurementError(f"expected 2 frames read out, found {len(reads)}")
+    starts = phase_edges(time, vectors, "phi_4", False)
+    ends = phase_edges(time, vectors, "phi_2", False)
+    if len(starts) < 2 or len(ends) < 2 or not starts[1] < ends[1]:
+        raise MeasurementError("no whole integration window in the second frame")
+    net = reads[1] - reads[0]
+    return {
+        "tint_us": 1e6 * (ends[1] - starts[1]),
+        "net_v": net,
+        "window_ratio": net / (TINT_CHARGE / CINT),
+    }
+
+
+SPAN = (0.55, 1.15)
+BUFFERS = {"a2": ("v(xcell.vin)", "v(xcell.a2o)"), "a4": ("v(xcell.vh)", "v(xcell.a4o)"),
+           "a3": ("v(xcell.v2)", "v(out)")}
+
+
+def span(folder):
+    level, vectors = read_wrdata(os.path.join(folder, "span.dat"))
+    figures = {}
+    for buffer, (source, follower) in BUFFERS.items():
+        inputs, outputs = vector(vectors, source), vector(vectors, follower)
+        inside = (inputs >= SPAN[0] - 0.005) & (inputs <= SPAN[1] + 0.005)
+        if inputs.min() > SPAN[0] + 0.005 or inputs.max() < SPAN[1] - 0.005:
+            raise MeasurementError(f"{buffer} input spans only {inputs.min():.3f} to {inputs.max():.3f} V")
+        deviation, slope = best_fit_deviation(inputs[inside], outputs[inside])
+        figures[f"follow_error_{buffer}_mv"] = 1e3 * deviation
+        figures[f"slope_{buffer}"] = slope
+    figures["follow_error_mv"] = max(figures[f"follow_error_{buffer}_mv"] for buffer in BUFFERS)
+    return figures
+
+
+HOLD_TIME = 1e-3
+
+
+def hold(folder):
+    time, vectors = read_wrdata(os.path.join(folder, "hold.dat"))
+    out = vector(vectors, "v(out)")
+    closes = phase_edges(time, vectors, "phi_3", True)
+    if len(closes) != 2:
+        raise MeasurementError(f"expected 2 held values, found {len(closes)}")
+    droops = [value_at(time, out, close + READ_DELAY + HOLD_TIME) - value_at(time, out, close + READ_DELAY)
+              for close in closes]
+    return {
+        "droop_mv": 1e3 * max(abs(droop) for droop in droops),
+        "droop_dark_mv": 1e3 * droops[0],
+        "droop_bright_mv": 1e3 * droops[1],
+    }
+
+
+STABILITY_STATES = {
+    "pm_integrator_deg": ["a1_reset", "a1_integrate_c2", "a1_integrate"],
+    "pm_signal_buffer_deg": ["a2_c1", "a2_opposed"],
+    "pm_output_buffer_deg": ["a3_low", "a3_high", "a3_track"],
+    "pm_reset_buffer_deg": ["a4_c1", "a4_opposed"],
+}
+LOOP_NODES = {
+    "a1": ("v(vref)", "v(det)"),
+    "a2": ("v(xcell.vin)", "v(xcell.a2o)"),
+    "a3": ("v(xcell.v2)", "v(out)"),
+    "a4": ("v(xcell.vh)", "v(xcell.a4o)"),
+}
+
+
+def loop_gain(vectors, amplifier):
+    positive, negative = LOOP_NODES[amplifier]
+    inn = vector(vectors, negative)
+    return inn / (vector(vectors, positive) - inn)
+
+
+def stability(folder):
+    figures = {}
+    for figure, states in STABILITY_STATES.items():
+        margins = []
+        for state in states:
+            frequency, vectors = read_wrdata(os.path.join(folder, f"stability_{state}.dat"))
+            margin, unity = phase_margin(frequency.real, loop_gain(vectors, state[:2]))
+            figures[f"pm_{state}_deg"] = margin
+            figures[f"ugf_{state}_khz"] = unity / 1e3
+            margins.append(margin)
+        figures[figure] = min(margins)
+    return figures
+
+
+BENCHES = {"frame": frame, "transfer": transfer, "pedestal": pedestal, "settle": settle, "hold": hold, "tint": tint, "span": span,
+           "stability": stability}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: post.py {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except MeasurementError as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who were given only the requirements and the plan. Each fault below was shown with a failing case worked by hand. A second reading of the plan added B1. The last column names the bench and the figure that now covers each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Standard-threshold transmission gates are off near 1 V at 1.62 V, ss, -40 C, because the two thresholds with body effect add up to more than the supply. S1 then lags A2 and Sr cannot restore vin after a bright frame.
+     - Serious
+     - Every switch uses nfet_01v8_lvt and pfet_01v8_lvt with its own inverter, sized from an on-resistance sweep.
+     - ``tgate_ron`` at ss_cold (``ron_max_kohm`` over 0.5 to 1.2 V); ``transfer`` at ss_cold, whose 11 points include 1, 1.5, 2 and 2.5 nA (``inl_pct``).
+   * - R2
+     - A pfet_01v8 mirror leaves the input pair no drain voltage at vref on ss_cold, so A1, A4 and A2 lose gain near the dark level.
+     - Serious
+     - pfet_01v8_lvt mirror and second stage.
+     - ``span`` at ss_cold up to 1.2 V, which prints Vds less Vdsat of tail, pair and mirror at 0.55 V and at vref.
+   * - R3
+     - The dark pedestal budget did not close (28 to 32 mV against 25 mV), from unbootstrapped gate-to-bulk capacitance of A3 on v2 and 2.3 mV offsets.
+     - Serious
+     - Input pairs in an isolated p-well tied to the tail, v2 on C1's top plate with its shield driven from out, Cp2 held under 15 fF, input pairs of 40 um² or more.
+     - ``pedestal`` (``dark_mv``, 30 mismatch samples); ``settle`` prints ``cp2_share``; the extracted Cp2 once the cell is drawn.
+   * - R4
+     - The charge on v2 is fixed when S2 opens, behind A2's lag, so a Tint taken to the fall of phi_1 reads about 1 percent low and goes negative at 200 ns.
+     - Serious
+     - Tint runs from the fall of phi_4 to the fall of phi_2. The model takes its window and C1/(C1 + Cp2) from block simulations.
+     - ``make tint-check`` runs the transfer deck at Tint 1, 10 and 100 us against I Tint / Cint and records the result.
+   * - R5
+     - A1 slews Cc by 0.5 V from a 200 nA tail after a bright frame, which takes 5 us, so a 5 us reset left the next frame about 5 percent low.
+     - Serious
+     - phi_r lasts 12 us and phi_4 falls at 13 us.
+     - ``frame`` (``dark_after_bright_mv``); ``transfer`` runs its frames back to back in one transient.
+   * - R6
+     - A2 and A3 both carry the signal, so 1.2 mV of follow error each would use up the nonlinearity budget while buffer_span still passes.
+     - Serious
+     - The design target is 0.5 mV of follow error for each buffer.
+     - ``span`` prints each buffer's error; ``transfer`` at ss_cold with 11 points.
+   * - R7
+     - The noise budget left out A1's noise gain of about 1.85, so A1 contributes about 160 uV and the margin is about 15 percent.
+     - Margin
+     - Budget corrected, Cc may rise to 3 pF with its currents, and the .noise lower frequency limit is stated.
+     - ``noise`` gives a first direct estimate now (``dark_uv_rms`` with each share). The transfer-matrix budget with its kT/C test case is still to come and stands in the pending list.
+   * - R8
+     - With a 1 ns step the 1 ms hold deck alone would take about 18 minutes on one core.
+     - Margin
+     - Steps of 20 to 50 ns with breakpoints on the phase edges, only the needed nodes saved, each bench's CPU time recorded.
+     - CPU time of each bench and the CI wall time in the README.
+   * - R9
+     - A1 in reset drives C2 through S4 (about 2.3 pF), which puts its second pole near 3 times GBW, the worst phase-margin case.
+     - Margin
+     - ``pm_integrator`` takes the worse of reset and integration, and reset is run first.
+     - ``stability`` state ``a1_reset`` (``pm_a1_reset_deg``).
+   * - B1
+     - With S4 open and S1, S2 closed no port signal reaches A4's input, so T = v(inn) / (v(inp) - v(inn)) reads -1 whatever A4 does. With S4 closed A2 and A4 move together and C1 draws no current, so both rows report unloaded buffers. A disturbance between v1 and v2 makes each buffer drive twice C1 (3 pF), more than the 2.3 pF budgeted.
+     - Serious
+     - The stability deck holds C2's level through a 1 GOhm bench resistor and injects a test current at A4's input (state ``a4_c1``). A second state drives the A2 and A4 inputs in opposition (``a2_opposed``, ``a4_opposed``).
+     - ``stability`` (``pm_signal_buffer_deg`` and ``pm_reset_buffer_deg`` take the worst of their states).

@@ -1,0 +1,235 @@
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import post  # noqa: E402
+from readout.measure import MeasurementError  # noqa: E402
+
+VDD = 1.8
+
+
+def write_wrdata(path, time, vectors):
+    header = ["time"]
+    columns = [time]
+    for name, values in vectors.items():
+        if np.iscomplexobj(values):
+            header += [name, name]
+            columns += [values.real, values.imag]
+        else:
+            header.append(name)
+            columns.append(values)
+    table = np.column_stack(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(header) + "\n")
+        for row in table:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def pulse_train(time, highs, width):
+    """1 while inside any [start, start + width), with 5 ns edges."""
+    level = np.zeros_like(time)
+    for start in highs:
+        level = np.maximum(level, np.clip((time - start) / 5e-9, 0, 1) * np.clip((start + width - time) / 5e-9, 0, 1))
+    return VDD * level
+
+
+def frame_case(folder, reads, current=2e-6):
+    time = np.arange(0, 482e-6 + 1e-12, 50e-9)
+    period = 120e-6
+    phi_3 = VDD - pulse_train(time, [97.5e-6 + k * period for k in range(4)], 16.5e-6)
+    phi_4 = pulse_train(time, [k * period for k in range(5)], 13e-6)
+    out = np.full_like(time, 1.15)
+    for index, value in enumerate(reads):
+        out[time >= 114e-6 + index * period + 1e-6] = value
+    write_wrdata(os.path.join(folder, "frame.dat"), time, {
+        "v(out)": out, "v(vl)": np.full_like(time, 0.55), "v(phi_3)": phi_3, "v(phi_4)": phi_4,
+        "v(vdd)": np.full_like(time, VDD), "i(vdd)": np.full_like(time, -current),
+    })
+
+
+def test_frame_figures(tmp_path):
+    frame_case(tmp_path, [0.56, 0.552, 1.048, 0.557])
+    figures = post.frame(tmp_path)
+    assert figures["net_fullscale_v"] == pytest.approx(0.496)
+    assert figures["dark_offset_mv"] == pytest.approx(2.0)
+    assert figures["dark_after_bright_mv"] == pytest.approx(5.0)
+    assert figures["power_uw"] == pytest.approx(3.6)
+
+
+def test_frame_sign_of_recovery(tmp_path):
+    frame_case(tmp_path, [0.56, 0.557, 1.048, 0.552])
+    assert post.frame(tmp_path)["dark_after_bright_mv"] == pytest.approx(-5.0)
+
+
+def test_frame_with_reversed_supply_current_fails(tmp_path):
+    frame_case(tmp_path, [0.56, 0.552, 1.048, 0.557], current=-2e-6)
+    with pytest.raises(MeasurementError):
+        post.frame(tmp_path)
+
+
+def test_frame_with_missing_frame_fails(tmp_path):
+    frame_case(tmp_path, [0.56, 0.552, 1.048, 0.557])
+    path = tmp_path / "frame.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:7000]) + "\n")
+    with pytest.raises(MeasurementError):
+        post.frame(tmp_path)
+
+
+def transfer_case(folder, reads):
+    period = 120e-6
+    time = np.arange(0, 1322e-6 + 1e-12, 50e-9)
+    phi_3 = VDD - pulse_train(time, [97.5e-6 + k * period for k in range(11)], 16.5e-6)
+    out = np.full_like(time, 1.15)
+    for index, value in enumerate(reads):
+        out[time >= 114e-6 + index * period + 1e-6] = value
+    write_wrdata(os.path.join(folder, "transfer.dat"), time, {
+        "v(out)": out, "v(vl)": np.full_like(time, 0.55), "v(phi_3)": phi_3, "v(vdd)": np.full_like(time, VDD),
+    })
+
+
+def test_transfer_inl_of_one_bent_point(tmp_path):
+    reads = 0.55 + 0.05 * np.arange(11)
+    reads[5] += 0.0022
+    transfer_case(tmp_path, reads)
+    figures = post.transfer(tmp_path)
+    # the fitted line moves up by 0.2 mV, so the bent point stands 2.0 mV off it
+    assert figures["inl_pct"] == pytest.approx(100 * 0.0020 / 0.5, rel=1e-3)
+    assert figures["gain_v_per_na"] == pytest.approx(0.1)
+    assert figures["net_fullscale_v"] == pytest.approx(0.5)
+
+
+def ac_case(folder, state, margin_deg, unity_hz, nodes):
+    frequency = np.logspace(0, 9, 181)
+    # two poles placed for the wanted margin at the wanted unity-gain frequency
+    second = unity_hz / np.tan(np.radians(90 - margin_deg))
+    gain = 1e4 * np.hypot(1, unity_hz / second)
+    loop = gain / ((1 + 1j * frequency * 1e4 / unity_hz) * (1 + 1j * frequency / second))
+    positive = np.ones_like(frequency, dtype=complex)
+    negative = loop / (1 + loop)
+    write_wrdata(os.path.join(folder, f"stability_{state}.dat"), frequency,
+                 {nodes[0]: positive, nodes[1]: negative})
+
+
+@pytest.mark.parametrize("first, second", [(70.0, 50.0), (50.0, 70.0)])
+def test_stability_takes_worst_state(tmp_path, first, second):
+    margins = {"a1_reset": first, "a1_integrate_c2": 65.0, "a1_integrate": second,
+               "a2_c1": 60.0, "a2_opposed": 58.0, "a3_low": 62.0, "a3_high": 64.0, "a3_track": 61.0,
+               "a4_c1": 57.0, "a4_opposed": 59.0}
+    for state, margin in margins.items():
+        ac_case(tmp_path, state, margin, 3e5, post.LOOP_NODES[state[:2]])
+    figures = post.stability(tmp_path)
+    assert figures["pm_integrator_deg"] == pytest.approx(50.0, abs=0.2)
+    assert figures["pm_signal_buffer_deg"] == pytest.approx(58.0, abs=0.2)
+    assert figures["pm_output_buffer_deg"] == pytest.approx(61.0, abs=0.2)
+    assert figures["pm_reset_buffer_deg"] == pytest.approx(57.0, abs=0.2)
+    assert figures["ugf_a1_reset_khz"] == pytest.approx(300, rel=0.1)
+
+
+def test_stability_with_missing_state_fails(tmp_path):
+    ac_case(tmp_path, "a1_reset", 60.0, 3e5, post.LOOP_NODES["a1"])
+    with pytest.raises(MeasurementError):
+        post.stability(tmp_path)
+
+
+def test_command_line_fails_without_data(tmp_path):
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post.py"), "frame", str(tmp_path)],
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "=" not in result.stdout
+
+
+def settle_case(folder, tau_dark, tau_bright, v1_step=-0.6, v2_step=-0.597):
+    period = 40e-6
+    time = np.arange(0, 80e-6 + 1e-12, 20e-9)
+    phi_3 = VDD - pulse_train(time, [7.5e-6 + k * period for k in range(2)], 16.5e-6)
+    closes = [24e-6, 64e-6]
+    out = np.full_like(time, 1.15)
+    for close, final, tau in ((closes[0], 0.55, tau_dark), (closes[1], 1.0, tau_bright)):
+        after = time >= close
+        out[after] = final + (1.15 - final) * np.exp(-(time[after] - close) / tau)
+    v1 = np.where(time < closes[0], 1.15, 1.15 + v1_step)
+    v2 = np.where(time < closes[0], 1.15, 1.15 + v2_step)
+    write_wrdata(os.path.join(folder, "settle.dat"), time, {
+        "v(out)": out, "v(phi_3)": phi_3, "v(vdd)": np.full_like(time, VDD), "v(xcell.v1)": v1, "v(xcell.v2)": v2,
+    })
+
+
+@pytest.mark.parametrize("dark, bright", [(0.5e-6, 0.25e-6), (0.25e-6, 0.5e-6)])
+def test_settle_takes_slower_transfer(tmp_path, dark, bright):
+    settle_case(tmp_path, dark, bright)
+    figures = post.settle(tmp_path)
+    slow = 0.5e-6 * np.log((0.6 if dark > bright else 0.15) / 1e-3)
+    assert figures["settle_us"] == pytest.approx(1e6 * slow, rel=0.02)
+    assert figures["settle_dark_us"] == pytest.approx(1e6 * dark * np.log(0.6 / 1e-3), rel=0.02)
+    assert figures["cp2_share"] == pytest.approx(0.005, abs=1e-6)
+
+
+def test_settle_sign_of_charge_sharing(tmp_path):
+    settle_case(tmp_path, 0.5e-6, 0.5e-6, v2_step=-0.603)
+    assert post.settle(tmp_path)["cp2_share"] == pytest.approx(-0.005, abs=1e-6)
+
+
+def hold_case(folder, dark_droop, bright_droop):
+    time = np.arange(0, 2201e-6 + 1e-12, 50e-9)
+    phi_3 = VDD - pulse_train(time, [97.5e-6, 1177.5e-6], 16.5e-6)
+    out = np.full_like(time, 1.15)
+    for close, level, droop in ((114e-6, 0.56, dark_droop), (1194e-6, 1.06, bright_droop)):
+        after = time >= close + 1e-6
+        out[after] = level + droop * (time[after] - close - 1e-6) / 1e-3
+    write_wrdata(os.path.join(folder, "hold.dat"), time, {
+        "v(out)": out, "v(phi_3)": phi_3, "v(vdd)": np.full_like(time, VDD),
+    })
+
+
+@pytest.mark.parametrize("dark, bright", [(-1e-3, 2e-3), (2e-3, -1e-3)])
+def test_hold_takes_larger_droop(tmp_path, dark, bright):
+    hold_case(tmp_path, dark, bright)
+    figures = post.hold(tmp_path)
+    assert figures["droop_mv"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["droop_dark_mv"] == pytest.approx(1e3 * dark, rel=1e-3)
+    assert figures["droop_bright_mv"] == pytest.approx(1e3 * bright, rel=1e-3)
+
+
+def test_pedestal_of_one_frame(tmp_path):
+    time = np.arange(0, 31e-6 + 1e-12, 20e-9)
+    phi_3 = VDD - pulse_train(time, [7.5e-6], 16.5e-6)
+    out = np.where(time < 25e-6, 1.15, 0.5435)
+    write_wrdata(os.path.join(tmp_path, "pedestal.dat"), time, {
+        "v(out)": out, "v(vl)": np.full_like(time, 0.55), "v(phi_3)": phi_3, "v(vdd)": np.full_like(time, VDD),
+    })
+    assert post.pedestal(tmp_path)["dark_mv"] == pytest.approx(-6.5)
+
+
+def span_case(folder, bows, low=0.55):
+    level = np.arange(0.55, 1.2001, 0.01)
+    inputs = np.clip(level, low, None)
+    vectors = {"v(vref)": level}
+    for buffer, bow in bows.items():
+        source, follower = post.BUFFERS[buffer]
+        vectors[source] = inputs
+        vectors[follower] = 0.999 * inputs + bow * (inputs - 0.85) ** 2
+    write_wrdata(os.path.join(folder, "span.dat"), level, vectors)
+
+
+@pytest.mark.parametrize("a2, a3", [(0.02, 0.04), (0.04, 0.02)])
+def test_span_takes_worst_buffer(tmp_path, a2, a3):
+    span_case(tmp_path, {"a2": a2, "a4": 0.01, "a3": a3})
+    figures = post.span(tmp_path)
+    x = np.arange(0.55, 1.1501, 0.01)
+    residual = (x - 0.85) ** 2 - np.polyval(np.polyfit(x, (x - 0.85) ** 2, 1), x)
+    worst = np.max(np.abs(residual))
+    assert figures["follow_error_mv"] == pytest.approx(1e3 * 0.04 * worst, rel=0.02)
+    assert figures["follow_error_a2_mv"] == pytest.approx(1e3 * a2 * worst, rel=0.02)
+
+
+def test_span_short_of_the_low_end_fails(tmp_path):
+    span_case(tmp_path, {"a2": 0.0, "a4": 0.0, "a3": 0.0}, low=0.6)
+    with pytest.raises(MeasurementError):
+        post.span(tmp_path)
