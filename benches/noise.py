@@ -166,7 +166,7 @@ DESCRIPTIONS = {
     "ktc_c2": "S4 thermal noise left on C2 as S4 opens",
     "s3": "S3 on, through C1 into v2 and A3, whole band",
     "sr": "Sr open during integration, cds weighting",
-    "bias": "readout_bias as seen in every run above",
+    "bias": "readout_bias, summed over the three runs",
 }
 
 

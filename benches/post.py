@@ -5,6 +5,8 @@ Run after the deck in its run folder: python3 benches/post.py BENCH [FOLDER]
 import os
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 from readout.measure import (  # noqa: E402
@@ -157,6 +159,41 @@ def span(folder):
         figures[f"follow_error_{buffer}_mv"] = 1e3 * deviation
         figures[f"slope_{buffer}"] = slope
     figures["follow_error_mv"] = max(figures[f"follow_error_{buffer}_mv"] for buffer in BUFFERS)
+    figures.update(headroom(folder))
+    return figures
+
+
+HEADROOM_DEVICES = {"pair": ("xm1", "xm2"), "mirror": ("xm3", "xm4"), "tail": ("xm5",)}
+MODELS = {"xm1": "nfet_01v8_lvt", "xm2": "nfet_01v8_lvt", "xm3": "pfet_01v8_lvt", "xm4": "pfet_01v8_lvt",
+          "xm5": "nfet_01v8"}
+
+
+def device_vector(vectors, amplifier, device, quantity):
+    return vector(vectors, f"@m.xcell.x{amplifier}.{device}.msky130_fd_pr__{MODELS[device]}[{quantity}]")
+
+
+def headroom(folder):
+    """Vds less Vdsat of each op-amp's pair, mirror and tail at both ends of the span.
+
+    A1's input stays at vref, so only its vref end counts toward the worst margin.
+    """
+    figures = {}
+    worst = []
+    for amplifier in ("a1", "a2", "a3", "a4"):
+        level, vectors = read_wrdata(os.path.join(folder, f"span_x{amplifier}.dat"))
+        for end in SPAN:
+            tag = f"{round(100 * end):03d}"
+            for group, devices in HEADROOM_DEVICES.items():
+                margin = min(value_at(level, np.abs(device_vector(vectors, amplifier, device, "vds"))
+                                      - np.abs(device_vector(vectors, amplifier, device, "vdsat")), end)
+                             for device in devices)
+                figures[f"margin_{amplifier}_{group}_{tag}_mv"] = 1e3 * margin
+                if amplifier != "a1" or end == SPAN[1]:
+                    worst.append(1e3 * margin)
+        gm = device_vector(vectors, amplifier, "xm1", "gm")
+        current = device_vector(vectors, amplifier, "xm1", "id")
+        figures[f"gm_id_{amplifier}"] = value_at(level, gm / np.abs(current), SPAN[1])
+    figures["margin_min_mv"] = min(worst)
     return figures
 
 

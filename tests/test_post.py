@@ -221,6 +221,7 @@ def span_case(folder, bows, low=0.55):
 @pytest.mark.parametrize("a2, a3", [(0.02, 0.04), (0.04, 0.02)])
 def test_span_takes_worst_buffer(tmp_path, a2, a3):
     span_case(tmp_path, {"a2": a2, "a4": 0.01, "a3": a3})
+    headroom_case(tmp_path, [0.2] * 4)
     figures = post.span(tmp_path)
     x = np.arange(0.55, 1.1501, 0.01)
     residual = (x - 0.85) ** 2 - np.polyval(np.polyfit(x, (x - 0.85) ** 2, 1), x)
@@ -233,3 +234,30 @@ def test_span_short_of_the_low_end_fails(tmp_path):
     span_case(tmp_path, {"a2": 0.0, "a4": 0.0, "a3": 0.0}, low=0.6)
     with pytest.raises(MeasurementError):
         post.span(tmp_path)
+
+
+def headroom_case(folder, tails):
+    """tails: tail Vds at the 0.55 V end for a1..a4; every Vdsat is 50 mV."""
+    level = np.arange(0.55, 1.2001, 0.01)
+    for amplifier, tail in zip(("a1", "a2", "a3", "a4"), tails):
+        vectors = {}
+        for device, model in post.MODELS.items():
+            sign = -1 if model.startswith("pfet") else 1
+            vds = np.full_like(level, 0.5) if device != "xm5" else tail + (level - 0.55)
+            vectors[f"@m.xcell.x{amplifier}.{device}.msky130_fd_pr__{model}[vds]"] = sign * vds
+            vectors[f"@m.xcell.x{amplifier}.{device}.msky130_fd_pr__{model}[vdsat]"] = sign * np.full_like(level, 0.05)
+        vectors[f"@m.xcell.x{amplifier}.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]"] = np.full_like(level, 3e-6)
+        vectors[f"@m.xcell.x{amplifier}.xm1.msky130_fd_pr__nfet_01v8_lvt[id]"] = np.full_like(level, 1e-7)
+        write_wrdata(os.path.join(folder, f"span_x{amplifier}.dat"), level, vectors)
+
+
+@pytest.mark.parametrize("a2, a3", [(0.12, 0.09), (0.09, 0.12)])
+def test_headroom_takes_worst_buffer(tmp_path, a2, a3):
+    # a1's tail is lowest at 0.55 V, which a1 never sees, so it must not count
+    headroom_case(tmp_path, [0.06, a2, a3, 0.2])
+    figures = post.headroom(tmp_path)
+    assert figures["margin_min_mv"] == pytest.approx(40.0)
+    assert figures["margin_a1_tail_055_mv"] == pytest.approx(10.0)
+    assert figures["margin_a3_tail_115_mv"] == pytest.approx(1e3 * (a3 + 0.6 - 0.05))
+    assert figures["margin_a2_mirror_055_mv"] == pytest.approx(450.0)
+    assert figures["gm_id_a2"] == pytest.approx(30.0)
