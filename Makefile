@@ -4,7 +4,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/readout_cell.toml
 FRAME_RUN := build/signoff/readout_cell.sim.frame/spec/frame/tt
 
-.PHONY: all netlist frame tint-check ron-check pytest signoff test clean
+.PHONY: all netlist frame tint-check ron-check cpu-times pytest signoff test clean
 
 all: netlist
 
@@ -29,6 +29,18 @@ tint-check: netlist
 # switch on-resistance and leakage at every corner
 ron-check: netlist
 	signoff sim $(CONFIG) tgate_ron | tee build/ron_check.txt
+
+# cpu seconds (user and system, ngspice and post script) of each bench at tt
+BENCHES := frame transfer pedestal settle stability hold span noise
+cpu-times: netlist
+	@rm -f build/cpu_times.txt
+	@mkdir -p build/cpu
+	@for bench in $(BENCHES); do \
+		/usr/bin/time -a -o build/cpu_times.txt -f "$$bench %U %S" \
+			signoff sim $(CONFIG) $$bench --corner tt --out build/cpu/$$bench >build/cpu/$$bench.txt; \
+		grep -q "^$$bench tt.*=" build/cpu/$$bench.txt || { cat build/cpu/$$bench.txt; exit 1; }; \
+	done
+	@awk 'NF == 3 { printf "%-10s %6.1f s\n", $$1, $$2 + $$3 }' build/cpu_times.txt
 
 pytest:
 	python3 -m pytest -q

@@ -121,11 +121,12 @@ def settle(folder):
     }
 
 
-TINT_CHARGE = 0.4e-12
+TINT_CURRENT = 5e-9
 CINT = 1.0e-12
 
 
 def tint(folder):
+    """Net output of a 5 nA frame against I Tint / Cint, with Tint from the phase edges."""
     time, vectors = read_wrdata(os.path.join(folder, "tint.dat"))
     reads = readouts(time, vectors)
     if len(reads) != 2:
@@ -134,11 +135,14 @@ def tint(folder):
     ends = phase_edges(time, vectors, "phi_2", False)
     if len(starts) < 2 or len(ends) < 2 or not starts[1] < ends[1]:
         raise MeasurementError("no whole integration window in the second frame")
+    window = ends[1] - starts[1]
     net = reads[1] - reads[0]
+    ratio = net / (TINT_CURRENT * window / CINT)
     return {
-        "tint_us": 1e6 * (ends[1] - starts[1]),
-        "net_v": net,
-        "window_ratio": net / (TINT_CHARGE / CINT),
+        "tint_us": 1e6 * window,
+        "net_mv": 1e3 * net,
+        "window_ratio": ratio,
+        "window_loss_us": 1e6 * window * (1 - ratio),
     }
 
 

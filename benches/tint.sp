@@ -4,9 +4,8 @@ tint: a dark and a bright frame against I Tint / Cint
 .include fixture.spice
 .include phases.spice
 
-* 0.4 pC in the second frame, whatever tint is
-.param bright={0.4p / tint}
-idet 0 det pwl(0 0 {tframe} 0 {tframe + 10n} {bright})
+* full-scale current in the second frame
+idet 0 det pwl(0 0 {tframe} 0 {tframe + 10n} 5n)
 
 .tran 20n {2 * tframe + 12u} 0 50n
 

@@ -261,3 +261,23 @@ def test_headroom_takes_worst_buffer(tmp_path, a2, a3):
     assert figures["margin_a3_tail_115_mv"] == pytest.approx(1e3 * (a3 + 0.6 - 0.05))
     assert figures["margin_a2_mirror_055_mv"] == pytest.approx(450.0)
     assert figures["gm_id_a2"] == pytest.approx(30.0)
+
+
+def test_tint_window_against_charge(tmp_path):
+    period = 30e-6
+    time = np.arange(0, 62e-6 + 1e-12, 20e-9)
+    phi_4 = pulse_train(time, [k * period for k in range(3)], 13e-6)
+    phi_2 = pulse_train(time, [k * period + 8e-6 for k in range(3)], 15e-6)
+    phi_3 = VDD - pulse_train(time, [k * period + 7.5e-6 for k in range(3)], 16.5e-6)
+    # a 10 us window at 5 nA on 1 pF would give 50 mV, and 40 mV is read
+    out = np.where(time < 25e-6, 1.15, 0.555)
+    out[time >= 55e-6] = 0.595
+    write_wrdata(os.path.join(tmp_path, "tint.dat"), time, {
+        "v(out)": out, "v(vl)": np.full_like(time, 0.55), "v(phi_2)": phi_2, "v(phi_3)": phi_3,
+        "v(phi_4)": phi_4, "v(vdd)": np.full_like(time, VDD),
+    })
+    figures = post.tint(tmp_path)
+    assert figures["tint_us"] == pytest.approx(10.0, abs=0.01)
+    assert figures["net_mv"] == pytest.approx(40.0)
+    assert figures["window_ratio"] == pytest.approx(0.8, rel=0.002)
+    assert figures["window_loss_us"] == pytest.approx(2.0, rel=0.01)
