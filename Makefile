@@ -20,7 +20,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 # one typical frame and its plot
 frame: netlist
 	signoff sim $(CONFIG) frame --corner tt
-	python3 doc/plot_frame.py $(FRAME_RUN)/frame.dat build/plots/frame_tt.png
+	python3 doc/plot_frame.py $(FRAME_RUN)/frame.dat doc/frame_tt.png
 
 # window against I Tint / Cint at three integration times, recorded in build/
 tint-check: netlist

@@ -105,3 +105,8 @@ C {devices/lab_pin.sym} 640 -260 0 0 {name=p10 sig_type=std_logic lab=phi}
 C {devices/lab_pin.sym} 760 -260 0 1 {name=p11 sig_type=std_logic lab=phib}
 C {devices/lab_pin.sym} 720 -400 0 0 {name=p12 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 720 -140 0 0 {name=p13 sig_type=std_logic lab=vss}
+T {m1: minimum length, and a width that balances the nmos and pmos injection
+at the two ends of the 0.55 to 1.15 V range} 120 -40 0 0 0.25 0.25 {}
+T {m2: minimum lvt length, twice minimum width so the on-resistance
+at ss_cold stays under 40 kohm near 0.85 V where both devices are weak} 120 -640 0 0 0.25 0.25 {}
+T {m3 m4: standard inverter at L = 0.18, where the models are clean at every corner} 560 -460 0 0 0.25 0.25 {}
