@@ -65,7 +65,7 @@ Runs recorded by make targets on 2026-12-22:
 | `make tint-check` (tt) | net output of a 5 nA frame against I Tint / Cint | 0.218 at Tint 1 us, 0.856 at 10 us, 0.978 at 100 us |
 | `make cpu-times` (tt) | CPU seconds of each bench | frame 5.5, transfer 10.2, pedestal 45.5 (30 samples), settle 5.9, stability 5.9, hold 19.3, span 7.5, noise 3.1 |
 
-The Tint check shows a window about 1.3 us short of the phase edges, because A2 lags the integrator ramp by about 1.2 us and charge sharing on v2 takes 1 percent. The model will take this window from block simulations. A whole `signoff run` took 36 s of wall time on 8 cores (run of 2026-12-22).
+The Tint check shows a window about 1.3 us short of the phase edges, because A2 lags the integrator ramp by about 1.2 us and charge sharing on v2 takes 1 percent. The model will take this window from block simulations. A whole `.ci/run` on a clean clone with an empty HOME took 28 s of wall time on 8 cores, the sign-off run included (run of 2026-12-22).
 
 ![Dark, dark, full-scale and dark frames at tt](doc/frame_tt.png)
 
