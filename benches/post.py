@@ -38,11 +38,17 @@ def readouts(time, vectors):
             if edge + READ_DELAY <= time[-1]]
 
 
-def frame(folder):
-    time, vectors = read_wrdata(os.path.join(folder, "frame.dat"))
+def read_frames(folder, bench, count):
+    """The bench's waveforms and its column bus readouts, which must number count."""
+    time, vectors = read_wrdata(os.path.join(folder, f"{bench}.dat"))
     reads = readouts(time, vectors)
-    if len(reads) != 4:
-        raise MeasurementError(f"expected 4 frames read out, found {len(reads)}")
+    if len(reads) != count:
+        raise MeasurementError(f"expected {count} frames read out, found {len(reads)}")
+    return time, vectors, reads
+
+
+def frame(folder):
+    time, vectors, reads = read_frames(folder, "frame", 4)
     dark_first, dark, bright, dark_after = reads
     vl = float(vector(vectors, "v(vl)").mean())
 
@@ -64,10 +70,7 @@ def frame(folder):
 
 
 def transfer(folder):
-    time, vectors = read_wrdata(os.path.join(folder, "transfer.dat"))
-    reads = readouts(time, vectors)
-    if len(reads) != 11:
-        raise MeasurementError(f"expected 11 frames read out, found {len(reads)}")
+    _, _, reads = read_frames(folder, "transfer", 11)
 
     # the detector steps evenly from 0 to 5 nA, so the frame index is the input
     deviation, slope = best_fit_deviation(range(len(reads)), reads)
@@ -79,10 +82,7 @@ def transfer(folder):
 
 
 def pedestal(folder):
-    time, vectors = read_wrdata(os.path.join(folder, "pedestal.dat"))
-    reads = readouts(time, vectors)
-    if len(reads) != 1:
-        raise MeasurementError(f"expected 1 frame read out, found {len(reads)}")
+    _, vectors, reads = read_frames(folder, "pedestal", 1)
     vl = float(vector(vectors, "v(vl)").mean())
     return {"dark_mv": 1e3 * (reads[0] - vl)}
 
@@ -127,10 +127,7 @@ CINT = 1.0e-12
 
 def tint(folder):
     """Net output of a 5 nA frame against I Tint / Cint, with Tint from the phase edges."""
-    time, vectors = read_wrdata(os.path.join(folder, "tint.dat"))
-    reads = readouts(time, vectors)
-    if len(reads) != 2:
-        raise MeasurementError(f"expected 2 frames read out, found {len(reads)}")
+    time, vectors, reads = read_frames(folder, "tint", 2)
     starts = phase_edges(time, vectors, "phi_4", False)
     ends = phase_edges(time, vectors, "phi_2", False)
     if len(starts) < 2 or len(ends) < 2 or not starts[1] < ends[1]:

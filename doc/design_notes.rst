@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while designing the cell, with its cause and the fix taken.
+Each entry is a failure met while designing the cell, with its cause and the fix taken. Every figure here comes from schematic simulation, and the bench or testbench that gave it is named beside it.
 
 Switch inverter model warnings
 ------------------------------

@@ -56,7 +56,7 @@ Other figures from the same run, which no row judges:
 | Least Vds less Vdsat of tail, pair or mirror over the span (`span.margin_min_mv`) | 78 mV (A3 tail at 0.55 V) | ss_cold |
 | Input pair gm/Id at vref (`span.gm_id_a1`) | 24.1, 28.4, 35.5 | ff_hot, tt, ss_cold |
 
-Runs recorded by make targets on 2026-12-22:
+Runs recorded by make targets on 2026-12-22, on the schematic netlists:
 
 | Target | Figure | Result |
 |---|---|---|
