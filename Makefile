@@ -1,14 +1,18 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES := opamp tgate
+LEAVES := opamp opamp_bus tgate
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/readout_cell.toml
 FRAME_RUN := build/signoff/readout_cell.sim.frame/spec/frame/tt
 
-.PHONY: all netlist frame tint-check ron-check cpu-times pytest signoff test clean
+.PHONY: all netlist frame tint-check ron-check cpu-times crossings mismatch pytest signoff test clean
 
 all: netlist
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/readout_cell.spice
+
+# the whole cell in one file, for the layout's lvs
+build/readout_cell.spice: cells/readout_cell.spice $(NETLISTS)
+	cat $(NETLISTS) cells/readout_cell.spice >$@
 
 # xschem exits 1 without a netlist when HOME has no .xschem
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
@@ -42,6 +46,14 @@ cpu-times: netlist
 	done
 	@awk 'NF == 3 { printf "%-10s %6.1f s\n", $$1, $$2 + $$3 }' build/cpu_times.txt
 
+# shortest bench of each block at the corner crossings, failures too
+crossings: netlist
+	python3 tools/crossings.py doc/crossings.rst
+
+# frame and settle with 30 mismatch samples at tt, not gating
+mismatch: netlist
+	python3 tools/mismatch.py doc/mismatch.rst
+
 pytest:
 	python3 -m pytest -q
 
@@ -54,3 +66,5 @@ test: netlist pytest signoff
 
 clean:
 	rm -rf build
+
+include layout/layout.mk

@@ -10,7 +10,7 @@ idet 0 det pwl(0 0 120u 0 120.01u 5n)
 .control
 set num_threads=1
 save out phi_3 vdd
-tran 50n 2201u 0 50n
+tran 50n 2206u 0 50n
 set wr_singlescale
 set wr_vecnames
 wrdata hold.dat v(out) v(phi_3) v(vdd)

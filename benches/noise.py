@@ -12,6 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from readout.measure import MeasurementError, phase_margin, read_wrdata  # noqa: E402
 from readout.noise_estimate import (  # noqa: E402
     NoiseError,
     combine,
@@ -64,7 +65,7 @@ BODIES = {
     "integrator": """\
 vref vref 0 dc $vref ac 1
 cdet det 0 0.5p
-xa1 vref det vin vbn vdd 0 opamp
+xa1 vref det vin vbn vbs vdd 0 opamp
 xcint vin det sky130_fd_pr__cap_mim_m3_1 w=$cint_side l=$cint_side
 xsr det vin phi_off vdd 0 tgate
 rhold vin det 1meg ac=1e15 noisy=0
@@ -73,9 +74,9 @@ xc2 vh 0 sky130_fd_pr__cap_mim_m3_1 w=$csample_side l=$csample_side
 """,
     "sampler": """\
 vlevel level 0 dc $vref ac 1
-xa2 level a2o a2o vbn vdd 0 opamp
+xa2 level a2o a2o vbn vbs vdd 0 opamp
 xs1 a2o v1 phi_on vdd 0 tgate
-xa4 level a4o a4o vbn vdd 0 opamp
+xa4 level a4o a4o vbn vbs vdd 0 opamp
 xs2 a4o v2 phi_on vdd 0 tgate
 xc1 v2 v1 sky130_fd_pr__cap_mim_m3_1 w=$csample_side l=$csample_side
 """,
@@ -84,7 +85,7 @@ vl vl 0 dc $vl ac 1
 xs3 vl v1 phi_on vdd 0 tgate
 xc1 v2 v1 sky130_fd_pr__cap_mim_m3_1 w=$csample_side l=$csample_side
 rhold v2 vl 1meg ac=1e15 noisy=0
-xa3 v2 out out vbn_bus vdd 0 opamp
+xa3 v2 out out vbn vbs vdd 0 opamp_bus
 cbus out 0 1p
 """,
 }
@@ -99,7 +100,7 @@ setplot noise1
 set wr_singlescale
 set wr_vecnames
 wrdata $spectrum_file all
-.endc
+$extra.endc
 .end
 """)
 
@@ -126,6 +127,8 @@ DECKS = {
             "xs4": ("ktc_c2", "band"),
             "xbias": ("bias", "cds"),
         },
+        # a1's integrating loop gain, for the share of Sr's reset noise left when S4 opens
+        "extra": "ac dec 20 1 1g\nwrdata loop_integrator.txt v(vref) v(det)\n",
     },
     "sampler": {
         "nodes": ("a2o", "a4o", "v1", "v2"),
@@ -161,13 +164,17 @@ DESCRIPTIONS = {
     "a1": "A1 integrating, noise gain on Cint, two samples, cds weighting",
     "a2": "A2 follower through S1 onto C1, one sample",
     "a4": "A4 follower through S2 onto C1, one sample",
-    "a3": "A3 at 3x bias into the 1 pF bus, whole band, reader wider than A3",
+    "a3": "A3 (opamp_bus) into the 1 pF bus, whole band, reader wider than A3",
     "ktc_c1": "S1 and S2 thermal noise left on C1 as S2 opens",
     "ktc_c2": "S4 thermal noise left on C2 as S4 opens",
     "s3": "S3 on, through C1 into v2 and A3, whole band",
     "sr": "Sr open during integration, cds weighting",
     "bias": "readout_bias, summed over the three runs",
+    "sr_unsettled": "kT/Cint frozen as Sr opens, times the share A1 has not settled when S4 opens",
 }
+
+# phi_r falls at 9 us and phi_4 at 17 us
+RESET_GAP = 8e-6
 
 
 def subcircuit(text, name):
@@ -192,15 +199,13 @@ def subcircuit(text, name):
 
 
 def bias_lines(text):
-    # the 100 nA goes into the ibias port where there is one, else straight into the vbn diode
+    # the 100 nA goes into the ibias port, which is also the tail gate vbn
     ports, _ = subcircuit(text, "readout_bias")
-    nodes = {"ibias": "ibias", "vbn": "vbn", "vbn_bus": "vbn_bus", "vdd": "vdd", "vss": "0"}
-    unknown = [port for port in ports if port not in nodes]
-    if unknown or not {"vbn", "vbn_bus", "vdd", "vss"} <= set(ports):
+    nodes = {"ibias": "vbn", "vbs": "vbs", "vdd": "vdd", "vss": "0"}
+    if sorted(ports) != sorted(nodes):
         raise NoiseError(f"readout_bias ports {' '.join(ports)} are not the expected ones")
-    feed = "ibias" if "ibias" in ports else "vbn"
     instance = " ".join(nodes[port] for port in ports)
-    return f"ibias vdd {feed} {IBIAS:g}\nxbias {instance} readout_bias"
+    return f"ibias vdd vbn {IBIAS:g}\nxbias {instance} readout_bias"
 
 
 def wire_lines(text, nodes):
@@ -251,6 +256,7 @@ def write_deck(name, folder, header, netlist):
         "f_low": f"{F_LOW:g}",
         "f_high": f"{F_HIGH:g}",
         "spectrum_file": f"spectrum_{name}.txt",
+        "extra": DECKS[name].get("extra", ""),
     }
     text = HEAD.substitute(values) + "\n" + Template(BODIES[name]).substitute(values) + "\n"
     text += CONTROL.substitute(values)
@@ -264,7 +270,7 @@ def run_deck(path):
     name = path.stem.removeprefix("noise_")
 
     # stale outputs would pass for a result after a failed run
-    for stale in (f"op_{name}.txt", f"spectrum_{name}.txt"):
+    for stale in (f"op_{name}.txt", f"spectrum_{name}.txt", f"loop_{name}.txt"):
         (folder / stale).unlink(missing_ok=True)
 
     log = folder / f"noise_{name}.log"
@@ -409,6 +415,17 @@ def environment():
     return header, netlist, folder, kelvin
 
 
+def integrating_tau(path):
+    """Time constant of A1's integrating loop, 1 / (2 pi f_unity) of T = v(det) / (v(vref) - v(det))."""
+    try:
+        frequency, vectors = read_wrdata(path)
+        det = vectors["v(det)"]
+        _, unity = phase_margin(frequency.real, det / (vectors["v(vref)"] - det))
+    except (MeasurementError, KeyError) as error:
+        raise NoiseError(f"integrating loop of A1 unread: {error}") from None
+    return 1 / (2 * np.pi * unity)
+
+
 def main():
     header, netlist, folder, kelvin = environment()
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -428,6 +445,10 @@ def main():
         frequency, total, devices = read_spectra(spectrum_file, POINTS)
         for source, variance in deck_terms(name, frequency, total, devices).items():
             variances[source] = variances.get(source, 0.0) + variance
+
+    tau = integrating_tau(folder / "loop_integrator.txt")
+    reset = np.sqrt(sampled_ktc(capacitors["cint"], kelvin))
+    variances["sr_unsettled"] = (reset * np.exp(-RESET_GAP / tau)) ** 2
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (used.ru_utime - start.ru_utime) + (used.ru_stime - start.ru_stime)
@@ -451,6 +472,7 @@ def main():
     for label in ("c1", "c2"):
         analytic = np.sqrt(sampled_ktc(capacitors[label], kelvin))
         print(f"ktc_{label}_analytic_uv = {analytic * 1e6:.2f}")
+    print(f"tau_a1_integrate_us = {tau * 1e6:.4g}")
     print(f"ngspice cpu time {cpu:.2f} s")
 
 

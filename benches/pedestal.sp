@@ -9,7 +9,7 @@ idet 0 det 0
 .control
 set num_threads=1
 save out vl phi_3 vdd
-tran 20n 31u 0 20n
+tran 20n 35u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata pedestal.dat v(out) v(vl) v(phi_3) v(vdd)

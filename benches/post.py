@@ -2,6 +2,7 @@
 
 Run after the deck in its run folder: python3 benches/post.py BENCH [FOLDER]
 """
+import math
 import os
 import sys
 
@@ -13,6 +14,8 @@ from readout.measure import (  # noqa: E402
     MeasurementError,
     best_fit_deviation,
     crossings,
+    gain_db_at,
+    gain_margin,
     mean_over,
     phase_margin,
     read_wrdata,
@@ -63,6 +66,7 @@ def frame(folder):
 
     return {
         "net_fullscale_v": bright - dark,
+        "v2_peak_v": float(vector(vectors, "v(xcell.v2)").max()),
         "dark_offset_mv": 1e3 * (dark - vl),
         "dark_after_bright_mv": 1e3 * (dark_after - dark),
         "power_uw": 1e6 * power_w,
@@ -160,7 +164,6 @@ def span(folder):
         figures[f"follow_error_{buffer}_mv"] = 1e3 * deviation
         figures[f"slope_{buffer}"] = slope
     figures["follow_error_mv"] = max(figures[f"follow_error_{buffer}_mv"] for buffer in BUFFERS)
-    figures.update(headroom(folder))
     return figures
 
 
@@ -181,7 +184,7 @@ def headroom(folder):
     figures = {}
     worst = []
     for amplifier in ("a1", "a2", "a3", "a4"):
-        level, vectors = read_wrdata(os.path.join(folder, f"span_x{amplifier}.dat"))
+        level, vectors = read_wrdata(os.path.join(folder, f"headroom_x{amplifier}.dat"))
         for end in SPAN:
             tag = f"{round(100 * end):03d}"
             for group, devices in HEADROOM_DEVICES.items():
@@ -242,16 +245,25 @@ def stability(folder):
         margins = []
         for state in states:
             frequency, vectors = read_wrdata(os.path.join(folder, f"stability_{state}.dat"))
-            margin, unity = phase_margin(frequency.real, loop_gain(vectors, state[:2]))
+            loop = loop_gain(vectors, state[:2])
+            margin, unity = phase_margin(frequency.real, loop)
             figures[f"pm_{state}_deg"] = margin
             figures[f"ugf_{state}_khz"] = unity / 1e3
+            figures[f"t_decade_{state}_db"] = gain_db_at(frequency.real, loop, unity / 10)
+            figures[f"gain_margin_{state}_db"] = gain_margin(frequency.real, loop)
             margins.append(margin)
         figures[figure] = min(margins)
+
+    # a1 settles from the reset with this time constant before S4 opens
+    figures["tau_a1_integrate_us"] = 1e6 / (2 * math.pi * 1e3 * figures["ugf_a1_integrate_khz"])
+    figures["t_decade_min_db"] = min(value for name, value in figures.items() if name.startswith("t_decade_"))
+    figures["gain_margin_min_db"] = min(value for name, value in figures.items()
+                                        if name.startswith("gain_margin_"))
     return figures
 
 
 BENCHES = {"frame": frame, "transfer": transfer, "pedestal": pedestal, "settle": settle, "hold": hold, "tint": tint, "span": span,
-           "stability": stability}
+           "headroom": headroom, "stability": stability}
 
 
 def main(argv):

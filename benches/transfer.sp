@@ -10,7 +10,7 @@ idet 0 det pwl(0 0 120u 0n 120.01u 0.5n 240u 0.5n 240.01u 1n 360u 1n 360.01u 1.5
 .control
 set num_threads=1
 save out vl phi_3 vdd xcell.vin
-tran 50n 1322u 0 50n
+tran 50n 1326u 0 50n
 set wr_singlescale
 set wr_vecnames
 wrdata transfer.dat v(out) v(vl) v(phi_3) v(vdd) v(xcell.vin)

@@ -67,3 +67,13 @@ Tint check beyond the integrator's slew rate
 --------------------------------------------
 
 The first Tint check put 0.4 pC into every bright frame, so at Tint 1 us the detector drew 400 nA and A1 slewed (0.09 V/us), which read 5 percent of the expected output. The check now uses the 5 nA full-scale current at every Tint, which measures the window rather than the slew rate.
+
+Triode filter on the sink gate
+------------------------------
+
+The first filter between the sink diode and vbs was four nfet_01v8 (W=0.42 L=20) in series with their gates at vdd, about 2 MOhm carrying no dc current. The operating point of the stability bench then failed at ss_cold in every state (gmin and source stepping both failed), and one such device alone failed the same way. The filter is now about 1 MOhm of res_high_po in four straight segments, which converges at every corner and took the bias term from 80 to 49 uV at ff_hot against no filter (noise bench).
+
+Gain margin read beyond the loop's last pole
+--------------------------------------------
+
+Taken from node voltages, T = v(inn) / (v(inp) - v(inn)) rises again above a few MHz, where the input feeds through the pair and Cc to the output, and its phase starts at -180 degrees where the common-mode gain dominates at dc. The first gain-margin figure therefore read -3.2 dB for A2, a follower with 70 degrees of margin. The margin is now searched only between the unity-gain frequency and the least loop gain above it.

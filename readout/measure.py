@@ -122,3 +122,34 @@ def phase_margin(frequency, loop):
     phase = np.degrees(np.unwrap(np.angle(loop)))
     phase_at_unity = phase[index - 1] + share * (phase[index] - phase[index - 1])
     return float(180.0 + phase_at_unity), unity
+
+
+def gain_db_at(frequency, loop, at):
+    """Loop gain in dB at one frequency, interpolated on log frequency."""
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasurementError(f"{at:g} Hz lies outside the sweep ({frequency[0]:g} to {frequency[-1]:g} Hz)")
+    decibels = 20 * np.log10(np.abs(loop))
+    return float(np.interp(math.log(at), np.log(frequency), decibels))
+
+
+def gain_margin(frequency, loop):
+    """Gain margin in dB where the phase of T first reaches -180 degrees above unity gain.
+
+    The search stops where |T| is least above the unity-gain frequency, because a
+    loop gain taken from node voltages rises again beyond that point, where the
+    input feeds through to the output. Without a crossing up to there, the margin
+    at that point is returned, which is a lower bound as long as the phase stays
+    above -180 degrees.
+    """
+    _, unity = phase_margin(frequency, loop)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    decibels = 20 * np.log10(np.abs(loop))
+    first = int(np.nonzero(frequency >= unity)[0][0])
+    last = first + int(np.argmin(decibels[first:]))
+
+    # same phase frame as phase_margin, where the margin is 180 plus the phase
+    for index in range(first + 1, last + 1):
+        if phase[index] <= -180:
+            share = (-180 - phase[index - 1]) / (phase[index] - phase[index - 1])
+            return float(-(decibels[index - 1] + share * (decibels[index] - decibels[index - 1])))
+    return float(-decibels[last])

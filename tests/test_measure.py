@@ -7,6 +7,8 @@ from readout.measure import (
     MeasurementError,
     best_fit_deviation,
     crossings,
+    gain_db_at,
+    gain_margin,
     mean_over,
     phase_margin,
     read_wrdata,
@@ -142,3 +144,38 @@ def test_phase_margin_needs_gain_above_one():
         phase_margin(frequency, 0.5 / (1 + 1j * frequency / 10))
     with pytest.raises(MeasurementError):
         phase_margin(frequency, 1e3 * np.ones_like(frequency))
+
+
+def test_gain_one_decade_below_unity():
+    frequency = np.logspace(0, 9, 1801)
+    loop = 1e5 / (1 + 1j * frequency / 10)
+    _, unity = phase_margin(frequency, loop)
+    assert gain_db_at(frequency, loop, unity / 10) == pytest.approx(20.0, abs=0.05)
+    assert gain_db_at(frequency, loop, 10) == pytest.approx(100 - 3.01, abs=0.05)
+    with pytest.raises(MeasurementError):
+        gain_db_at(frequency, loop, 2e9)
+
+
+def test_gain_margin_of_three_equal_poles():
+    # three poles at p reach -180 degrees at p sqrt(3), where |T| = A / 8
+    frequency = np.logspace(0, 9, 3601)
+    pole = 1e5
+    for gain, expected in ((4.0, 20 * math.log10(2)), (2.0, 20 * math.log10(4))):
+        loop = gain / (1 + 1j * frequency / pole) ** 3
+        assert gain_margin(frequency, loop) == pytest.approx(expected, abs=0.05)
+
+
+def test_gain_margin_without_phase_crossing_is_bound():
+    frequency = np.logspace(0, 6, 601)
+    loop = 1e3 / (1 + 1j * frequency / 10)
+    # the gain is lowest at the end of the sweep, 1e3 / 1e5
+    assert gain_margin(frequency, loop) == pytest.approx(40.0, abs=0.05)
+
+
+def test_gain_margin_stops_where_feedthrough_takes_over():
+    # a single pole whose estimate turns up again above 1 MHz, as input feedthrough does
+    frequency = np.logspace(0, 9, 901)
+    loop = 1e3 / (1 + 1j * frequency / 10) + 1e-9 * frequency
+    minimum = np.min(np.abs(loop[frequency > 1e4]))
+    assert gain_margin(frequency, loop) == pytest.approx(-20 * math.log10(minimum), abs=0.05)
+    assert gain_margin(frequency, loop) > 30

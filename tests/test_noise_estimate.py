@@ -164,3 +164,29 @@ def test_silent_resistor_fails(monkeypatch):
     devices[transistor] = np.sqrt(devices[transistor] ** 2 + (total / 3) ** 2)
     with pytest.raises(NoiseError, match="thermal"):
         noise.deck_terms("case", frequency, total, devices)
+
+
+def write_loop(path, unity):
+    # a follower loop T = unity / (j f), written as v(vref) = 1 and v(det) = T / (1 + T)
+    frequency = np.logspace(0, 9, 181)
+    loop = unity / (1j * frequency)
+    det = loop / (1 + loop)
+    with open(path, "w") as handle:
+        handle.write("frequency v(vref) v(vref) v(det) v(det)\n")
+        for f, value in zip(frequency, det):
+            handle.write(f"{f:.10e} 1 0 {value.real:.10e} {value.imag:.10e}\n")
+
+
+def test_integrating_tau_of_one_pole(tmp_path):
+    write_loop(tmp_path / "loop.txt", 1e5)
+    assert noise.integrating_tau(tmp_path / "loop.txt") == pytest.approx(1 / (2 * math.pi * 1e5), rel=0.01)
+    write_loop(tmp_path / "loop.txt", 2e5)
+    assert noise.integrating_tau(tmp_path / "loop.txt") == pytest.approx(1 / (2 * math.pi * 2e5), rel=0.01)
+
+
+def test_integrating_tau_without_loop_fails(tmp_path):
+    with pytest.raises(NoiseError):
+        noise.integrating_tau(tmp_path / "loop.txt")
+    (tmp_path / "loop.txt").write_text("frequency v(vref) v(vref)\n1 1 0\n2 1 0\n3 1 0\n")
+    with pytest.raises(NoiseError):
+        noise.integrating_tau(tmp_path / "loop.txt")

@@ -39,7 +39,7 @@ def pulse_train(time, highs, width):
     return VDD * level
 
 
-def frame_case(folder, reads, current=2e-6):
+def frame_case(folder, reads, current=2e-6, v2_peak=1.2):
     time = np.arange(0, 482e-6 + 1e-12, 50e-9)
     period = 120e-6
     phi_3 = VDD - pulse_train(time, [97.5e-6 + k * period for k in range(4)], 16.5e-6)
@@ -50,6 +50,7 @@ def frame_case(folder, reads, current=2e-6):
     write_wrdata(os.path.join(folder, "frame.dat"), time, {
         "v(out)": out, "v(vl)": np.full_like(time, 0.55), "v(phi_3)": phi_3, "v(phi_4)": phi_4,
         "v(vdd)": np.full_like(time, VDD), "i(vdd)": np.full_like(time, -current),
+        "v(xcell.v2)": np.where(np.abs(time - 300e-6) < 1e-7, v2_peak, 0.9),
     })
 
 
@@ -60,6 +61,7 @@ def test_frame_figures(tmp_path):
     assert figures["dark_offset_mv"] == pytest.approx(2.0)
     assert figures["dark_after_bright_mv"] == pytest.approx(5.0)
     assert figures["power_uw"] == pytest.approx(3.6)
+    assert figures["v2_peak_v"] == pytest.approx(1.2)
 
 
 def test_frame_sign_of_recovery(tmp_path):
@@ -130,6 +132,16 @@ def test_stability_takes_worst_state(tmp_path, first, second):
     assert figures["pm_output_buffer_deg"] == pytest.approx(61.0, abs=0.2)
     assert figures["pm_reset_buffer_deg"] == pytest.approx(57.0, abs=0.2)
     assert figures["ugf_a1_reset_khz"] == pytest.approx(300, rel=0.1)
+    assert figures["tau_a1_integrate_us"] == pytest.approx(1e6 / (2 * np.pi * 3e5), rel=0.02)
+
+    # two poles: 10 |1 + j u/p2| / |1 + j u/(10 p2)| one decade below unity gain
+    ratio = np.tan(np.radians(90 - second))
+    expected = 20 * np.log10(10 * np.hypot(1, ratio) / np.hypot(1, ratio / 10))
+    assert figures["t_decade_a1_integrate_db"] == pytest.approx(expected, abs=0.1)
+    # the widest margin has its second pole furthest out, so the least gain
+    ratio = np.tan(np.radians(90 - 70.0))
+    assert figures["t_decade_min_db"] == pytest.approx(
+        20 * np.log10(10 * np.hypot(1, ratio) / np.hypot(1, ratio / 10)), abs=0.1)
 
 
 def test_stability_with_missing_state_fails(tmp_path):
@@ -221,7 +233,6 @@ def span_case(folder, bows, low=0.55):
 @pytest.mark.parametrize("a2, a3", [(0.02, 0.04), (0.04, 0.02)])
 def test_span_takes_worst_buffer(tmp_path, a2, a3):
     span_case(tmp_path, {"a2": a2, "a4": 0.01, "a3": a3})
-    headroom_case(tmp_path, [0.2] * 4)
     figures = post.span(tmp_path)
     x = np.arange(0.55, 1.1501, 0.01)
     residual = (x - 0.85) ** 2 - np.polyval(np.polyfit(x, (x - 0.85) ** 2, 1), x)
@@ -248,7 +259,7 @@ def headroom_case(folder, tails):
             vectors[f"@m.xcell.x{amplifier}.{device}.msky130_fd_pr__{model}[vdsat]"] = sign * np.full_like(level, 0.05)
         vectors[f"@m.xcell.x{amplifier}.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]"] = np.full_like(level, 3e-6)
         vectors[f"@m.xcell.x{amplifier}.xm1.msky130_fd_pr__nfet_01v8_lvt[id]"] = np.full_like(level, 1e-7)
-        write_wrdata(os.path.join(folder, f"span_x{amplifier}.dat"), level, vectors)
+        write_wrdata(os.path.join(folder, f"headroom_x{amplifier}.dat"), level, vectors)
 
 
 @pytest.mark.parametrize("a2, a3", [(0.12, 0.09), (0.09, 0.12)])

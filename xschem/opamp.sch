@@ -8,6 +8,8 @@ C {devices/ipin.sym} 380 -250 0 1 {name=p1 lab=inp}
 C {devices/ipin.sym} 40 -300 0 0 {name=p2 lab=inn}
 C {devices/opin.sym} 1000 -250 0 0 {name=p3 lab=out}
 C {devices/ipin.sym} 40 -80 0 0 {name=p4 lab=vb}
+C {devices/ipin.sym} 520 20 0 0 {name=p7 lab=vbs}
+C {devices/lab_pin.sym} 520 20 0 1 {name=l24 sig_type=std_logic lab=vbs}
 C {devices/iopin.sym} 40 -480 0 1 {name=p5 lab=vdd}
 C {devices/iopin.sym} 40 -20 0 1 {name=p6 lab=vss}
 N 40 -480 120 -480 {lab=vdd}
@@ -15,14 +17,15 @@ N 120 -480 280 -480 {lab=vdd}
 N 280 -480 580 -480 {lab=vdd}
 N 40 -20 200 -20 {lab=vss}
 N 200 -20 320 -20 {lab=vss}
-N 320 -20 580 -20 {lab=vss}
+N 320 -20 440 -20 {lab=vss}
+N 440 -20 580 -20 {lab=vss}
 N 580 -20 700 -20 {lab=vss}
 N 700 -20 820 -20 {lab=vss}
 N 820 -20 940 -20 {lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 140 -400 0 1 {name=M3
-W=6
-L=4
-nf=1
+W=16
+L=2
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -34,9 +37,9 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 -400 0 0 {name=M4
-W=6
-L=4
-nf=1
+W=16
+L=2
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -139,10 +142,30 @@ N 200 -50 200 -20 {lab=vss}
 N 320 -50 320 -20 {lab=vss}
 C {devices/lab_pin.sym} 200 -80 0 1 {name=l14 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 -80 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 420 -80 0 0 {name=M12
+W=3
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 320 -140 440 -140 {lab=tail}
+N 440 -140 440 -110 {lab=tail}
+N 380 -80 400 -80 {lab=vb}
+C {devices/lab_pin.sym} 380 -80 0 0 {name=l6 sig_type=std_logic lab=vb}
+N 440 -50 440 -20 {lab=vss}
+C {devices/lab_pin.sym} 440 -80 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -400 0 0 {name=M7
-W=16
+W=32
 L=1.5
-nf=4
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -163,8 +186,8 @@ N 580 -150 580 -130 {lab=out}
 N 580 -250 1000 -250 {lab=out}
 C {devices/lab_pin.sym} 580 -400 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 560 -80 0 0 {name=M8
-W=3
-L=4
+W=0.5
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -177,13 +200,13 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 580 -130 580 -110 {lab=out}
-N 520 -80 540 -80 {lab=vb}
-C {devices/lab_pin.sym} 520 -80 0 0 {name=l20 sig_type=std_logic lab=vb}
+N 520 -80 540 -80 {lab=vbs}
+C {devices/lab_pin.sym} 520 -80 0 0 {name=l20 sig_type=std_logic lab=vbs}
 N 580 -50 580 -20 {lab=vss}
 C {devices/lab_pin.sym} 580 -80 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 680 -80 0 0 {name=M9
-W=3
-L=4
+W=0.5
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -197,13 +220,13 @@ spiceprefix=X
 }
 N 700 -130 700 -110 {lab=out}
 N 580 -130 700 -130 {lab=out}
-N 660 -80 640 -80 {lab=vb}
-C {devices/lab_pin.sym} 640 -80 0 0 {name=l21 sig_type=std_logic lab=vb}
+N 660 -80 640 -80 {lab=vbs}
+C {devices/lab_pin.sym} 640 -80 0 0 {name=l21 sig_type=std_logic lab=vbs}
 N 700 -50 700 -20 {lab=vss}
 C {devices/lab_pin.sym} 700 -80 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -80 0 0 {name=M10
-W=3
-L=4
+W=0.5
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -217,13 +240,13 @@ spiceprefix=X
 }
 N 820 -130 820 -110 {lab=out}
 N 700 -130 820 -130 {lab=out}
-N 780 -80 760 -80 {lab=vb}
-C {devices/lab_pin.sym} 760 -80 0 0 {name=l22 sig_type=std_logic lab=vb}
+N 780 -80 760 -80 {lab=vbs}
+C {devices/lab_pin.sym} 760 -80 0 0 {name=l22 sig_type=std_logic lab=vbs}
 N 820 -50 820 -20 {lab=vss}
 C {devices/lab_pin.sym} 820 -80 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 920 -80 0 0 {name=M11
-W=3
-L=4
+W=0.5
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -237,34 +260,39 @@ spiceprefix=X
 }
 N 940 -130 940 -110 {lab=out}
 N 820 -130 940 -130 {lab=out}
-N 900 -80 880 -80 {lab=vb}
-C {devices/lab_pin.sym} 880 -80 0 0 {name=l23 sig_type=std_logic lab=vb}
+N 900 -80 880 -80 {lab=vbs}
+C {devices/lab_pin.sym} 880 -80 0 0 {name=l23 sig_type=std_logic lab=vbs}
 N 940 -50 940 -20 {lab=vss}
 C {devices/lab_pin.sym} 940 -80 0 1 {name=l33 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 460 -270 0 0 {name=R1
 W=0.35
-L=180
+L=140
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 460 -180 0 0 {name=C1 model=cap_mim_m3_1 W=33 L=33 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 460 -180 0 0 {name=C1 model=cap_mim_m3_2 W=38.5 L=38.5 MF=1 spiceprefix=X}
 N 460 -320 460 -300 {lab=stage1}
 N 460 -240 460 -210 {lab=zero}
 N 460 -150 580 -150 {lab=out}
 C {devices/lab_pin.sym} 440 -270 0 0 {name=l9 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 460 -240 0 1 {name=l13 sig_type=std_logic lab=zero}
 T {m3 m4: lvt so the diode vsg fits 1.62 V at -40 C
-24 um2 holds their offset share near 1.9 mV} 20 -560 0 0 0.25 0.25 {}
+w/l of 8 (32 um2) at 150 nA, the current density of m7, so their vsg match
+and the systematic offset stays under 0.2 mV at every corner} 20 -580 0 0 0.25 0.25 {}
 T {m1 m2: 40 um2 each for about 1.2 mV offset sigma
 wide and short to keep vgs low, so the tail has headroom at 0.55 V in
 weak inversion, gm/id near 28 at tt} -300 -300 0 0 0.25 0.25 {}
-T {m5 m6: two unit devices (nfet_01v8 W=3 L=4), 200 nA at 1x
+T {m5 m6 m12: three unit devices (nfet_01v8 W=3 L=4), 300 nA at 1x
+so gm1/cc keeps the integrating loop above 100 kHz with the 3 pF c1
 repeated instances because a wider or multi-finger device
 carries about 20 percent more than its share in the models} 40 20 0 0 0.25 0.25 {}
-T {m7: wide and short for gm/id near 18 at 400 nA, which sets the output pole
-its vsg stays within about 30 mV of the load diode, so systematic offset is under 1 mV} 640 -440 0 0 0.25 0.25 {}
-T {m8 to m11: four unit devices, 400 nA at 1x} 560 20 0 0 0.25 0.25 {}
-T {r1: about 180 kohm, above 1/gm of m7
-so the zero sits in the left half plane near the 1x unity gain frequency} 640 -340 0 0 0.25 0.25 {}
-T {c1: 2.2 pF sets the unity gain frequency and the 3x slew rate
-and keeps the kT/C noise of the buffer low} 640 -220 0 0 0.25 0.25 {}
+T {m7: w/l 8/3 that of the mirror at 8/3 its current, so its vsg matches the load diode
+wide for gm/id near 17 at 85 C, since the sink noise at the output falls as gm7 rises
+and the output pole then leaves 60 degrees of margin with the 3 pF c1} 640 -460 0 0 0.25 0.25 {}
+T {m8 to m11: four sink units on their own gate, 400 nA at 1x
+strong inversion (gm/id near 10) for less noise current than the tail units
+three units leave the buffers near 50 degrees at ff_hot} 560 20 0 0 0.25 0.25 {}
+T {r1: about 140 kohm at tt, close to 1/gm of m7, so gm1 (rz - 1/gm7) stays
+within 0.3 at every corner and the loop gain has no shelf} 640 -340 0 0 0.25 0.25 {}
+T {c1: 3.0 pF narrows the noise band of the pair and sets the unity gain frequency
+a larger cc would need more tail current for the 100 kHz integrating loop} 640 -220 0 0 0.25 0.25 {}

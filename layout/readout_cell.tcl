@@ -1,0 +1,955 @@
+set root [file normalize [file join [file dirname [info script]] ..]]
+set outdir [file join $root build layout]
+file mkdir $outdir
+cd $outdir
+random seed 1
+snap internal
+
+# drawing helpers, all coordinates in microns
+
+proc grid5 {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc setbox {x1 y1 x2 y2} {
+    box values [grid5 $x1]um [grid5 $y1]um [grid5 $x2]um [grid5 $y2]um
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    setbox [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+# wire of the given width centred on a straight segment
+proc wire {layer width x1 y1 x2 y2} {
+    set h [expr {$width / 2.0}]
+    if {$x1 == $x2} {
+        rect $layer [expr {$x1 - $h}] [expr {min($y1, $y2) - $h}] \
+            [expr {$x1 + $h}] [expr {max($y1, $y2) + $h}]
+    } elseif {$y1 == $y2} {
+        rect $layer [expr {min($x1, $x2) - $h}] [expr {$y1 - $h}] \
+            [expr {max($x1, $x2) + $h}] [expr {$y1 + $h}]
+    } else {
+        error "wire ($x1 $y1) to ($x2 $y2) is not straight"
+    }
+}
+
+proc centred {x y width height} {
+    setbox [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+# via stacks from metal1 upwards, each cut drawn by the kit's own helper
+proc via1 {x y} {
+    centred $x $y 0.26 0.26
+    sky130::via1_draw
+}
+
+proc via2 {x y} {
+    centred $x $y 0.28 0.28
+    sky130::via2_draw
+}
+
+proc via3 {x y} {
+    centred $x $y 0.32 0.32
+    sky130::via3_draw
+}
+
+proc via4 {x y} {
+    centred $x $y 1.18 1.18
+    sky130::via4_draw
+}
+
+proc stack {x y from to} {
+    set levels {m1 m2 m3 m4 m5}
+    set first [lsearch $levels $from]
+    set last [lsearch $levels $to]
+    for {set i $first} {$i < $last} {incr i} {
+        via[expr {$i + 1}] $x $y
+        if {$i > $first} {
+            centred $x $y 0.5 0.5
+            paint [lindex $levels $i]
+        }
+    }
+}
+
+# one cell per parameter set, drawn once by the kit's generator
+proc device {inst type x y args} {
+    global generated
+    set key [list $type {*}$args]
+    if {![info exists generated($key)]} {
+        set generated($key) [magic::gencell_makecell sky130::sky130_fd_pr__$type {*}$args]
+    }
+    setbox $x $y $x $y
+    getcell $generated($key) child 0 0
+    identify $inst
+}
+
+# place one of our own cells with orientation 0 or v (upside down)
+proc place {inst cell x y {orient 0}} {
+    setbox $x $y $x $y
+    if {$orient eq "0"} {
+        getcell $cell child 0 0
+    } else {
+        getcell $cell child 0 0 $orient
+    }
+    identify $inst
+}
+
+# a leaf pin in top-cell coordinates
+proc leafpin {cell name x y {orient 0}} {
+    global pins
+    lassign $pins($cell,$name) layer x1 y1 x2 y2
+    if {$orient eq "v"} {
+        lassign [list [expr {-$y2}] [expr {-$y1}]] y1 y2
+    }
+    return [list $layer [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
+}
+
+proc pin {name layer x1 y1 x2 y2 order} {
+    global pins
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make $order
+    set pins([cellname list self],$name) [list $layer $x1 $y1 $x2 $y2]
+}
+
+# tap strips of contact, local interconnect and implant, with mcon to metal1
+proc ptap {x1 y1 x2 y2} {
+    rect psd [expr {$x1 - 0.125}] [expr {$y1 - 0.125}] [expr {$x2 + 0.125}] [expr {$y2 + 0.125}]
+    rect li [expr {$x1 - 0.08}] $y1 [expr {$x2 + 0.08}] $y2
+    rect psc $x1 $y1 $x2 $y2
+    rect mcon $x1 $y1 $x2 $y2
+    rect m1 [expr {$x1 - 0.06}] [expr {$y1 - 0.03}] [expr {$x2 + 0.06}] [expr {$y2 + 0.03}]
+}
+
+proc ntap {x1 y1 x2 y2} {
+    rect nsd [expr {$x1 - 0.125}] [expr {$y1 - 0.125}] [expr {$x2 + 0.125}] [expr {$y2 + 0.125}]
+    rect li [expr {$x1 - 0.08}] $y1 [expr {$x2 + 0.08}] $y2
+    rect nsc $x1 $y1 $x2 $y2
+    rect mcon $x1 $y1 $x2 $y2
+    rect m1 [expr {$x1 - 0.06}] [expr {$y1 - 0.03}] [expr {$x2 + 0.06}] [expr {$y2 + 0.03}]
+}
+
+proc newcell {name} {
+    load $name
+    select top cell
+    box values 0 0 0 0
+}
+
+# magic writes the rpm implant of a res_high_po cell only the first time that cell
+# goes out to gds, so every resistor cell is redrawn before each write.
+proc writegds {name} {
+    global outdir
+    foreach cell [cellname list allcells] {
+        if {[string match sky130_fd_pr__res_high_po* $cell]} {
+            load $cell
+            box values -1000000 -1000000 1000000 1000000
+            erase *
+            sky130::[cellname list property $cell gencell]_draw [cellname list property $cell parameters]
+        }
+    }
+    load $name
+    gds write [file join $outdir $name.gds]
+}
+
+# extent of a finished cell in microns
+proc extent {name} {
+    load $name
+    select top cell
+    set values {}
+    foreach v [box values] {
+        lappend values [expr {$v * 0.005}]
+    }
+    select clear
+    return $values
+}
+
+# generated mos geometry
+# the generator centres the whole drawing on its origin, so a device with a gate
+# contact on one side only sits off the origin by half the difference.
+
+proc mos_size {type args} {
+    set par [dict merge {nf 1 m 1 topc 1 botc 1} $args]
+    set w [dict get $par w]
+    set l [dict get $par l]
+    set gpc [expr {[string match pfet* $type] ? 0.32 : 0.275}]
+    set top [expr {[dict get $par topc] ? $gpc + 0.165 : 0.13}]
+    set bottom [expr {[dict get $par botc] ? $gpc + 0.165 : 0.13}]
+    set fh [expr {$w + $top + $bottom}]
+    set dy [expr {$fh + 0.21}]
+    set pitch [expr {$l + 0.29}]
+    set m [dict get $par m]
+    set nf [dict get $par nf]
+    return [dict create w $w l $l nf $nf m $m pitch $pitch dy $dy gpc $gpc \
+        shift [grid5 [expr {($bottom - $top) / 2.0}]] \
+        hx [grid5 [expr {($nf * $pitch + 1.14) / 2.0}]] \
+        hy [grid5 [expr {(($m - 1) * $dy + $fh + 0.69) / 2.0}]]]
+}
+
+# place a mos with its guard ring centred on (x, y)
+proc mos {inst type x y args} {
+    set g [mos_size $type {*}$args]
+    device $inst $type $x $y {*}$args
+    dict set g x $x
+    dict set g y [expr {$y + [dict get $g shift]}]
+    dict set g ox $x
+    dict set g oy $y
+    return $g
+}
+
+# source or drain contact k, counted from the left from zero
+proc sdx {g k} {
+    dict with g {}
+    return [expr {$x + ($k - $nf / 2.0) * $pitch}]
+}
+
+# centre of row r
+proc rowy {g {r 0}} {
+    dict with g {}
+    return [expr {$y + ($r - ($m - 1) / 2.0) * $dy}]
+}
+
+# gate contact row above (side 1) or below (side -1) row r
+proc gatey {g side {r 0}} {
+    dict with g {}
+    return [expr {[rowy $g $r] + $side * ($w / 2.0 + $gpc)}]
+}
+
+# metal1 bar over the gate contacts of all fingers
+proc gatebar {g side {r 0}} {
+    dict with g {}
+    set yg [gatey $g $side $r]
+    set half [expr {$l / 2.0 - 0.02}]
+    rect m1 [expr {$x - $nf * $pitch / 2.0 + $pitch / 2.0 - $half}] [expr {$yg - 0.115}] \
+        [expr {$x + $nf * $pitch / 2.0 - $pitch / 2.0 + $half}] [expr {$yg + 0.115}]
+    return $yg
+}
+
+# bounding box of an instance in microns
+proc bbox {inst} {
+    select cell $inst
+    set values {}
+    foreach v [box values] {
+        lappend values [expr {$v * 0.005}]
+    }
+    select clear
+    return $values
+}
+
+# transmission gate
+
+proc draw_tgate {} {
+    newcell tgate
+
+    # nmos row: pass device and inverter pull-down, shifted for their one-sided gate contacts
+    set xinv 1.5
+    device M1 nfet_01v8_lvt 0 -0.155 w 0.64 l 0.15 nf 1 guard 0 topc 0 botc 1
+    device M4 nfet_01v8 $xinv 0.155 w 0.55 l 0.18 nf 1 guard 0 topc 1 botc 0
+
+    # pmos row
+    set yp 2.0
+    device M2 pfet_01v8_lvt 0 [expr {$yp + 0.18}] w 0.84 l 0.35 nf 1 guard 0 topc 1 botc 0
+    device M3 pfet_01v8 $xinv [expr {$yp - 0.18}] w 0.84 l 0.18 nf 1 guard 0 topc 0 botc 1
+
+    # a and b between the rows
+    rect m1 -0.435 -0.32 -0.105 [expr {$yp + 0.42}]
+    rect m1 0.105 -0.32 0.435 [expr {$yp + 0.42}]
+
+    # inverter gates, widened on the right for the phi via
+    rect m1 [expr {$xinv - 0.145}] 0.435 [expr {$xinv + 0.145}] [expr {$yp - 0.625}]
+    rect m1 [expr {$xinv - 0.145}] 0.77 [expr {$xinv + 0.6}] 1.03
+
+    # phib from the inverter drains to the pmos pass gate
+    set xd [expr {$xinv - 0.235}]
+    set ytop [expr {$yp + 0.74}]
+    via1 $xd 0
+    via1 $xd $yp
+    via1 0 $ytop
+    wire m2 0.26 $xd 0 $xd $ytop
+    wire m2 0.26 0 $ytop $xd $ytop
+
+    # phi from the nmos pass gate to the inverter gates
+    set xphi [expr {$xinv + 0.45}]
+    via1 0 -0.595
+    via1 $xphi 0.9
+    wire m2 0.26 $xphi -0.595 $xphi 0.9
+    wire m2 0.26 0 -0.595 $xphi -0.595
+
+    # rails, tap strips and the well
+    set xl -0.8
+    set xr [expr {$xinv + 0.8}]
+    rect m1 $xl -1.55 $xr -1.07
+    ptap [expr {$xl + 0.2}] -1.395 [expr {$xr - 0.2}] -1.225
+    rect m1 [expr {$xinv + 0.12}] -1.1 [expr {$xinv + 0.35}] -0.275
+    set yr [expr {$yp + 1.25}]
+    rect m1 $xl $yr $xr [expr {$yr + 0.48}]
+    ntap [expr {$xl + 0.2}] [expr {$yr + 0.155}] [expr {$xr - 0.2}] [expr {$yr + 0.325}]
+    rect m1 [expr {$xinv + 0.12}] [expr {$yp + 0.42}] [expr {$xinv + 0.35}] [expr {$yr + 0.1}]
+    rect nwell [expr {$xl - 0.2}] [expr {$yp - 1.0}] [expr {$xr + 0.2}] [expr {$yr + 0.8}]
+
+    pin a m1 0.105 0.6 0.435 1.2 1
+    pin b m1 -0.435 0.6 -0.105 1.2 2
+    pin phi m2 0.4 -0.725 0.9 -0.465 3
+    pin vdd m1 $xl $yr $xr [expr {$yr + 0.48}] 4
+    pin vss m1 $xl -1.55 $xr -1.07 5
+}
+
+# two-stage miller op-amp
+
+proc draw_opamp {name args} {
+    set par [dict merge {
+        pair_w 40 pair_l 1 pair_nf 4
+        mirror_w 6 mirror_l 4 mirror_nf 1
+        tail_w 3 tail_l 4 tail_n 2
+        m7_w 16 m7_l 1.5 m7_nf 4
+        sink_w 0.5 sink_l 20 sink_n 4
+        rz_l 180 rz_segments 9
+        cc_w 33 cc_l 33
+    } $args]
+    dict with par {}
+    if {$pair_nf % 2} {
+        error "$name: the input pair needs an even finger count for the quad"
+    }
+    set wq [expr {double($pair_w) / $pair_nf}]
+    if {$wq < 1.5} {
+        error "$name: input pair fingers under 1.5 um leave no room for three routing levels"
+    }
+    if {$rz_segments % 2 == 0} {
+        error "$name: an odd segment count brings the zero end of rz out at the bottom"
+    }
+    newcell $name
+
+    # sizes first, so that the blocks can be stacked
+    set szT [mos_size nfet_01v8 w $tail_w l $tail_l nf $tail_n topc 1 botc 0]
+    set szS [mos_size nfet_01v8 w $sink_w l $sink_l nf 1 m $sink_n]
+    set szQ [mos_size nfet_01v8_lvt w $wq l $pair_l nf [expr {$pair_nf / 2}]]
+    set szP [mos_size pfet_01v8_lvt w [expr {double($mirror_w) / $mirror_nf}] l $mirror_l \
+        nf [expr {2 * $mirror_nf}] topc 0 botc 1]
+    set sz7 [mos_size pfet_01v8_lvt w [expr {double($m7_w) / $m7_nf}] l $m7_l nf $m7_nf topc 0 botc 1]
+    set hxT [dict get $szT hx]
+    set hyT [dict get $szT hy]
+    set hxS [dict get $szS hx]
+    set hyS [dict get $szS hy]
+    set hxQ [dict get $szQ hx]
+    set hyQ [dict get $szQ hy]
+    set hxP [dict get $szP hx]
+    set hyP [dict get $szP hy]
+    set hx7 [dict get $sz7 hx]
+    set hy7 [dict get $sz7 hy]
+    set rzseg [expr {double($rz_l) / $rz_segments}]
+    set hlR [expr {($rzseg - 0.16) / 2.0}]
+    set hxR [grid5 [expr {(($rz_segments - 1) * 0.83 + 1.48) / 2.0}]]
+    set hyR [grid5 [expr {$hlR + 2.725}]]
+
+    # quad outline: unit rings meet on the centre lines, deep n-well around them
+    set qx [expr {2 * $hxQ}]
+    set qy [expr {2 * $hyQ}]
+    set dx [expr {$qx + 0.085 + 0.6 + 1.03}]
+    set dy [expr {$qy + 0.085 + 1.6 + 1.03}]
+    set dout [expr {$dx + 0.4}]
+
+    # columns
+    set xrc [expr {max($hxT, $hxP, $dout + 1.0)}]
+    set xS [expr {$xrc + $hxS}]
+    set x7 [expr {$xrc + $hx7}]
+    set xR [expr {$xrc + $hxR}]
+
+    # rows, left column from the bottom up
+    set yQ [expr {2 * $hyT + 0.085 + 1.5 + $dy + 0.4}]
+    set left [expr {$yQ + $dy + 0.4 + 2.5 + 2 * $hyP}]
+    set right [expr {2 * $hyS + 1.5 + 2 * $hyR + 3.5 + 2 * $hy7}]
+    set ytop [grid5 [expr {max($left, $right)}]]
+    set yR [expr {2 * $hyS + 1.5 + $hyR + (($ytop - 2 * $hy7 - 3.5) - (2 * $hyS + 1.5 + 2 * $hyR)) / 2.0}]
+
+    # devices
+    set gT [mos MT nfet_01v8 0 $hyT w $tail_w l $tail_l nf $tail_n topc 1 botc 0 viagb 100]
+    set gS [mos MS nfet_01v8 $xS $hyS w $sink_w l $sink_l nf 1 m $sink_n viagate 70 viagb 100]
+    set nu [expr {$pair_nf / 2}]
+    set quad {}
+    foreach {inst ux uy side} [list \
+            MA0 -$hxQ [expr {$yQ + $hyQ}] l MB0 $hxQ [expr {$yQ + $hyQ}] r \
+            MB1 -$hxQ [expr {$yQ - $hyQ}] l MA1 $hxQ [expr {$yQ - $hyQ}] r] {
+        dict set quad $inst [mos $inst nfet_01v8_lvt $ux $uy w $wq l $pair_l nf $nu viag$side 100]
+    }
+    set gP [mos MP pfet_01v8_lvt 0 [expr {$ytop - $hyP}] w [expr {double($mirror_w) / $mirror_nf}] \
+        l $mirror_l nf [expr {2 * $mirror_nf}] topc 0 botc 1 viagt 100]
+    set g7 [mos M7 pfet_01v8_lvt $x7 [expr {$ytop - $hy7}] w [expr {double($m7_w) / $m7_nf}] \
+        l $m7_l nf $m7_nf topc 0 botc 1 viagt 100]
+    device RZ res_high_po_0p35 $xR $yR w 0.35 l $rzseg nx $rz_segments
+
+    # wells: deep n-well under the pair, n-well joining it to the pmos row
+    setbox [expr {-$dx}] [expr {$yQ - $dy}] $dx [expr {$yQ + $dy}]
+    sky130::deep_nwell_draw
+    set ypb [expr {$ytop - 2 * $hyP - 0.265}]
+    rect nwell [expr {-$hxP - 0.265}] [expr {$yQ + $dy - 1.0}] [expr {$hxP + 0.265}] [expr {$ypb + 0.1}]
+    rect nwell [expr {$hxP}] [expr {$ytop - 2 * $hy7}] [expr {$xrc}] [expr {$ytop + 0.1}]
+
+    # supply rails on the guard rings
+    rect m1 [expr {-$hxT}] -0.24 [expr {$xrc + 2 * $hxS}] 0.24
+    rect m1 [expr {-$hxP}] [expr {$ytop - 0.24}] [expr {$xrc + 2 * $hx7}] [expr {$ytop + 0.24}]
+
+    # tail: sources down to the rail, drains on metal2, gate bar up
+    set yt [rowy $gT]
+    for {set k 0} {$k <= $tail_n} {incr k} {
+        set xk [sdx $gT $k]
+        if {$k % 2} {
+            rect m1 [expr {$xk - 0.115}] 0 [expr {$xk + 0.115}] $yt
+        } else {
+            via1 $xk $yt
+        }
+    }
+    wire m2 0.4 [sdx $gT 0] $yt [expr {max(0.0, [sdx $gT [expr {$tail_n - $tail_n % 2}]])}] $yt
+    set ygT [gatebar $gT 1]
+
+    # sink rows: left column to the rail, right column is out, gate bar down the middle
+    set xsl [sdx $gS 0]
+    set xsr [sdx $gS 1]
+    set ys0 [rowy $gS 0]
+    set ysn [rowy $gS [expr {$sink_n - 1}]]
+    set hws [expr {$sink_w / 2.0}]
+    rect m1 [expr {$xsl - 0.115}] 0 [expr {$xsl + 0.115}] [expr {$ysn + $hws}]
+    rect m1 [expr {$xsr - 0.115}] [expr {$ys0 - $hws}] [expr {$xsr + 0.115}] [expr {$ysn + $hws}]
+    set ygs0 [gatey $gS -1 0]
+    rect m1 [expr {$xS - 0.15}] [expr {$ygs0 - 0.115}] [expr {$xS + 0.15}] [expr {[gatey $gS 1 [expr {$sink_n - 1}]] + 0.115}]
+
+    # quad levels: stage1 above, mirror in the middle, tail below, in each row
+    set lv [expr {min(0.8, ($wq - 0.5) / 2.0)}]
+    set tq 1.0
+    foreach row {0 1} units [list {MA0 MB0} {MB1 MA1}] {
+        set uy [rowy [dict get $quad [lindex $units 0]]]
+        set ys1 [expr {$uy + $lv}]
+        set ymr $uy
+        set ytl [expr {$uy - $lv}]
+        foreach level [list $ys1 $ymr $ytl] {
+            wire m2 0.4 [expr {-$qx - 0.2}] $level [expr {$qx + 0.2}] $level
+        }
+        foreach inst $units {
+            set g [dict get $quad $inst]
+            set ydrain [expr {[string match MA* $inst] ? $ys1 : $ymr}]
+            for {set k 0} {$k <= $nu} {incr k} {
+                via1 [sdx $g $k] [expr {$k % 2 ? $ytl : $ydrain}]
+            }
+        }
+        via1 [expr {-$qx}] $ytl
+        via1 $qx $ytl
+        rect m1 [expr {-$qx - 0.115}] [expr {$yQ - $qy}] [expr {-$qx + 0.115}] [expr {$yQ + $qy}]
+        rect m1 [expr {$qx - 0.115}] [expr {$yQ - $qy}] [expr {$qx + 0.115}] [expr {$yQ + $qy}]
+        via2 [expr {-$tq}] $ys1
+        via2 $tq $ymr
+        via2 0 $ytl
+    }
+
+    # quad gates: tabs across the outer ring sides to two levels each side
+    set yt1 [expr {$yQ + $qy + 0.6}]
+    set yt2 [expr {$yt1 + 0.7}]
+    set yb1 [expr {$yQ - $qy - 0.6}]
+    set yb2 [expr {$yb1 - 0.7}]
+    set xinn [expr {-$dout - 0.8}]
+    set xinp [expr {$xinn - 0.8}]
+    foreach inst {MA0 MB0 MB1 MA1} side {1 1 -1 -1} level [list $yt1 $yt2 $yb1 $yb2] \
+            trunk [list $xinp $xinn $xinn $xinp] {
+        set g [dict get $quad $inst]
+        set yg [gatebar $g $side]
+        set xg [dict get $g x]
+        rect m1 [expr {$xg - 0.15}] $yg [expr {$xg + 0.15}] [expr {$level + $side * 0.15}]
+        via1 $xg $level
+        wire m2 0.4 $xg $level $trunk $level
+        via2 $trunk $level
+    }
+    set ypin [expr {$ytop + 1.2}]
+    wire m3 0.4 $xinp $yb2 $xinp $ypin
+    wire m3 0.4 $xinn $yb1 $xinn $ypin
+
+    # mirror and second-stage pmos
+    set yp [rowy $gP]
+    set hwp [expr {[dict get $gP w] / 2.0}]
+    set ypm [expr {$yp + min(0.8, $hwp - 0.3)}]
+    set yps [expr {$yp - min(0.8, $hwp - 0.3)}]
+    for {set k 0} {$k <= 2 * $mirror_nf} {incr k} {
+        set xk [sdx $gP $k]
+        if {$k % 2} {
+            rect m1 [expr {$xk - 0.115}] $yp [expr {$xk + 0.115}] $ytop
+        } elseif {($k / 2) % 2} {
+            via1 $xk $yps
+        } else {
+            via1 $xk $ypm
+        }
+    }
+    set ygP [gatebar $gP -1]
+    via1 $tq $ygP
+    via2 $tq $ygP
+    via2 $tq $ypm
+    via2 [expr {-$tq}] $yps
+    wire m2 0.4 [expr {-$hxP + 0.3}] $ypm [expr {$hxP - 0.3}] $ypm
+
+    # stage1 crosses the second stage to its own trunk on the right
+    set xg [expr {$xrc + 2 * $hx7 + 1.0}]
+    wire m2 0.4 [expr {-$hxP + 0.3}] $yps $xg $yps
+    via2 $xg $yps
+    set yq [expr {$yQ + $qy}]
+    set yqb [expr {$yQ - $qy}]
+    wire m3 0.4 [expr {-$tq}] [expr {$yqb + $hyQ + $lv}] [expr {-$tq}] $yps
+    wire m3 0.4 $tq [expr {$yqb + $hyQ}] $tq $ypm
+    wire m3 0.4 0 [expr {$yq - $hyQ - $lv}] 0 $yt
+
+    # tail drains take the tail trunk
+    via2 0 $yt
+
+    # second stage drains to out
+    set y7 [rowy $g7]
+    set xout $xsr
+    for {set k 0} {$k <= $m7_nf} {incr k} {
+        set xk [sdx $g7 $k]
+        if {$k % 2} {
+            rect m1 [expr {$xk - 0.115}] $y7 [expr {$xk + 0.115}] $ytop
+        } else {
+            via1 $xk $y7
+        }
+    }
+    wire m2 0.4 [sdx $g7 0] $y7 $xout $y7
+    via2 $xout $y7
+    set yg7 [gatebar $g7 -1]
+    set y7tab [expr {$ytop - 2 * $hy7 - 0.7}]
+    wire m1 0.3 $x7 $yg7 $x7 $y7tab
+    via1 $x7 $y7tab
+    wire m2 0.4 $x7 $y7tab $xg $y7tab
+    via2 $xg $y7tab
+
+    # nulling resistor: segments joined alternately at the bottom and the top
+    set pad [expr {$hlR + 1.0775}]
+    set x0 [expr {$xR - ($rz_segments - 1) * 0.83 / 2.0}]
+    for {set i 0} {$i < $rz_segments - 1} {incr i} {
+        set yj [expr {$i % 2 ? $yR + $pad : $yR - $pad}]
+        set xa [expr {$x0 + $i * 0.83}]
+        rect m1 [expr {$xa - 0.125}] [expr {$yj - 0.2}] [expr {$xa + 0.83 + 0.125}] [expr {$yj + 0.2}]
+    }
+    set yrtab [expr {$yR + $hyR + 0.7}]
+    wire m1 0.25 $x0 [expr {$yR + $pad}] $x0 $yrtab
+    via1 $x0 $yrtab
+    wire m2 0.4 $x0 $yrtab $xg $yrtab
+    via2 $xg $yrtab
+    wire m3 0.4 $xg $yrtab $xg $yps
+
+    # zero: free end of the last segment, taken out of the ring and up to metal5
+    set xz [expr {$x0 + ($rz_segments - 1) * 0.83}]
+    set side [expr {($rz_segments - 2) % 2 ? -1 : 1}]
+    set yz [expr {$yR + $side * ($hyR + 1.6)}]
+    wire m1 0.25 $xz [expr {$yR + $side * $pad}] $xz $yz
+    set xzs [expr {$xz + 1.2}]
+    wire m1 0.3 $xz $yz $xzs $yz
+    stack $xzs $yz m1 m5
+
+    # output trunk from the sink column to the second stage and the pin
+    via1 $xout $ysn
+    via2 $xout $ysn
+    wire m3 0.4 $xout $ysn $xout $ypin
+
+    # compensation capacitor over the amplifier, bottom plate on out
+    set ccpar [list w $cc_w l $cc_l wmax 100 lmax 100]
+    device CC cap_mim_m3_2 0 0 {*}$ccpar
+    lassign [bbox CC] cx1 cy1 cx2 cy2
+    select cell CC
+    delete
+    set ccbottom [expr {max($ytop - 0.5 - ($cy2 - $cy1), $yz + 2.5)}]
+    device CC cap_mim_m3_2 [expr {$xout + 2.0 - $cx2}] [expr {$ccbottom - $cy1}] {*}$ccpar
+    lassign [bbox CC] cx1 cy1 cx2 cy2
+    set ycc [expr {($cy1 + $cy2) / 2.0}]
+    via3 $xout $ycc
+
+    # top plate reaches down to the zero via stack
+    rect m5 [expr {$xzs - 0.9}] [expr {$yz - 0.9}] [expr {$xzs + 0.9}] [expr {$cy1 + 2.0}]
+
+    # pins: inputs and output at the top, biases at the bottom
+    set ybot -1.5
+    set xvb [expr {[sdx $gT $tail_n] + 0.2}]
+    via1 $xvb $ygT
+    via2 $xvb $ygT
+    rect m1 [sdx $gT 0] [expr {$ygT - 0.115}] $xvb [expr {$ygT + 0.115}]
+    wire m3 0.4 $xvb $ygT $xvb $ybot
+    via1 $xS $ygs0
+    via2 $xS $ygs0
+    wire m3 0.4 $xS $ygs0 $xS $ybot
+
+    pin inp m3 [expr {$xinp - 0.2}] [expr {$ypin - 0.4}] [expr {$xinp + 0.2}] $ypin 1
+    pin inn m3 [expr {$xinn - 0.2}] [expr {$ypin - 0.4}] [expr {$xinn + 0.2}] $ypin 2
+    pin out m3 [expr {$xout - 0.2}] [expr {$ypin - 0.4}] [expr {$xout + 0.2}] $ypin 3
+    pin vb m3 [expr {$xvb - 0.2}] $ybot [expr {$xvb + 0.2}] [expr {$ybot + 0.4}] 4
+    pin vbs m3 [expr {$xS - 0.2}] $ybot [expr {$xS + 0.2}] [expr {$ybot + 0.4}] 5
+    pin vdd m1 [expr {-$hxP}] [expr {$ytop - 0.24}] [expr {$xrc + 2 * $hx7}] [expr {$ytop + 0.24}] 6
+    pin vss m1 [expr {-$hxT}] -0.24 [expr {$xrc + 2 * $hxS}] 0.24 7
+}
+
+# capacitor array
+# c1 (a), c2 (b) and cint (c) share the centre of a 3 x 3 core whose centre unit is
+# a dummy, and sixteen dummies ring the core. both plates of a unit are taken to
+# metal5 tracks over its own row, and the tracks drop to metal4 lines in the two
+# inner column gaps. bottom plates on vss are merged on metal3 with the dummy ring.
+
+proc draw_array {x0 y0} {
+    set unit {w 15.65 l 15.65}
+    set colx {-42.5 -23.5 0 23.5 42.5}
+    set rowy {-34.7 -17.35 0 17.35 34.7}
+    set core {{c a b} {b d a} {a b c}}
+
+    # unit as the generator draws it, relative to its origin
+    set mx 8.755
+    set my 8.025
+    set plate_l -8.36
+
+    # magic reads a via4 over the top plate contact as a break in that contact, so
+    # the top plate is reached by a via4 just outside its left edge. the bottom
+    # plate is reached over its own contact strip.
+    set top_x -9.19
+    set bottom_x 7.995
+
+    for {set ci 0} {$ci < 5} {incr ci} {
+        for {set ri 0} {$ri < 5} {incr ri} {
+            set x [expr {$x0 + [lindex $colx $ci]}]
+            set y [expr {$y0 + [lindex $rowy $ri]}]
+            if {$ci in {1 2 3} && $ri in {1 2 3}} {
+                set role [lindex $core [expr {$ri - 1}] [expr {$ci - 1}]]
+            } else {
+                set role x
+            }
+            device C$role${ci}$ri cap_mim_m3_1 $x $y {*}$unit
+
+            # dummies: top plate shorted to the bottom plate, on a track clear of
+            # the neighbours' metal5
+            if {$role in {x d}} {
+                if {$role eq "d"} {
+                    set yd [expr {$y + 4.8}]
+                } elseif {$ri in {0 4}} {
+                    set yd [expr {$y + ($ci % 2 ? -1.6 : 1.6)}]
+                } else {
+                    set yd [expr {$y + [dict get {0,1 -4.8 0,2 -4.8 0,3 -4.8 4,1 0 4,2 4.8 4,3 -4.8} $ci,$ri]}]
+                }
+                topvia [expr {$x + $top_x}] $yd [expr {$x + $plate_l}]
+                via4 [expr {$x + $bottom_x}] $yd
+                wire m5 1.6 [expr {$x + $top_x}] $yd [expr {$x + $bottom_x}] $yd
+            }
+        }
+    }
+
+    # vss on metal3: the dummy ring, the c2 bottom plates and the centre dummy
+    set bridges {}
+    for {set i 0} {$i < 4} {incr i} {
+        lappend bridges [list $i 0 h] [list $i 4 h] [list 0 $i v] [list 4 $i v]
+    }
+    lappend bridges {2 3 v} {0 2 h} {3 1 h} {1 2 h}
+    foreach bridge $bridges {
+        lassign $bridge ci ri dir
+        set x [expr {$x0 + [lindex $colx $ci]}]
+        set y [expr {$y0 + [lindex $rowy $ri]}]
+        if {$dir eq "h"} {
+            rect m3 [expr {$x + $mx}] [expr {$y - $my}] \
+                [expr {$x0 + [lindex $colx [expr {$ci + 1}]] - $mx}] [expr {$y + $my}]
+        } else {
+            rect m3 [expr {$x - $mx}] [expr {$y + $my}] \
+                [expr {$x + $mx}] [expr {$y0 + [lindex $rowy [expr {$ri + 1}]] - $my}]
+        }
+    }
+
+    # metal4 lines in the gaps either side of the centre column
+    set lines [dict create v2 -13.74 det -12.24 v1 9.76 vh 11.26 vin 12.76]
+
+    # metal5 stubs: row, column, net, plate, track
+    set stubs {
+        3 1 v2 top 1.6    3 1 v1 bottom -4.8   3 2 vh top 1.6
+        3 3 det top -1.6  3 3 vin bottom 4.8
+        2 1 vh top 1.6    2 3 v2 top -4.8      2 3 v1 bottom -1.6
+        1 1 det top -1.6  1 1 vin bottom -4.8  1 2 v2 top 1.6
+        1 2 v1 bottom -1.6 1 3 vh top 1.6
+    }
+    foreach {ri ci net plate track} $stubs {
+        set x [expr {$x0 + [lindex $colx $ci]}]
+        set y [expr {$y0 + [lindex $rowy $ri] + $track}]
+        set xl [expr {$x0 + [dict get $lines $net]}]
+        if {$plate eq "bottom"} {
+            set xa [expr {$x + $bottom_x}]
+            via4 $xa $y
+        } else {
+            set xa [expr {$x + $top_x}]
+            topvia $xa $y [expr {$x + $plate_l}]
+        }
+        via4 $xl $y
+        wire m5 1.6 $xa $y $xl $y
+        dict lappend reach $net $y
+    }
+
+    # lines run out of the array: det up, v2, v1 and vh down, vin both ways
+    set ytop [expr {$y0 + [lindex $rowy 4] + $my + 2.0}]
+    set ybot [expr {$y0 - [lindex $rowy 4] - $my - 2.0}]
+    foreach net {v2 det v1 vh vin} {
+        set ys [dict get $reach $net]
+        set ya [tcl::mathfunc::min {*}$ys]
+        set yb [tcl::mathfunc::max {*}$ys]
+        if {$net in {det vin}} {set yb $ytop}
+        if {$net ne "det"} {set ya $ybot}
+        set xl [expr {$x0 + [dict get $lines $net]}]
+        wire m4 1.2 $xl $ya $xl $yb
+    }
+    return [dict create lines $lines ytop $ytop ybot $ybot]
+}
+
+# via4 left of a top plate, tied to the plate edge by a metal4 tab
+proc topvia {x y plate} {
+    via4 $x $y
+    rect m4 [expr {$x + 0.59}] [expr {$y - 0.59}] [expr {$plate + 0.05}] [expr {$y + 0.59}]
+}
+
+# top cell
+
+# centre of a leaf pin in top-cell coordinates
+proc pinxy {cell name x y {orient 0}} {
+    lassign [leafpin $cell $name $x $y $orient] layer x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+# metal3 path through a list of points
+proc path3 {args} {
+    for {set i 0} {$i + 3 < [llength $args]} {incr i 2} {
+        wire m3 0.4 {*}[lrange $args $i [expr {$i + 3}]]
+    }
+}
+
+proc draw_top {} {
+    global pins
+    set op [extent opamp]
+    set bus [extent opamp_bus]
+    newcell readout_cell
+    set arr [draw_array 0 0]
+    set lines [dict get $arr lines]
+    foreach net {v2 det v1 vh vin} {
+        set line($net) [dict get $lines $net]
+    }
+    set ylow [dict get $arr ybot]
+    set yhigh [dict get $arr ytop]
+
+    # buffers below the array, the integrator above it upside down. the free area
+    # right of the integrator (x 25 to 72 um, y 45 to 110 um) is kept for the bias
+    # block, with ibias and vbs passing above it and down its right side.
+    set ypins -62.0
+    set ypin [lindex $pins(opamp,inp) 4]
+    set ypinbus [lindex $pins(opamp_bus,inp) 4]
+    set xinp [lindex [pinxy opamp inp 0 0] 0]
+    set xinn [lindex [pinxy opamp inn 0 0] 0]
+    set x3 [expr {$line(v2) - $xinp}]
+    set x4 [expr {$x3 + [lindex $bus 0] - 3.0 - [lindex $op 2]}]
+    set x2 [expr {$x3 + [lindex $bus 2] + 3.0 - [lindex $op 0]}]
+    set x1 [expr {$line(det) - $xinn}]
+    set ys -53.0
+    set place_list [list \
+        xa4 opamp $x4 [expr {$ypins - $ypin}] 0 \
+        xa3 opamp_bus $x3 [expr {$ypins - $ypinbus}] 0 \
+        xa2 opamp $x2 [expr {$ypins - $ypin}] 0 \
+        xa1 opamp $x1 [expr {-$ypins + $ypin}] v \
+        xs2 tgate -18.0 $ys 0 \
+        xs3 tgate 1.0 $ys 0 \
+        xs1 tgate 6.0 $ys 0 \
+        xs4 tgate 16.5 $ys 0 \
+        xsr tgate -8.0 50.0 0]
+    foreach {inst cell x y orient} $place_list {
+        place $inst $cell $x $y $orient
+        set at($inst) [list $cell $x $y $orient]
+    }
+    foreach inst {xa1 xa2 xa3 xa4} {
+        foreach name {inp inn out vb vbs} {
+            lassign $at($inst) cell x y orient
+            set p($inst,$name) [pinxy $cell $name $x $y $orient]
+        }
+    }
+    foreach inst {xa1 xa2 xa3 xa4 xs1 xs2 xs3 xs4 xsr} {
+        foreach name {vdd vss} {
+            lassign $at($inst) cell x y orient
+            set rail($inst,$name) [lrange [leafpin $cell $name $x $y $orient] 1 end]
+        }
+    }
+
+    # switch terminals, taken up to metal3 on the a and b wires
+    foreach inst {xs1 xs2 xs3 xs4 xsr} {
+        lassign $at($inst) cell x y
+        set sa($inst) [list [expr {$x + 0.27}] [expr {$y + 0.6}]]
+        set sb($inst) [list [expr {$x - 0.27}] [expr {$y + 1.8}]]
+        stack {*}$sa($inst) m1 m3
+        stack {*}$sb($inst) m1 m3
+    }
+
+    # v2: array line straight down to the input of a3, and s2
+    set yv2 [lindex $p(xa3,inp) 1]
+    wire m4 1.2 $line(v2) $ylow $line(v2) $yv2
+    via3 $line(v2) $yv2
+    lassign $sb(xs2) bx by
+    path3 $bx $by $line(v2) $by
+    via3 $line(v2) $by
+
+    # a4o: s2, a4 output and inverting input
+    lassign $sa(xs2) ax ay
+    lassign $p(xa4,out) ox oy
+    lassign $p(xa4,inn) nx ny
+    path3 $ax $ay $ax -57.0 $ox -57.0 $ox $oy
+    path3 $nx $ny $nx -60.5 $ox -60.5
+
+    # vh: to s4 and across to the input of a4
+    wire m4 1.2 $line(vh) $ylow $line(vh) -47.0
+    via3 $line(vh) -47.0
+    lassign $p(xa4,inp) ix iy
+    path3 $line(vh) -47.0 $ix -47.0 $ix $iy
+    lassign $sb(xs4) bx by
+    path3 $line(vh) -47.0 $bx -47.0 $bx $by
+
+    # vin below: s4 and the input of a2
+    lassign $sa(xs4) ax ay
+    path3 $ax $ay $line(vin) $ay
+    via3 $line(vin) $ay
+    wire m4 1.2 $line(vin) $ylow $line(vin) -58.0
+    via3 $line(vin) -58.0
+    lassign $p(xa2,inp) ix iy
+    path3 $line(vin) -58.0 $ix -58.0 $ix $iy
+
+    # v1: s3 and s1 on one run to the array line
+    lassign $sb(xs3) bx by
+    path3 $bx $by $line(v1) $by
+    wire m4 1.2 $line(v1) $ylow $line(v1) $by
+    via3 $line(v1) $by
+
+    # a2o: s1, a2 output and inverting input
+    lassign $sa(xs1) ax ay
+    lassign $p(xa2,out) ox oy
+    lassign $p(xa2,inn) nx ny
+    set xturn [expr {$nx + 0.8}]
+    path3 $ax $ay $ax -56.0 $xturn -56.0 $xturn -60.5
+    path3 $nx $ny $nx -60.5 $ox -60.5 $ox $oy
+
+    # out: a3 output and inverting input
+    lassign $p(xa3,out) ox oy
+    lassign $p(xa3,inn) nx ny
+    path3 $nx $ny $nx -60.5 $ox -60.5 $ox $oy
+
+    # det and vin above: the integrator and sr. det turns to metal3 short of the
+    # integrator, to stay clear of its miller capacitor.
+    lassign $p(xa1,inn) nx ny
+    set yturn [expr {$ny - 1.7}]
+    wire m4 1.2 $line(det) $yhigh $line(det) $yturn
+    via3 $line(det) $yturn
+    path3 $line(det) $yturn $line(det) $ny
+    lassign $sb(xsr) bx by
+    path3 $bx $by $line(det) $by
+    via3 $line(det) $by
+    lassign $p(xa1,out) ox oy
+    wire m4 1.2 $line(vin) $yhigh $line(vin) 55.0
+    via3 $line(vin) 55.0
+    path3 $line(vin) 55.0 $ox 55.0 $ox $oy
+    lassign $sa(xsr) ax ay
+    path3 $ax $ay $line(vin) $ay
+    via3 $line(vin) $ay
+
+    # supplies: switch rails along their row, one metal1 line over the buffers' top
+    # rails, metal2 down the left side from the integrator and sr
+    set xvdd -64.0
+    set xvss -63.0
+    set xtvdd -21.5
+    set xtvss -22.2
+    set ybus -121.5
+    foreach net {vdd vss} {
+        lassign $rail(xs2,$net) x1 y1 x2 y2
+        lassign $rail(xs4,$net) x3 y3 x4 y4
+        rect m1 [expr {($net eq "vdd" ? $xtvdd : $xtvss) - 0.3}] $y1 $x4 $y2
+        set yrow($net) [expr {($y1 + $y2) / 2.0}]
+    }
+    lassign $rail(xa2,vdd) x1 y1 x2 y2
+    set yvdd [expr {($y1 + $y2) / 2.0}]
+    rect m1 [expr {$xvdd - 0.3}] $y1 $x2 $y2
+    via1 $xtvdd $yrow(vdd)
+    via1 $xtvdd $yvdd
+    wire m2 0.4 $xtvdd $yrow(vdd) $xtvdd $yvdd
+    via1 $xtvss $yrow(vss)
+    via1 $xtvss $ybus
+    wire m2 0.4 $xtvss $yrow(vss) $xtvss $ybus
+
+    # vss line under the buffers, joined to each buffer's bottom rail
+    rect m1 [expr {$xvss - 0.3}] [expr {$ybus - 0.24}] 71.0 [expr {$ybus + 0.24}]
+    foreach inst {xa4 xa3 xa2} {
+        lassign $rail($inst,vss) x1 y1 x2 y2
+        rect m1 $x1 $ybus [expr {$x1 + 0.48}] $y2
+    }
+
+    # array dummy ring to the switch vss rail
+    set xr $xtvss
+    rect m3 -32.255 [expr {$ylow + 0.7}] -14.745 [expr {$ylow + 2.0}]
+    via3 $xr [expr {$ylow + 1.1}]
+    wire m4 1.2 $xr [expr {$ylow + 1.1}] $xr $yrow(vss)
+    stack $xr $yrow(vss) m1 m4
+
+    # integrator and sr supplies down the left side
+    lassign $rail(xa1,vdd) x1 y1 x2 y2
+    rect m1 [expr {$xvdd - 0.3}] $y1 $x2 $y2
+    set ya1vdd [expr {($y1 + $y2) / 2.0}]
+    lassign $rail(xa1,vss) x1 y1 x2 y2
+    rect m1 [expr {$xvss - 0.3}] $y1 $x2 $y2
+    set ya1vss [expr {($y1 + $y2) / 2.0}]
+    foreach net {vdd vss} {
+        lassign $rail(xsr,$net) x1 y1 x2 y2
+        rect m1 [expr {($net eq "vdd" ? $xvdd : $xvss) - 0.3}] $y1 $x2 $y2
+        set ysr($net) [expr {($y1 + $y2) / 2.0}]
+    }
+    foreach {x ya yb ymid} [list $xvdd $ya1vdd $yvdd $ysr(vdd) $xvss $ya1vss $ybus $ysr(vss)] {
+        via1 $x $ya
+        via1 $x $yb
+        via1 $x $ymid
+        wire m2 0.4 $x $ya $x $yb
+    }
+
+    # ibias and vbs: over the integrator, down the right side, under the buffers
+    set xrvbs 73.0
+    set xrib 74.0
+    set ybvbs -123.5
+    set ybib -124.5
+    lassign $p(xa1,vb) bx by
+    path3 $bx $by $bx 112.5 $xrib 112.5 $xrib $ybib
+    lassign $p(xa1,vbs) sx sy
+    path3 $sx $sy $sx 111.5 $xrvbs 111.5 $xrvbs $ybvbs
+    via2 $xrvbs $ybvbs
+    foreach inst {xa4 xa3 xa2} {
+        lassign $p($inst,vb) bx by
+        path3 $bx $by $bx $ybib
+        lassign $p($inst,vbs) sx sy
+        path3 $sx $sy $sx $ybvbs
+        via2 $sx $ybvbs
+    }
+    wire m3 0.4 [lindex $p(xa4,vb) 0] $ybib $xrib $ybib
+    wire m2 0.4 [lindex $p(xa4,vbs) 0] $ybvbs $xrvbs $ybvbs
+
+    # ports on the leaf pins
+    set order 1
+    foreach {name inst leafpin} {
+        vdd xa3 vdd  vss xa3 vss  det {} {}  vref xa1 inp  vl {} {}  ibias xa1 vb
+        phi_r xsr phi  phi_1 xs1 phi  phi_2 xs2 phi  phi_3 xs3 phi  phi_4 xs4 phi
+        out xa3 out
+    } {
+        if {$name eq "det"} {
+            set yt [expr {$yhigh + 2.0}]
+            pin det m4 [expr {$line(det) - 0.6}] [expr {$yt - 1.2}] [expr {$line(det) + 0.6}] $yt $order
+        } elseif {$name eq "vl"} {
+            lassign $sa(xs3) ax ay
+            pin vl m3 [expr {$ax - 0.3}] [expr {$ay - 0.3}] [expr {$ax + 0.3}] [expr {$ay + 0.3}] $order
+        } else {
+            lassign $at($inst) cell x y orient
+            pin $name {*}[leafpin $cell $leafpin $x $y $orient] $order
+        }
+        incr order
+    }
+}
+
+draw_tgate
+writegds tgate
+draw_opamp opamp tail_n 2 sink_n 4
+writegds opamp
+draw_opamp opamp_bus tail_n 6 sink_n 12
+writegds opamp_bus
+
+draw_top
+writegds readout_cell
+
+quit -noprompt
