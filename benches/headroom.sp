@@ -21,7 +21,7 @@ save @m.xcell.xa2.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcell.xa2.xm1.msky130
 save @m.xcell.xa3.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcell.xa3.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xcell.xa3.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcell.xa3.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xcell.xa3.xm3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcell.xa3.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcell.xa3.xm4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcell.xa3.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcell.xa3.xm5.msky130_fd_pr__nfet_01v8[vds] @m.xcell.xa3.xm5.msky130_fd_pr__nfet_01v8[vdsat] @m.xcell.xa3.xm1.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xcell.xa3.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
 save @m.xcell.xa4.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcell.xa4.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xcell.xa4.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcell.xa4.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xcell.xa4.xm3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcell.xa4.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcell.xa4.xm4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcell.xa4.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcell.xa4.xm5.msky130_fd_pr__nfet_01v8[vds] @m.xcell.xa4.xm5.msky130_fd_pr__nfet_01v8[vdsat] @m.xcell.xa4.xm1.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xcell.xa4.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
 
-dc vvref 0.55 1.2 0.01
+dc vvref 0.53 1.2 0.01
 wrdata headroom_xa1.dat @m.xcell.xa1.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcell.xa1.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xcell.xa1.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcell.xa1.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xcell.xa1.xm3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcell.xa1.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcell.xa1.xm4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcell.xa1.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcell.xa1.xm5.msky130_fd_pr__nfet_01v8[vds] @m.xcell.xa1.xm5.msky130_fd_pr__nfet_01v8[vdsat] @m.xcell.xa1.xm1.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xcell.xa1.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
 wrdata headroom_xa2.dat @m.xcell.xa2.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcell.xa2.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xcell.xa2.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcell.xa2.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xcell.xa2.xm3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcell.xa2.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcell.xa2.xm4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcell.xa2.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcell.xa2.xm5.msky130_fd_pr__nfet_01v8[vds] @m.xcell.xa2.xm5.msky130_fd_pr__nfet_01v8[vdsat] @m.xcell.xa2.xm1.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xcell.xa2.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
 wrdata headroom_xa3.dat @m.xcell.xa3.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcell.xa3.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xcell.xa3.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcell.xa3.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xcell.xa3.xm3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcell.xa3.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcell.xa3.xm4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcell.xa3.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcell.xa3.xm5.msky130_fd_pr__nfet_01v8[vds] @m.xcell.xa3.xm5.msky130_fd_pr__nfet_01v8[vdsat] @m.xcell.xa3.xm1.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xcell.xa3.xm1.msky130_fd_pr__nfet_01v8_lvt[id]

@@ -463,7 +463,7 @@ def main():
     print("wire loads taken from the cell netlist: "
           + ", ".join(f"{count} in {name}" for name, count in wires.items()))
     for source, share in shares:
-        print(f"  {source:8s} {terms[source] * 1e6:8.1f} uV {share:6.1f} %  {DESCRIPTIONS[source]}")
+        print(f"  {source:12s} {terms[source] * 1e6:8.1f} uV {share:6.1f} %  {DESCRIPTIONS[source]}")
     print(f"noise_fmin_hz = {F_LOW:g}")
     print(f"dark_uv_rms = {total * 1e6:.2f}")
     for source, share in shares:

@@ -254,8 +254,8 @@ def stability(folder):
             margins.append(margin)
         figures[figure] = min(margins)
 
-    # a1 settles from the reset with this time constant before S4 opens
-    figures["tau_a1_integrate_us"] = 1e6 / (2 * math.pi * 1e3 * figures["ugf_a1_integrate_khz"])
+    # a1 settles from the reset with this time constant, S4 still closed, before S4 opens
+    figures["tau_a1_integrate_us"] = 1e6 / (2 * math.pi * 1e3 * figures["ugf_a1_integrate_c2_khz"])
     figures["t_decade_min_db"] = min(value for name, value in figures.items() if name.startswith("t_decade_"))
     figures["gain_margin_min_db"] = min(value for name, value in figures.items()
                                         if name.startswith("gain_margin_"))

@@ -77,3 +77,19 @@ Gain margin read beyond the loop's last pole
 --------------------------------------------
 
 Taken from node voltages, T = v(inn) / (v(inp) - v(inn)) rises again above a few MHz, where the input feeds through the pair and Cc to the output, and its phase starts at -180 degrees where the common-mode gain dominates at dc. The first gain-margin figure therefore read -3.2 dB for A2, a follower with 70 degrees of margin. The margin is now searched only between the unity-gain frequency and the least loop gain above it.
+
+Dark noise above its 255 uV target
+----------------------------------
+
+The schematic's dark-noise estimate was 301 to 366 uV over the corners, worst at ff_hot, against a target of 255 uV that leaves room for extraction under the 300 uV limit. Most of it is thermal noise of each op-amp's output stage (M7, the sink units and the nulling resistor), which reaches the sampled nodes over the loop bandwidth and, for A3, leaves about kT/C of the 1 pF bus on out whatever Cc is. Three attempts were made, each figure from the noise bench at ff_hot on the schematic.
+
+1. The sink units moved to their own gate vbs in strong inversion (nfet_01v8 W=0.5 L=20, gm/Id near 10), fed from a sink diode behind a 1 MOhm filter with 2 pF. The bias term fell from 112 to 47 uV. The total was 336 uV, with A1 at 212 and A3, still the 1x leaf at three times its currents, at 193 uV.
+2. A3 got its own leaf, opamp_bus, with eight tail units, twelve sink units, Cc of 2.6 pF and Rz of 55 kOhm (gm1 (Rz - 1/gm7) at most 0.26). A3 fell from 193 to 154 uV. Fifteen variants of Rz, Cc, M7 and the mirror stayed between 149 and 167 uV, because M7, the sinks and Rz each leave close to 69 uV on the bus at 85 C.
+3. The 1x op-amp got a third tail unit, Cc of 3 pF, a mirror matched in current density to M7 (W=16 L=2 nf=2 against W=32 L=1.5 nf=8) and Rz of 140 kOhm. A1 fell from 212 to 191 uV and A2 and A4 from 117 to 106 uV. Twenty-one variants of pair, mirror, M7, sink count and Rz stayed between 184 and 203 uV for A1, and the lowest of them cost 3 to 7 mV of systematic offset or the headroom at ss_cold.
+
+The estimate now lies between 216 uV (ss_cold) and 293 uV (ff_hot) in the sign-off run of this commit, so the 300 uV limit is met on the schematic and the 255 uV target is missed at tt (277 uV), ff_hot and ff_cap_high (276 uV). A lower figure needs a different output stage (class AB, or a cascoded sink with less gm for its current) or more supply current, and is left to the transfer-matrix budget, which will also weight A1's two samples separately.
+
+v2 above the supply at the start of the sample phase
+----------------------------------------------------
+
+With phi_1 and phi_2 rising together, S1 lifted v1 from VL to vin while v2 floated, and v2 reached 1.57 V at ss_cold. The phases now run phi_3 down, phi_2 up and phi_1 up, 0.5 us apart, so A4 holds v2 when S1 closes. A4 can only sink its 400 nA of sink current, so it pulls v2 back at about 0.3 V/us, and the frame bench still prints v2_peak_v of 1.52 to 1.63 V over the corners (the aim was vref plus 0.1 V). A3 leaves its input range for up to 5 us and the bus goes high, but both recover more than 10 us before S3 closes, and no readout row moves. The aim stays open in the review table.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who were given only the requirements and the plan. Each fault below was shown with a failing case worked by hand. A second reading of the plan added B1. The last column names the bench and the figure that now covers each case.
+The plan was reviewed before design work by reviewers who had no part in it and who were given only the requirements and the plan. Each fault below was shown with a failing case worked by hand. A second reading of the plan added B1, and a review of the first schematic cell added C1 to C9. The last column names the bench and the figure that now covers each case. Figures of C1 to C9 are from the schematic sign-off run of the commit that made them (four corners, rows with both temperatures at -40 C and 85 C).
 
 .. list-table::
    :header-rows: 1
@@ -62,3 +62,48 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Serious
      - The stability deck holds C2's level through a 1 GOhm bench resistor and injects a test current at A4's input (state ``a4_c1``). A second state drives the A2 and A4 inputs in opposition (``a2_opposed``, ``a4_opposed``).
      - ``stability`` (``pm_signal_buffer_deg`` and ``pm_reset_buffer_deg`` take the worst of their states).
+   * - C1
+     - With the shared 180 kOhm nulling resistor at three times the 1x bias, gm1 (Rz - 1/gm7) of A3 was about 1.3, and its loop gain stayed near 0 dB from 0.4 MHz to the output pole (8.3 dB one decade below unity gain at ss_cold, -40 C).
+     - Serious
+     - A3 is its own leaf, opamp_bus, with Cc of 2.6 pF and Rz of 55 kOhm for its currents, which keeps gm1 (Rz - 1/gm7) at or below 0.26.
+     - ``stability`` prints ``t_decade_STATE_db`` and ``gain_margin_STATE_db`` for every state: the loop gain one decade below unity is 19.8 dB or more in every state and corner, the gain margin 18.8 dB or more, and A3's margin 69.8 degrees or more.
+   * - C2
+     - The first dark-noise estimate was 301 to 366 uV, mostly thermal noise of the output stages, sink units and bias diode.
+     - Serious
+     - Sink units on their own filtered gate in strong inversion, A3's own compensation, Cc of 3 pF and a third tail unit in the 1x op-amp, mirror matched to M7. Three attempts are recorded in the design notes.
+     - ``noise``: 216 to 293 uV (ff_hot), each share printed. The 300 uV limit is met and the 255 uV target is missed at tt, ff_hot and ff_cap_high.
+   * - C3
+     - With phi_1 and phi_2 rising together, v2 followed v1 up and reached 1.57 V at ss_cold and 1.65 V at ff_hot.
+     - Margin
+     - phi_3 falls, then phi_2 rises, then phi_1 rises, 0.5 us apart.
+     - ``frame`` prints ``v2_peak_v``: 1.52 to 1.63 V, because A4 sinks only 400 nA against C1's step. The aim of vref plus 0.1 V is missed, and no readout row moves (design notes).
+   * - C4
+     - Settling took 4.78 and 4.88 us at ss and ff with MIM high, against 5 us.
+     - Serious
+     - A fourth locked corner, ff_cap_high, and A3 with eight tail units for 0.3 V/us of slew.
+     - ``settle`` at four corners: 2.35 to 3.28 us (ff_cap_high, 85 C). ``make crossings`` runs it at the crossings.
+   * - C5
+     - S4 opened 1 us after Sr while A1's integrating loop settles with tau of 0.9 to 1.5 us, so 40 to 60 percent of Sr's reset noise stayed in the output.
+     - Serious
+     - phi_r falls at 9 us and phi_4 at 17 us, more than 5 tau at every corner.
+     - ``stability`` prints ``tau_a1_integrate_us`` (S4 still closed): at most 1.45 us, so the 8 us gap is 5.5 tau. ``noise`` adds the unsettled share of kT/Cint (``sr_unsettled_uv``, 0.3 uV or less). ``frame``: ``dark_after_bright_mv`` 0.08 to 0.15 mV.
+   * - C6
+     - A sink sharing the tail's gate in strong inversion would put the tail there too and take 40 to 110 mV of A3's headroom at 0.55 V.
+     - Serious
+     - The sink has its own gate vbs, and the tail stays in weak inversion on vb.
+     - ``headroom`` (schematic only, run by ``make crossings``) prints Vds less Vdsat of pair, mirror and tail of each op-amp; the least margin is listed in the crossings table for ss_cold and ff_cap_high.
+   * - C7
+     - The budget as written would count the bias mirror four times as independent and weight A1 with one CDS factor.
+     - Serious
+     - The bias enters once with a signed transfer, and each sampling instant has its own transfer.
+     - Not built yet: the transfer-matrix budget stands in the pending list.
+   * - C8
+     - The sampling terms were budgeted below kT/C.
+     - Margin
+     - The budget carries up to 61 uV for each sample.
+     - Not built yet, with the budget. ``noise`` prints ``ktc_c1_analytic_uv`` and ``ktc_c2_analytic_uv`` beside the switch terms.
+   * - C9
+     - The planted Miller-capacitor fault patched the shared leaf while naming pm_output_buffer, which A3 no longer used.
+     - Serious
+     - The fault now enters opamp_bus's Cc as about 0.2 pF (W=3 where W=36 was meant).
+     - The fault check of ``signoff run``, which simulates ``pm_output_buffer`` on the patched copy at every corner and finds it failing.

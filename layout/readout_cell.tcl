@@ -302,7 +302,7 @@ proc draw_opamp {name args} {
     set par [dict merge {
         pair_w 40 pair_l 1 pair_nf 4
         mirror_w 6 mirror_l 4 mirror_nf 1
-        tail_w 3 tail_l 4 tail_n 2
+        tail_w 3 tail_l 4 tail_n 2 tail_rows 1
         m7_w 16 m7_l 1.5 m7_nf 4
         sink_w 0.5 sink_l 20 sink_n 4
         rz_l 180 rz_segments 9
@@ -316,13 +316,17 @@ proc draw_opamp {name args} {
     if {$wq < 1.5} {
         error "$name: input pair fingers under 1.5 um leave no room for three routing levels"
     }
+    if {$tail_n % $tail_rows || $tail_rows > 2} {
+        error "$name: the tail is drawn in one row or two equal rows"
+    }
     if {$rz_segments % 2 == 0} {
         error "$name: an odd segment count brings the zero end of rz out at the bottom"
     }
     newcell $name
 
     # sizes first, so that the blocks can be stacked
-    set szT [mos_size nfet_01v8 w $tail_w l $tail_l nf $tail_n topc 1 botc 0]
+    set tail_nf [expr {$tail_n / $tail_rows}]
+    set szT [mos_size nfet_01v8 w $tail_w l $tail_l nf $tail_nf topc 1 botc 0]
     set szS [mos_size nfet_01v8 w $sink_w l $sink_l nf 1 m $sink_n]
     set szQ [mos_size nfet_01v8_lvt w $wq l $pair_l nf [expr {$pair_nf / 2}]]
     set szP [mos_size pfet_01v8_lvt w [expr {double($mirror_w) / $mirror_nf}] l $mirror_l \
@@ -351,20 +355,25 @@ proc draw_opamp {name args} {
     set dout [expr {$dx + 0.4}]
 
     # columns
-    set xrc [expr {max($hxT, $hxP, $dout + 1.0)}]
+    set xrc [grid5 [expr {max($hxT + 0.6, $hxP + 0.6, $dout + 1.0)}]]
     set xS [expr {$xrc + $hxS}]
     set x7 [expr {$xrc + $hx7}]
     set xR [expr {$xrc + $hxR}]
 
     # rows, left column from the bottom up
-    set yQ [expr {2 * $hyT + 0.085 + 1.5 + $dy + 0.4}]
+    set yT1 [expr {3 * $hyT + 0.6}]
+    set htail [expr {$tail_rows == 2 ? $yT1 + $hyT : 2 * $hyT}]
+    set yQ [expr {$htail + 0.085 + 1.5 + $dy + 0.4}]
     set left [expr {$yQ + $dy + 0.4 + 2.5 + 2 * $hyP}]
     set right [expr {2 * $hyS + 1.5 + 2 * $hyR + 3.5 + 2 * $hy7}]
     set ytop [grid5 [expr {max($left, $right)}]]
     set yR [expr {2 * $hyS + 1.5 + $hyR + (($ytop - 2 * $hy7 - 3.5) - (2 * $hyS + 1.5 + 2 * $hyR)) / 2.0}]
 
     # devices
-    set gT [mos MT nfet_01v8 0 $hyT w $tail_w l $tail_l nf $tail_n topc 1 botc 0 viagb 100]
+    set gT [mos MT0 nfet_01v8 0 $hyT w $tail_w l $tail_l nf $tail_nf topc 1 botc 0 viagb 100]
+    if {$tail_rows == 2} {
+        set gU [mos MT1 nfet_01v8 0 $yT1 w $tail_w l $tail_l nf $tail_nf topc 0 botc 1 viagt 100]
+    }
     set gS [mos MS nfet_01v8 $xS $hyS w $sink_w l $sink_l nf 1 m $sink_n viagate 70 viagb 100]
     set nu [expr {$pair_nf / 2}]
     set quad {}
@@ -392,7 +401,7 @@ proc draw_opamp {name args} {
 
     # tail: sources down to the rail, drains on metal2, gate bar up
     set yt [rowy $gT]
-    for {set k 0} {$k <= $tail_n} {incr k} {
+    for {set k 0} {$k <= $tail_nf} {incr k} {
         set xk [sdx $gT $k]
         if {$k % 2} {
             rect m1 [expr {$xk - 0.115}] 0 [expr {$xk + 0.115}] $yt
@@ -400,8 +409,30 @@ proc draw_opamp {name args} {
             via1 $xk $yt
         }
     }
-    wire m2 0.4 [sdx $gT 0] $yt [expr {max(0.0, [sdx $gT [expr {$tail_n - $tail_n % 2}]])}] $yt
+    set xtd [expr {max(0.0, [sdx $gT [expr {$tail_nf - $tail_nf % 2}]])}]
+    wire m2 0.4 [sdx $gT 0] $yt $xtd $yt
     set ygT [gatebar $gT 1]
+
+    # upper tail row: sources up to its ring, which a strip on the left takes
+    # down to the rail, and gate bar down to meet the lower one
+    if {$tail_rows == 2} {
+        set yu [rowy $gU]
+        set yring [expr {$yT1 + $hyT}]
+        for {set k 0} {$k <= $tail_nf} {incr k} {
+            set xk [sdx $gU $k]
+            if {$k % 2} {
+                rect m1 [expr {$xk - 0.115}] $yu [expr {$xk + 0.115}] $yring
+            } else {
+                via1 $xk $yu
+            }
+        }
+        wire m2 0.4 [sdx $gU 0] $yu $xtd $yu
+        via2 0 $yu
+        set ygU [gatebar $gU -1]
+        set xgate [expr {[sdx $gT 0] + [dict get $gT pitch] / 2.0}]
+        rect m1 [expr {$xgate - 0.15}] $ygT [expr {$xgate + 0.15}] $ygU
+        rect m1 [expr {-$hxT - 0.115}] 0 [expr {-$hxT + 0.115}] [expr {$yring + 0.1}]
+    }
 
     # sink rows: left column to the rail, right column is out, gate bar down the middle
     set xsl [sdx $gS 0]
@@ -563,7 +594,7 @@ proc draw_opamp {name args} {
 
     # pins: inputs and output at the top, biases at the bottom
     set ybot -1.5
-    set xvb [expr {[sdx $gT $tail_n] + 0.2}]
+    set xvb [expr {[sdx $gT $tail_nf] + 0.2}]
     via1 $xvb $ygT
     via2 $xvb $ygT
     rect m1 [sdx $gT 0] [expr {$ygT - 0.115}] $xvb [expr {$ygT + 0.115}]
@@ -944,9 +975,11 @@ proc draw_top {} {
 
 draw_tgate
 writegds tgate
-draw_opamp opamp tail_n 2 sink_n 4
+draw_opamp opamp mirror_w 16 mirror_l 2 mirror_nf 2 tail_n 3 m7_w 32 m7_nf 8 \
+    sink_n 4 rz_l 140 rz_segments 7 cc_w 38.5 cc_l 38.5
 writegds opamp
-draw_opamp opamp_bus tail_n 6 sink_n 12
+draw_opamp opamp_bus mirror_w 6 mirror_l 4 mirror_nf 1 tail_n 8 tail_rows 2 m7_w 16 m7_nf 4 \
+    sink_n 12 rz_l 54 rz_segments 3 cc_w 36 cc_l 36
 writegds opamp_bus
 
 draw_top

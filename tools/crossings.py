@@ -22,11 +22,11 @@ FIGURE_LINE = re.compile(r"^(\w+) (\w+)(?: ([^:]*))?: (.*)$")
 
 
 def limits():
-    """Limits of the locked rows, by bench.figure, without stretch rows."""
+    """Limits of the locked rows, by bench.figure, without stretch rows or rows of named corners."""
     rows = tomllib.loads(LIMITS.read_text())["spec"]
     table = {}
     for row in rows:
-        if row.get("stretch"):
+        if row.get("stretch") or "corners" in row:
             continue
         table.setdefault(row["figure"], []).append((row.get("min"), row.get("max"), row["name"]))
     for figure, bound in EXTRA.items():
