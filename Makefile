@@ -57,10 +57,11 @@ mismatch: netlist
 pytest:
 	python3 -m pytest -q
 
-signoff: netlist
+signoff: netlist layout
 	signoff run $(CONFIG)
+	signoff run signoff/readout_cell_layout.toml
 
-test: netlist pytest signoff
+test: netlist layout pytest signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -39,8 +39,8 @@ IBIAS = 100e-9
 OP_TOLERANCE = 0.05
 ATTRIBUTION_TOLERANCE = 0.01
 
-# mim sides in um for 1.0 pF and 1.5 pF at nominal capacitance
-CINT_SIDE = 22.2
+# mim sides in um for cint (two 14.9 um units) and 1.5 pF at nominal capacitance
+CINT_SIDE = 21.1
 CSAMPLE_SIDE = 27.2
 
 # KLU breaks .noise, so the sparse solver is forced in case the header selects KLU

@@ -34,9 +34,11 @@ xbias ibias vbs vdd vss readout_bias
 * integrator
 xa1 vref det vin ibias vbs vdd vss opamp
 xsr det vin phi_r vdd vss tgate
-* cint of two 0.5 pF units, the unit of the c1/c2 array, top plate on det
-xcint0 det vin sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
-xcint1 det vin sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
+* cint of two units in the c1/c2 array, each drawn 9 percent smaller in area
+* Drawn, each unit gains about 28 fF of plate fringe, and Cp2 and the window take
+* about 3 percent more, so full-scale units would put the typical output near 0.45 V.
+xcint0 det vin sky130_fd_pr__cap_mim_m3_1 W=14.9 L=14.9
+xcint1 det vin sky130_fd_pr__cap_mim_m3_1 W=14.9 L=14.9
 
 * reset sample
 xs4 vin vh phi_4 vdd vss tgate

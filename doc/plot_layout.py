@@ -4,7 +4,7 @@ import pya
 
 gds = globals().get("gds", "build/layout/readout_cell.gds")
 png = globals().get("png", "doc/layout.png")
-width = int(globals().get("width", "1000"))
+width = int(globals().get("width", "800"))
 lyp = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 view = pya.LayoutView()
@@ -27,4 +27,5 @@ view.zoom_fit()
 
 bbox = view.active_cellview().cell.dbbox()
 height = int(width * bbox.height() / bbox.width()) if bbox.width() > 0 else width
-view.save_image_with_options(png, width, height, 0, 2, 0, bbox, False)
+# no oversampling, so that the hatched layers keep few colours and the file stays small
+view.save_image_with_options(png, width, height, 0, 1, 0, bbox, False)

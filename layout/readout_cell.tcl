@@ -238,6 +238,30 @@ proc bbox {inst} {
     return $values
 }
 
+# poly resistor of straight segments centred on (x, y), joined alternately at the
+# bottom and the top, the first join at the bottom. returns the offset of the end
+# contacts from y.
+proc res_chain {inst x y seg n} {
+    device $inst res_high_po_0p35 $x $y w 0.35 l $seg nx $n
+    set pad [expr {($seg - 0.16) / 2.0 + 1.0775}]
+    set x0 [expr {$x - ($n - 1) * 0.83 / 2.0}]
+    for {set i 0} {$i < $n - 1} {incr i} {
+        set yj [expr {$i % 2 ? $y + $pad : $y - $pad}]
+        set xa [expr {$x0 + $i * 0.83}]
+        rect m1 [expr {$xa - 0.125}] [expr {$yj - 0.2}] [expr {$xa + 0.83 + 0.125}] [expr {$yj + 0.2}]
+    }
+    return $pad
+}
+
+# m1 from source or drain contact k to the gate bar on the given side, for a diode
+proc tiegate {g k side} {
+    set xk [sdx $g $k]
+    set yr [rowy $g]
+    set yg [gatey $g $side]
+    rect m1 [expr {$xk - 0.115}] [expr {min($yr, $yg)}] [expr {$xk + 0.115}] [expr {max($yr, $yg)}]
+    rect m1 [expr {$xk - 0.115}] [expr {$yg - 0.115}] [expr {$xk + [dict get $g pitch] / 2.0}] [expr {$yg + 0.115}]
+}
+
 # transmission gate
 
 proc draw_tgate {} {
@@ -307,6 +331,7 @@ proc draw_opamp {name args} {
         sink_w 0.5 sink_l 20 sink_n 4
         rz_l 180 rz_segments 9
         cc_w 33 cc_l 33
+        follower 0
     } $args]
     dict with par {}
     if {$pair_nf % 2} {
@@ -360,14 +385,24 @@ proc draw_opamp {name args} {
     set x7 [expr {$xrc + $hx7}]
     set xR [expr {$xrc + $hxR}]
 
+    # the miller capacitor must clear the zero via stack below it and stay under the
+    # top rail, so its size is taken from a trial copy before the rows are set
+    set ccpar [list w $cc_w l $cc_l wmax 100 lmax 100]
+    device CC cap_mim_m3_2 0 0 {*}$ccpar
+    lassign [bbox CC] cx1 cy1 cx2 cy2
+    select cell CC
+    delete
+    set cch [expr {$cy2 - $cy1}]
+
     # rows, left column from the bottom up
     set yT1 [expr {3 * $hyT + 0.6}]
     set htail [expr {$tail_rows == 2 ? $yT1 + $hyT : 2 * $hyT}]
     set yQ [expr {$htail + 0.085 + 1.5 + $dy + 0.4}]
     set left [expr {$yQ + $dy + 0.4 + 2.5 + 2 * $hyP}]
-    set right [expr {2 * $hyS + 1.5 + 2 * $hyR + 3.5 + 2 * $hy7}]
-    set ytop [grid5 [expr {max($left, $right)}]]
-    set yR [expr {2 * $hyS + 1.5 + $hyR + (($ytop - 2 * $hy7 - 3.5) - (2 * $hyS + 1.5 + 2 * $hyR)) / 2.0}]
+    set yz [expr {2 * $hyS + 1.5}]
+    set yR [expr {$yz + 1.6 + $hyR}]
+    set right [expr {$yR + $hyR + 3.5 + 2 * $hy7}]
+    set ytop [grid5 [expr {max($left, $right, $yz + 3.0 + $cch) + 0.005}]]
 
     # devices
     set gT [mos MT0 nfet_01v8 0 $hyT w $tail_w l $tail_l nf $tail_nf topc 1 botc 0 viagb 100]
@@ -377,16 +412,20 @@ proc draw_opamp {name args} {
     set gS [mos MS nfet_01v8 $xS $hyS w $sink_w l $sink_l nf 1 m $sink_n viagate 70 viagb 100]
     set nu [expr {$pair_nf / 2}]
     set quad {}
+
+    # in a follower the pair's metal1 drain strips cover only the middle third of
+    # each finger, which cuts the fringe from the input gates to stage1 by a fifth.
+    # local interconnect still runs the whole finger.
+    set drains [expr {$follower ? {viadrn 30} : {}}]
     foreach {inst ux uy side} [list \
             MA0 -$hxQ [expr {$yQ + $hyQ}] l MB0 $hxQ [expr {$yQ + $hyQ}] r \
             MB1 -$hxQ [expr {$yQ - $hyQ}] l MA1 $hxQ [expr {$yQ - $hyQ}] r] {
-        dict set quad $inst [mos $inst nfet_01v8_lvt $ux $uy w $wq l $pair_l nf $nu viag$side 100]
+        dict set quad $inst [mos $inst nfet_01v8_lvt $ux $uy w $wq l $pair_l nf $nu viag$side 100 {*}$drains]
     }
     set gP [mos MP pfet_01v8_lvt 0 [expr {$ytop - $hyP}] w [expr {double($mirror_w) / $mirror_nf}] \
         l $mirror_l nf [expr {2 * $mirror_nf}] topc 0 botc 1 viagt 100]
     set g7 [mos M7 pfet_01v8_lvt $x7 [expr {$ytop - $hy7}] w [expr {double($m7_w) / $m7_nf}] \
         l $m7_l nf $m7_nf topc 0 botc 1 viagt 100]
-    device RZ res_high_po_0p35 $xR $yR w 0.35 l $rzseg nx $rz_segments
 
     # wells: deep n-well under the pair, n-well joining it to the pmos row
     setbox [expr {-$dx}] [expr {$yQ - $dy}] $dx [expr {$yQ + $dy}]
@@ -493,6 +532,23 @@ proc draw_opamp {name args} {
     wire m3 0.4 $xinp $yb2 $xinp $ypin
     wire m3 0.4 $xinn $yb1 $xinn $ypin
 
+    # a follower's inverting input is its output, so it guards the input trunk on
+    # its open side and from below, where metal2 is free of the gate levels
+    if {$follower} {
+        set xg [expr {$xinp - 0.8}]
+        set yg [expr {$yb2 - 0.8}]
+        wire m3 0.4 $xg $ypin $xg $yg
+        wire m3 0.4 $xg $yg $xinn $yg
+        wire m3 0.4 $xinn $yg $xinn $yb1
+        foreach {ya yb} [list [expr {$yb2 + 0.5}] [expr {$yt1 - 0.5}] [expr {$yt1 + 0.5}] [expr {$ypin - 0.4}]] {
+            rect m2 [expr {$xg - 0.2}] $ya [expr {$xinn + 0.2}] $yb
+        }
+        via2 $xinn [expr {$ypin - 0.7}]
+        set xq [expr {[dict get [dict get $quad MA1] x] + 0.5}]
+        wire m2 0.4 [expr {$xg - 0.2}] [expr {$yg + 0.1}] $xq [expr {$yg + 0.1}]
+        via2 $xinn [expr {$yg + 0.05}]
+    }
+
     # mirror and second-stage pmos
     set yp [rowy $gP]
     set hwp [expr {[dict get $gP w] / 2.0}]
@@ -548,14 +604,9 @@ proc draw_opamp {name args} {
     wire m2 0.4 $x7 $y7tab $xg $y7tab
     via2 $xg $y7tab
 
-    # nulling resistor: segments joined alternately at the bottom and the top
-    set pad [expr {$hlR + 1.0775}]
+    # nulling resistor
+    set pad [res_chain RZ $xR $yR $rzseg $rz_segments]
     set x0 [expr {$xR - ($rz_segments - 1) * 0.83 / 2.0}]
-    for {set i 0} {$i < $rz_segments - 1} {incr i} {
-        set yj [expr {$i % 2 ? $yR + $pad : $yR - $pad}]
-        set xa [expr {$x0 + $i * 0.83}]
-        rect m1 [expr {$xa - 0.125}] [expr {$yj - 0.2}] [expr {$xa + 0.83 + 0.125}] [expr {$yj + 0.2}]
-    }
     set yrtab [expr {$yR + $hyR + 0.7}]
     wire m1 0.25 $x0 [expr {$yR + $pad}] $x0 $yrtab
     via1 $x0 $yrtab
@@ -578,12 +629,7 @@ proc draw_opamp {name args} {
     wire m3 0.4 $xout $ysn $xout $ypin
 
     # compensation capacitor over the amplifier, bottom plate on out
-    set ccpar [list w $cc_w l $cc_l wmax 100 lmax 100]
-    device CC cap_mim_m3_2 0 0 {*}$ccpar
-    lassign [bbox CC] cx1 cy1 cx2 cy2
-    select cell CC
-    delete
-    set ccbottom [expr {max($ytop - 0.5 - ($cy2 - $cy1), $yz + 2.5)}]
+    set ccbottom [expr {$ytop - 0.5 - $cch}]
     device CC cap_mim_m3_2 [expr {$xout + 2.0 - $cx2}] [expr {$ccbottom - $cy1}] {*}$ccpar
     lassign [bbox CC] cx1 cy1 cx2 cy2
     set ycc [expr {($cy1 + $cy2) / 2.0}]
@@ -614,12 +660,16 @@ proc draw_opamp {name args} {
 
 # capacitor array
 # c1 (a), c2 (b) and cint (c) share the centre of a 3 x 3 core whose centre unit is
-# a dummy, and sixteen dummies ring the core. both plates of a unit are taken to
-# metal5 tracks over its own row, and the tracks drop to metal4 lines in the two
-# inner column gaps. bottom plates on vss are merged on metal3 with the dummy ring.
+# a dummy, and sixteen dummies ring the core. the c1 top plates meet on a metal4
+# spine in the left column gap, which lies between shields on out over an out
+# plane, so that v2 sees little but out and v1. v1 runs down the right column gap,
+# and det, vin and vh leave on metal4 lines beside the array. plates reach metal5
+# stubs over their own row, and bottom plates on vss are merged on metal3 with the
+# ring.
 
 proc draw_array {x0 y0} {
-    set unit {w 15.65 l 15.65}
+    set side 15.65
+    set cint_side 14.9
     set colx {-42.5 -23.5 0 23.5 42.5}
     set rowy {-34.7 -17.35 0 17.35 34.7}
     set core {{c a b} {b d a} {a b c}}
@@ -628,12 +678,21 @@ proc draw_array {x0 y0} {
     set mx 8.755
     set my 8.025
     set plate_l -8.36
+    set plate_r 6.9
+    set plate_h 7.63
+    set capm_l -8.555
+    set strip_r 8.735
 
     # magic reads a via4 over the top plate contact as a break in that contact, so
-    # the top plate is reached by a via4 just outside its left edge. the bottom
-    # plate is reached over its own contact strip.
+    # the top plate is reached by a via4 just outside its edge. the bottom plate is
+    # reached over its own contact strip.
     set top_x -9.19
     set bottom_x 7.995
+
+    # dummy shorts by column and row, the ring rows alternating. the short of the
+    # ring unit left of the upper c1 unit runs on as the upper shield of that unit's
+    # stub, which puts the dummy on out.
+    set dummy_track {0,1 -4.8 0,2 -4.8 0,3 1.0 4,1 0 4,2 4.8 4,3 -4.8 2,2 4.8}
 
     for {set ci 0} {$ci < 5} {incr ci} {
         for {set ri 0} {$ri < 5} {incr ri} {
@@ -644,32 +703,35 @@ proc draw_array {x0 y0} {
             } else {
                 set role x
             }
-            device C$role${ci}$ri cap_mim_m3_1 $x $y {*}$unit
+            set w [expr {$role eq "c" ? $cint_side : $side}]
+            set inset($ci,$ri) [expr {($side - $w) / 2.0}]
+            device C$role${ci}$ri cap_mim_m3_1 $x $y w $w l $w
 
-            # dummies: top plate shorted to the bottom plate, on a track clear of
-            # the neighbours' metal5
+            # dummies: top plate shorted to the bottom plate on metal5
             if {$role in {x d}} {
-                if {$role eq "d"} {
-                    set yd [expr {$y + 4.8}]
-                } elseif {$ri in {0 4}} {
+                if {$ri in {0 4}} {
                     set yd [expr {$y + ($ci % 2 ? -1.6 : 1.6)}]
                 } else {
-                    set yd [expr {$y + [dict get {0,1 -4.8 0,2 -4.8 0,3 -4.8 4,1 0 4,2 4.8 4,3 -4.8} $ci,$ri]}]
+                    set yd [expr {$y + [dict get $dummy_track $ci,$ri]}]
                 }
                 topvia [expr {$x + $top_x}] $yd [expr {$x + $plate_l}]
                 via4 [expr {$x + $bottom_x}] $yd
                 wire m5 1.6 [expr {$x + $top_x}] $yd [expr {$x + $bottom_x}] $yd
+                set short($ci,$ri) $yd
             }
         }
     }
 
-    # vss on metal3: the dummy ring, the c2 bottom plates and the centre dummy
+    # vss on metal3: the ring, except across the left gap and around the dummies on
+    # out, and the c2 bottom plates. the ring is then in two parts, each tied down
+    # to the switch rail.
     set bridges {}
     for {set i 0} {$i < 4} {incr i} {
         lappend bridges [list $i 0 h] [list $i 4 h] [list 0 $i v] [list 4 $i v]
     }
-    lappend bridges {2 3 v} {0 2 h} {3 1 h} {1 2 h}
+    lappend bridges {2 3 v} {0 2 h} {3 1 h}
     foreach bridge $bridges {
+        if {$bridge in {{1 0 h} {2 0 h} {0 2 v} {0 3 v}}} continue
         lassign $bridge ci ri dir
         set x [expr {$x0 + [lindex $colx $ci]}]
         set y [expr {$y0 + [lindex $rowy $ri]}]
@@ -682,52 +744,287 @@ proc draw_array {x0 y0} {
         }
     }
 
-    # metal4 lines in the gaps either side of the centre column
-    set lines [dict create v2 -13.74 det -12.24 v1 9.76 vh 11.26 vin 12.76]
+    # left gap, between the unit strips on its left and the top via pads on its right
+    set gap_l [expr {$x0 + [lindex $colx 1] + $strip_r + 0.3}]
+    set gap_r [expr {$x0 + [lindex $colx 2] + $top_x - 0.59 - 0.3}]
+    set xspine [grid5 [expr {($gap_l + $gap_r) / 2.0}]]
+    set xshield_l [expr {($gap_l + $xspine - 1.0) / 2.0}]
+    set xshield_r [expr {($gap_r + $xspine + 1.0) / 2.0}]
+    set ytop [expr {$y0 + [lindex $rowy 4] + $my + 2.0}]
+    set ybot [expr {$y0 - [lindex $rowy 4] - $my - 2.0}]
 
-    # metal5 stubs: row, column, net, plate, track
-    set stubs {
-        3 1 v2 top 1.6    3 1 v1 bottom -4.8   3 2 vh top 1.6
-        3 3 det top -1.6  3 3 vin bottom 4.8
-        2 1 vh top 1.6    2 3 v2 top -4.8      2 3 v1 bottom -1.6
-        1 1 det top -1.6  1 1 vin bottom -4.8  1 2 v2 top 1.6
-        1 2 v1 bottom -1.6 1 3 vh top 1.6
+    # metal4 lines: net, where, x, and whether they run out at the top and the bottom
+    set lines {
+        v1 gap 9.76 0 1      det gap 12.76 1 0
+        vin left -53.5 1 0   det left -55.0 1 0    vh left -58.0 1 1
+        vin right 53.5 1 1   vh right 55.0 1 1
     }
-    foreach {ri ci net plate track} $stubs {
+    foreach {net where x up down} $lines {
+        set xline($net,$where) [expr {$x0 + $x}]
+    }
+
+    # stubs: row, column, net, plate, track, line. v2 reaches the spine on metal5
+    # between two shields, or straight along metal4 from a plate beside it. vh
+    # leaves the c2 unit under the top row from its top edge.
+    set stubs {
+        3 1 v2 top -2.2 spine    3 1 v1 bottom 4.2 gap     3 2 vh edge 8.47 right
+        3 3 det top -1.6 gap     3 3 vin bottom 1.6 right
+        2 1 vh top 1.6 left      2 3 v2 top -4.8 spine     2 3 v1 bottom 1.6 gap
+        1 1 det top 1.6 left     1 1 vin bottom 4.8 left   1 2 v2 top 4.8 join
+        1 2 v1 bottom -1.6 gap   1 3 vh top -4.8 right
+    }
+    set joins {}
+    foreach {ri ci net plate track where} $stubs {
         set x [expr {$x0 + [lindex $colx $ci]}]
         set y [expr {$y0 + [lindex $rowy $ri] + $track}]
-        set xl [expr {$x0 + [dict get $lines $net]}]
+        set d $inset($ci,$ri)
+        if {$where eq "join"} {
+            rect m4 [expr {$xspine + 0.6}] [expr {$y - 0.59}] [expr {$x + $plate_l + $d + 0.05}] [expr {$y + 0.59}]
+            lappend joins $y
+            dict lappend reach $net,$where $y
+            continue
+        }
         if {$plate eq "bottom"} {
-            set xa [expr {$x + $bottom_x}]
+            set xa [expr {$x + $bottom_x - $d}]
             via4 $xa $y
+        } elseif {$plate eq "edge"} {
+            set xa $x
+            via4 $xa $y
+            rect m4 [expr {$xa - 0.59}] [expr {$y0 + [lindex $rowy $ri] + $plate_h - 0.05}] [expr {$xa + 0.59}] $y
         } else {
-            set xa [expr {$x + $top_x}]
-            topvia $xa $y [expr {$x + $plate_l}]
+            set xa [expr {$x + $top_x + $d}]
+            topvia $xa $y [expr {$x + $plate_l + $d}]
+        }
+        if {$where eq "spine"} {
+            set xl $xspine
+            set xs [expr {$xa < $xspine ? $xshield_l : $xshield_r}]
+            foreach side {-3.2 3.2} {
+                set ysh [expr {$y + $side}]
+                via4 $xs $ysh
+                wire m5 1.6 $xa $ysh $xs $ysh
+                lappend shields($xs) $ysh
+            }
+            if {$xa < $xspine} {
+                set yc [expr {$y + 3.2}]
+                rect m5 [expr {$x0 + [lindex $colx 0] + $bottom_x}] [expr {$yc - 0.8}] $xa [expr {$yc + 0.8}]
+            }
+        } else {
+            set xl $xline($net,$where)
         }
         via4 $xl $y
         wire m5 1.6 $xa $y $xl $y
-        dict lappend reach $net $y
+        dict lappend reach $net,$where $y
     }
 
-    # lines run out of the array: det up, v2, v1 and vh down, vin both ways
-    set ytop [expr {$y0 + [lindex $rowy 4] + $my + 2.0}]
-    set ybot [expr {$y0 - [lindex $rowy 4] - $my - 2.0}]
-    foreach net {v2 det v1 vh vin} {
-        set ys [dict get $reach $net]
-        set ya [tcl::mathfunc::min {*}$ys]
-        set yb [tcl::mathfunc::max {*}$ys]
-        if {$net in {det vin}} {set yb $ytop}
-        if {$net ne "det"} {set ya $ybot}
-        set xl [expr {$x0 + [dict get $lines $net]}]
-        wire m4 1.2 $xl $ya $xl $yb
+    # spine, from the upper c1 stub out of the array, between its shields and over
+    # the out plane. the right shield stops short of the c2 plate above the centre
+    # dummy, and the plane is kept narrow, since out steps with v2.
+    set yspine [expr {[tcl::mathfunc::max {*}[dict get $reach v2,spine]] + 0.59}]
+    rect m4 [expr {$xspine - 0.6}] $yspine [expr {$xspine + 0.6}] $ybot
+    set yshield_r [expr {$y0 + [lindex $rowy 3] - $plate_h - 1.0}]
+    set yshield_l $yshield_r
+    if {[info exists shields($xshield_l)]} {
+        set yshield_l [expr {[tcl::mathfunc::max {*}$shields($xshield_l)] + 0.65}]
     }
-    return [dict create lines $lines ytop $ytop ybot $ybot]
+    rect m4 $gap_l $ybot [expr {$xspine - 1.0}] $yshield_l
+    set ya $ybot
+    foreach y [lsort -real $joins] {
+        rect m4 [expr {$xspine + 1.0}] $ya $gap_r [expr {$y - 0.99}]
+        set ya [expr {$y + 0.99}]
+    }
+    rect m4 [expr {$xspine + 1.0}] $ya $gap_r $yshield_r
+    set xplane_l [expr {$xspine - 1.9}]
+    set xplane_r [expr {$xspine + 1.9}]
+    rect m3 $xplane_l $ybot $xplane_r $yshield_r
+    rect m3 $xplane_l $yshield_r [expr {$xspine + 0.8}] $yshield_l
+    for {set y [expr {$ybot + 0.6}]} {$y < $yshield_l - 0.6} {set y [expr {$y + 6.0}]} {
+        via3 $xshield_l $y
+        if {[tcl::mathfunc::min {*}[lmap j $joins {expr {abs($y - $j)}}]] > 1.2 && $y < $yshield_r - 0.6} {
+            via3 $xshield_r $y
+        }
+    }
+
+    # dummies on out onto the right shield and the plane
+    foreach {ci ri} {2 2 2 0} {
+        set x [expr {$x0 + [lindex $colx $ci]}]
+        set y [expr {$y0 + [lindex $rowy $ri]}]
+        rect m4 $gap_r [expr {$short($ci,$ri) - 0.59}] [expr {$x + $top_x}] [expr {$short($ci,$ri) + 0.59}]
+        rect m3 $xplane_r [expr {$y - $my + 1.0}] [expr {$x - $mx}] [expr {$y + $my - 1.0}]
+    }
+
+    # out line in the row gap over the upper c1 unit, where the ring is on vss,
+    # taken up from the upper shield of its stub
+    if {[info exists shields($xshield_l)]} {
+        set x [expr {$x0 + [lindex $colx 1]}]
+        set y [expr {$y0 + ([lindex $rowy 3] + [lindex $rowy 4]) / 2.0}]
+        set xc [expr {$x + $plate_l + 1.5}]
+        wire m4 0.8 [expr {$x + $plate_l}] $y [expr {$x + $plate_r}] $y
+        via4 $xc $y
+        wire m5 1.6 $xc [tcl::mathfunc::max {*}$shields($xshield_l)] $xc $y
+    }
+
+    # out beside the c1 unit right of the centre dummy: a line in the right gap, met
+    # by the shields of its stub, and the dummy's bottom plate drawn on under it.
+    # the plate stops 1.35 um short of the c1 cap, as capm.11 requires.
+    set xa [expr {$xline(v1,gap) + 0.9}]
+    set xb [expr {$x0 + [lindex $colx 3] + $top_x - 0.59 - 0.3}]
+    set ys $shields($xshield_r)
+    rect m4 $xa [expr {[tcl::mathfunc::min {*}$ys] - 0.59}] $xb [expr {$y0 + $plate_h - 0.6}]
+    foreach y $ys {
+        via4 [expr {($xa + $xb) / 2.0}] $y
+    }
+    rect m3 [expr {$x0 + $mx}] [expr {$y0 - $my + 1.0}] [expr {$x0 + [lindex $colx 3] + $capm_l - 1.35}] [expr {$y0 + $my - 1.0}]
+
+    foreach {net where x up down} $lines {
+        set ys [dict get $reach $net,$where]
+        set ya [expr {$down ? $ybot : [tcl::mathfunc::min {*}$ys]}]
+        set yb [expr {$up ? $ytop : [tcl::mathfunc::max {*}$ys]}]
+        wire m4 1.2 $xline($net,$where) $ya $xline($net,$where) $yb
+        dict set out $net,$where $xline($net,$where)
+    }
+    return [dict create lines $out spine $xspine gap [list $gap_l $gap_r] ytop $ytop ybot $ybot]
 }
 
 # via4 left of a top plate, tied to the plate edge by a metal4 tab
 proc topvia {x y plate} {
     via4 $x $y
     rect m4 [expr {$x + 0.59}] [expr {$y - 0.59}] [expr {$plate + 0.05}] [expr {$y + 0.59}]
+}
+
+# bias block
+# a row of transistors hangs under the vdd rail, the five mim units sit above it
+# with their bottom plates on vss, and the filter runs under them. span is the
+# height of the vss rail over the vdd rail, as in the flipped integrator beside it.
+
+proc draw_bias {span} {
+    newcell readout_bias
+    set unit {w 15.65 l 15.65}
+    set width 44.5
+    set colx [list [expr {$width - 27.755}] [expr {$width - 8.755}]]
+    set rowy {8.325 25.675 43.025}
+    set mx 8.755
+    set my 8.025
+    if {$span < [lindex $rowy 2] || $span > [lindex $rowy 2] + $my - 0.3} {
+        error "readout_bias: the vss rail at $span misses the top row of units"
+    }
+
+    # transistors: the tail copy pair and the sink diode on a vss rail, the pmos
+    # mirror under the vdd rail
+    set yvss -5.06
+    set szN [mos_size nfet_01v8 w 3 l 4 nf 2 topc 1 botc 0]
+    set szP [mos_size pfet_01v8_lvt w 2 l 4 nf 2 topc 0 botc 1]
+    set szS [mos_size nfet_01v8 w 0.5 l 20 nf 1 topc 1 botc 0]
+    set xN [expr {0.5 + [dict get $szN hx]}]
+    set xP [expr {$xN + [dict get $szN hx] + 1.5 + [dict get $szP hx]}]
+    set xS [expr {$xP + [dict get $szP hx] + 1.5 + [dict get $szS hx]}]
+    set gN [mos MN nfet_01v8 $xN [expr {$yvss + [dict get $szN hy]}] w 3 l 4 nf 2 topc 1 botc 0 viagb 100]
+    set gP [mos MP pfet_01v8_lvt $xP [expr {-[dict get $szP hy]}] w 2 l 4 nf 2 topc 0 botc 1 viagt 100]
+    set gS [mos MS nfet_01v8 $xS [expr {$yvss + [dict get $szS hy]}] w 0.5 l 20 nf 1 topc 1 botc 0 viagb 100]
+    set xright [expr {$xS + [dict get $szS hx]}]
+    rect m1 0 -0.24 $width 0.24
+    rect m1 0.26 [expr {$yvss - 0.24}] [expr {$xright + 0.24}] [expr {$yvss + 0.24}]
+
+    # sources to their rails, diodes to their gates
+    set yn [rowy $gN]
+    set yp [rowy $gP]
+    set ys [rowy $gS]
+    rect m1 [expr {[sdx $gN 1] - 0.115}] $yvss [expr {[sdx $gN 1] + 0.115}] $yn
+    rect m1 [expr {[sdx $gS 1] - 0.115}] $yvss [expr {[sdx $gS 1] + 0.115}] $ys
+    rect m1 [expr {[sdx $gP 1] - 0.115}] $yp [expr {[sdx $gP 1] + 0.115}] 0
+    gatebar $gN 1
+    gatebar $gP -1
+    gatebar $gS 1
+    tiegate $gN 0 1
+    tiegate $gP 0 -1
+    tiegate $gS 0 1
+
+    # mirror: copy drain to the pmos diode
+    set xa [sdx $gN 2]
+    set xb [sdx $gP 0]
+    via1 $xa $yn
+    via1 $xb $yp
+    wire m2 0.4 $xa $yn $xb $yn
+    wire m2 0.4 $xb $yn $xb $yp
+
+    # filter under the units, its first end on vbs and its last on sink
+    set seg 40.0
+    set nseg 25
+    set hxR [expr {(($nseg - 1) * 0.83 + 1.48) / 2.0}]
+    set xR [expr {[lindex $colx 0] - $mx + 1.0 + $hxR}]
+    set yR 25.0
+    set pad [res_chain RF $xR $yR $seg $nseg]
+    set x0 [expr {$xR - ($nseg - 1) * 0.83 / 2.0}]
+    set xz [expr {$x0 + ($nseg - 1) * 0.83}]
+
+    # sink: pmos copy drain, sink diode and the filter
+    set xc [sdx $gP 2]
+    set xd [sdx $gS 0]
+    via1 $xc $yp
+    via1 $xd $ys
+    via1 $xz [expr {$yR - $pad}]
+    wire m2 0.4 $xc $yp $xz $yp
+    wire m2 0.4 $xd $ys $xd $yp
+    wire m2 0.4 $xz $yp $xz [expr {$yR - $pad}]
+
+    # units: three on vbs in the first column, ibias and one more on vbs in the
+    # second, whose top slot stays empty. bottom plates are bridged on metal3.
+    set xtop -9.19
+    set plate_l -8.36
+    foreach {ci ri} {0 0  0 1  0 2  1 0  1 1} {
+        set x [lindex $colx $ci]
+        set y [lindex $rowy $ri]
+        device CB$ci$ri cap_mim_m3_1 $x $y {*}$unit
+        topvia [expr {$x + $xtop}] $y [expr {$x + $plate_l}]
+        if {$ri < 2 - $ci} {
+            rect m3 [expr {$x - $mx}] [expr {$y + $my}] [expr {$x + $mx}] [expr {[lindex $rowy [expr {$ri + 1}]] - $my}]
+        }
+    }
+    foreach y $rowy {
+        rect m3 [expr {[lindex $colx 0] + $mx}] [expr {$y - $my}] [expr {[lindex $colx 1] - $mx}] [expr {$y + $my}]
+    }
+
+    # vbs on metal5: a trunk left of the first column, tracks to the second
+    set xv [expr {[lindex $colx 0] + $xtop}]
+    set yfirst [expr {$yR + $pad}]
+    set xstack [expr {$xv - 2.05}]
+    set ypin [expr {[lindex $rowy 2] + $my + 1.5}]
+    wire m1 0.3 $x0 $yfirst $xstack $yfirst
+    stack $xstack $yfirst m1 m5
+    wire m5 1.6 $xstack $yfirst $xv $yfirst
+    wire m5 1.6 $xv [lindex $rowy 0] $xv $ypin
+    set y1 [lindex $rowy 1]
+    wire m5 1.6 $xv $y1 [expr {[lindex $colx 1] + $xtop}] $y1
+    stack $xv $ypin m3 m5
+
+    # ibias: the bottom unit of the second column, down to the tail copy pair
+    set y0 [lindex $rowy 0]
+    set xib [expr {$width + 1.0}]
+    set yib [expr {$yvss - 1.0}]
+    wire m5 1.6 [expr {[lindex $colx 1] + $xtop}] $y0 $xib $y0
+    stack $xib $y0 m2 m5
+    set xk [sdx $gN 0]
+    via1 $xk $yn
+    wire m2 0.4 $xk $yn $xk $yib
+    wire m2 0.4 $xk $yib $xib $yib
+    wire m2 0.4 $xib $yib $xib $y0
+
+    # vss: transistor rail up to the first unit, units down to the top rail in the
+    # column gap
+    set xt 2.8
+    set yt [expr {$y0 - $my + 2.4}]
+    via1 $xt $yvss
+    wire m2 0.4 $xt $yvss $xt $yt
+    via2 $xt $yt
+    rect m3 [expr {$xt - 0.3}] [expr {$yt - 0.3}] [expr {[lindex $colx 0] - $mx}] [expr {$yt + 0.3}]
+    set xgap [expr {([lindex $colx 0] + [lindex $colx 1]) / 2.0}]
+    rect m1 0 [expr {$span - 0.24}] [expr {$xgap + 0.3}] [expr {$span + 0.24}]
+    rect m1 [expr {$xgap - 0.3}] [expr {$span - 1.2}] [expr {$xgap + 0.3}] $span
+    stack $xgap [expr {$span - 1.0}] m1 m3
+
+    pin ibias m2 [expr {$xib - 0.25}] [expr {$y0 - 0.25}] [expr {$xib + 0.25}] [expr {$y0 + 0.25}] 1
+    pin vbs m3 [expr {$xv - 0.25}] [expr {$ypin - 0.25}] [expr {$xv + 0.25}] [expr {$ypin + 0.25}] 2
+    pin vdd m1 0 -0.24 $width 0.24 3
+    pin vss m1 0 [expr {$span - 0.24}] [expr {$xgap + 0.3}] [expr {$span + 0.24}] 4
 }
 
 # top cell
@@ -751,32 +1048,31 @@ proc draw_top {} {
     set bus [extent opamp_bus]
     newcell readout_cell
     set arr [draw_array 0 0]
-    set lines [dict get $arr lines]
-    foreach net {v2 det v1 vh vin} {
-        set line($net) [dict get $lines $net]
-    }
+    set line [dict get $arr lines]
+    set xspine [dict get $arr spine]
     set ylow [dict get $arr ybot]
     set yhigh [dict get $arr ytop]
 
-    # buffers below the array, the integrator above it upside down. the free area
-    # right of the integrator (x 25 to 72 um, y 45 to 110 um) is kept for the bias
-    # block, with ibias and vbs passing above it and down its right side.
+    # buffers below the array with the input of a3 under the spine, the integrator
+    # above it upside down with the bias block on its right. ibias and vbs pass
+    # above both and down the right side.
     set ypins -62.0
     set ypin [lindex $pins(opamp,inp) 4]
     set ypinbus [lindex $pins(opamp_bus,inp) 4]
     set xinp [lindex [pinxy opamp inp 0 0] 0]
     set xinn [lindex [pinxy opamp inn 0 0] 0]
-    set x3 [expr {$line(v2) - $xinp}]
+    set xdet -12.24
+    set x3 [expr {$xspine - $xinp}]
     set x4 [expr {$x3 + [lindex $bus 0] - 3.0 - [lindex $op 2]}]
-    set x2 [expr {$x3 + [lindex $bus 2] + 3.0 - [lindex $op 0]}]
-    set x1 [expr {$line(det) - $xinn}]
+    set x2 [expr {$x3 + [lindex $bus 2] + 1.6 - [lindex $op 0]}]
+    set x1 [expr {$xdet - $xinn}]
     set ys -53.0
     set place_list [list \
         xa4 opamp $x4 [expr {$ypins - $ypin}] 0 \
         xa3 opamp_bus $x3 [expr {$ypins - $ypinbus}] 0 \
         xa2 opamp $x2 [expr {$ypins - $ypin}] 0 \
         xa1 opamp $x1 [expr {-$ypins + $ypin}] v \
-        xs2 tgate -18.0 $ys 0 \
+        xs2 tgate [expr {$xspine + 0.27}] $ys 0 \
         xs3 tgate 1.0 $ys 0 \
         xs1 tgate 6.0 $ys 0 \
         xs4 tgate 16.5 $ys 0 \
@@ -803,122 +1099,187 @@ proc draw_top {} {
         lassign $at($inst) cell x y
         set sa($inst) [list [expr {$x + 0.27}] [expr {$y + 0.6}]]
         set sb($inst) [list [expr {$x - 0.27}] [expr {$y + 1.8}]]
-        stack {*}$sa($inst) m1 m3
+        stack {*}$sa($inst) m1 [expr {$inst eq "xs2" ? "m2" : "m3"}]
         stack {*}$sb($inst) m1 m3
     }
 
-    # v2: array line straight down to the input of a3, and s2
-    set yv2 [lindex $p(xa3,inp) 1]
-    wire m4 1.2 $line(v2) $ylow $line(v2) $yv2
-    via3 $line(v2) $yv2
+    # v2: the spine on down to s2, then on metal3 into a3 between its inverting
+    # input and the guard beside its input trunk, all under the out plane
+    lassign [dict get $arr gap] gap_l gap_r
     lassign $sb(xs2) bx by
-    path3 $bx $by $line(v2) $by
-    via3 $line(v2) $by
+    lassign $p(xa3,inp) ix iy
+    lassign $p(xa3,inn) nx ny
+    set yout -60.5
+    set ya3 [expr {$iy + 0.5}]
+    rect m4 [expr {$xspine - 0.6}] $ylow [expr {$xspine + 0.6}] [expr {$by - 0.16}]
+    via3 $bx $by
+    rect m4 $gap_l [expr {$by - 0.6}] $gap_r $ya3
+    rect m4 $gap_l $ylow [expr {$xspine - 1.0}] [expr {$by - 0.6}]
+    rect m4 [expr {$xspine + 1.0}] $ylow $gap_r [expr {$by - 0.6}]
+    rect m3 [expr {$xspine - 1.9}] $ylow [expr {$xspine + 1.9}] [expr {$by + 0.65}]
+    foreach x [list [expr {($gap_l + $xspine - 1.0) / 2.0}] [expr {($gap_r + $xspine + 1.0) / 2.0}]] {
+        via3 $x [expr {$ylow - 0.6}]
+        via3 $x [expr {$by + 1.2}]
+    }
+    wire m3 0.4 $bx $by $ix $iy
+    foreach x [list [expr {2 * $ix - $nx}] $nx] {
+        wire m3 0.4 $x $iy $x $by
+    }
+    foreach y [list [expr {$by - 3.0}] [expr {$by - 6.0}] [expr {$by - 8.5}]] {
+        via3 $nx $y
+    }
 
-    # a4o: s2, a4 output and inverting input
+    # a4o: s2 on metal2 under v2, a4 output and inverting input
     lassign $sa(xs2) ax ay
     lassign $p(xa4,out) ox oy
     lassign $p(xa4,inn) nx ny
-    path3 $ax $ay $ax -57.0 $ox -57.0 $ox $oy
-    path3 $nx $ny $nx -60.5 $ox -60.5
+    wire m2 0.4 $ax $ay $ox $ay
+    via2 $ox $ay
+    path3 $ox $ay $ox $oy
+    path3 $nx $ny $nx $yout $ox $yout
 
-    # vh: to s4 and across to the input of a4
-    wire m4 1.2 $line(vh) $ylow $line(vh) -47.0
-    via3 $line(vh) -47.0
+    # vh: the left line down to a4, the right one to s4
+    set yvh -47.0
+    set xvhl [dict get $line vh,left]
+    set xvhr [dict get $line vh,right]
+    foreach x [list $xvhl $xvhr] {
+        wire m4 1.2 $x $ylow $x $yvh
+        via3 $x $yvh
+    }
     lassign $p(xa4,inp) ix iy
-    path3 $line(vh) -47.0 $ix -47.0 $ix $iy
+    path3 $xvhl $yvh $ix $yvh $ix $iy
     lassign $sb(xs4) bx by
-    path3 $line(vh) -47.0 $bx -47.0 $bx $by
+    path3 $xvhr $yvh $bx $yvh $bx $by
 
-    # vin below: s4 and the input of a2
+    # vin below: the right line across to a column beside v1, then to s4 and a2
+    set xvin [expr {[dict get $line v1,gap] + 3.0}]
+    set xvinr [dict get $line vin,right]
+    set yvin -49.5
     lassign $sa(xs4) ax ay
-    path3 $ax $ay $line(vin) $ay
-    via3 $line(vin) $ay
-    wire m4 1.2 $line(vin) $ylow $line(vin) -58.0
-    via3 $line(vin) -58.0
+    wire m4 1.2 $xvinr $ylow $xvinr $yvin
+    wire m4 1.2 $xvinr $yvin $xvin $yvin
+    wire m4 1.2 $xvin $yvin $xvin -58.0
+    path3 $ax $ay $xvin $ay
+    via3 $xvin $ay
+    via3 $xvin -58.0
     lassign $p(xa2,inp) ix iy
-    path3 $line(vin) -58.0 $ix -58.0 $ix $iy
+    path3 $xvin -58.0 $ix -58.0 $ix $iy
 
     # v1: s3 and s1 on one run to the array line
+    set xv1 [dict get $line v1,gap]
     lassign $sb(xs3) bx by
-    path3 $bx $by $line(v1) $by
-    wire m4 1.2 $line(v1) $ylow $line(v1) $by
-    via3 $line(v1) $by
+    path3 $bx $by $xv1 $by
+    wire m4 1.2 $xv1 $ylow $xv1 $by
+    via3 $xv1 $by
 
     # a2o: s1, a2 output and inverting input
     lassign $sa(xs1) ax ay
     lassign $p(xa2,out) ox oy
     lassign $p(xa2,inn) nx ny
     set xturn [expr {$nx + 0.8}]
-    path3 $ax $ay $ax -56.0 $xturn -56.0 $xturn -60.5
-    path3 $nx $ny $nx -60.5 $ox -60.5 $ox $oy
+    path3 $ax $ay $ax -56.0 $xturn -56.0 $xturn $yout
+    path3 $nx $ny $nx $yout $ox $yout $ox $oy
 
     # out: a3 output and inverting input
     lassign $p(xa3,out) ox oy
     lassign $p(xa3,inn) nx ny
-    path3 $nx $ny $nx -60.5 $ox -60.5 $ox $oy
+    path3 $nx $ny $nx $yout $ox $yout $ox $oy
 
-    # det and vin above: the integrator and sr. det turns to metal3 short of the
-    # integrator, to stay clear of its miller capacitor.
+    # vh above: the two halves meet on a run over the array
+    set yvhh 45.3
+    foreach x [list $xvhl $xvhr] {
+        wire m4 1.2 $x $yhigh $x $yvhh
+        via3 $x $yvhh
+    }
+    wire m3 0.4 $xvhl $yvhh $xvhr $yvhh
+
+    # det above: both lines onto one run, then up to the integrator and sr. det
+    # turns to metal3 short of the integrator, to stay clear of its miller capacitor.
+    set ydet 47.9
+    set xdetl [dict get $line det,left]
+    set xdetr [dict get $line det,gap]
+    foreach x [list $xdetl $xdetr] {
+        wire m4 1.2 $x $yhigh $x $ydet
+        via3 $x $ydet
+    }
+    wire m3 0.4 $xdetl $ydet $xdetr $ydet
     lassign $p(xa1,inn) nx ny
     set yturn [expr {$ny - 1.7}]
-    wire m4 1.2 $line(det) $yhigh $line(det) $yturn
-    via3 $line(det) $yturn
-    path3 $line(det) $yturn $line(det) $ny
+    via3 $xdet $ydet
+    wire m4 1.2 $xdet $ydet $xdet $yturn
+    via3 $xdet $yturn
+    path3 $xdet $yturn $xdet $ny
     lassign $sb(xsr) bx by
-    path3 $bx $by $line(det) $by
-    via3 $line(det) $by
-    lassign $p(xa1,out) ox oy
-    wire m4 1.2 $line(vin) $yhigh $line(vin) 55.0
-    via3 $line(vin) 55.0
-    path3 $line(vin) 55.0 $ox 55.0 $ox $oy
-    lassign $sa(xsr) ax ay
-    path3 $ax $ay $line(vin) $ay
-    via3 $line(vin) $ay
+    path3 $bx $by $xdet $by
+    via3 $xdet $by
 
-    # supplies: switch rails along their row, one metal1 line over the buffers' top
-    # rails, metal2 down the left side from the integrator and sr
+    # vin above: both lines onto one run under the integrator, its output and sr
+    set yvinh 55.0
+    set xvinl [dict get $line vin,left]
+    foreach x [list $xvinl $xvinr] {
+        wire m4 1.2 $x $yhigh $x $yvinh
+        via3 $x $yvinh
+    }
+    wire m3 0.4 $xvinl $yvinh $xvinr $yvinh
+    lassign $p(xa1,out) ox oy
+    path3 $ox $yvinh $ox $oy
+    lassign $sa(xsr) ax ay
+    path3 $ax $ay [expr {$ax + 1.7}] $ay [expr {$ax + 1.7}] $yvinh
+
+    # supplies: switch rails along their row and one metal1 line over the buffers'
+    # top rails, all out to metal2 down the left side
     set xvdd -64.0
     set xvss -63.0
-    set xtvdd -21.5
-    set xtvss -22.2
-    set ybus -121.5
     foreach net {vdd vss} {
         lassign $rail(xs2,$net) x1 y1 x2 y2
         lassign $rail(xs4,$net) x3 y3 x4 y4
-        rect m1 [expr {($net eq "vdd" ? $xtvdd : $xtvss) - 0.3}] $y1 $x4 $y2
+        rect m1 [expr {($net eq "vdd" ? $xvdd : $xvss) - 0.3}] $y1 $x4 $y2
         set yrow($net) [expr {($y1 + $y2) / 2.0}]
     }
     lassign $rail(xa2,vdd) x1 y1 x2 y2
     set yvdd [expr {($y1 + $y2) / 2.0}]
     rect m1 [expr {$xvdd - 0.3}] $y1 $x2 $y2
-    via1 $xtvdd $yrow(vdd)
-    via1 $xtvdd $yvdd
-    wire m2 0.4 $xtvdd $yrow(vdd) $xtvdd $yvdd
-    via1 $xtvss $yrow(vss)
-    via1 $xtvss $ybus
-    wire m2 0.4 $xtvss $yrow(vss) $xtvss $ybus
+    via1 $xvdd $yrow(vdd)
+    via1 $xvss $yrow(vss)
 
-    # vss line under the buffers, joined to each buffer's bottom rail
-    rect m1 [expr {$xvss - 0.3}] [expr {$ybus - 0.24}] 71.0 [expr {$ybus + 0.24}]
-    foreach inst {xa4 xa3 xa2} {
+    # vss line under the buffers on the bottom rail of a3, joined to the others
+    lassign $rail(xa3,vss) x1 y1 x2 y2
+    set ybus [expr {($y1 + $y2) / 2.0}]
+    lassign $rail(xa2,vss) x1 y1 x2 y2
+    rect m1 [expr {$xvss - 0.3}] [expr {$ybus - 0.24}] $x2 [expr {$ybus + 0.24}]
+    foreach inst {xa4 xa2} {
         lassign $rail($inst,vss) x1 y1 x2 y2
         rect m1 $x1 $ybus [expr {$x1 + 0.48}] $y2
     }
 
-    # array dummy ring to the switch vss rail
-    set xr $xtvss
+    # the ring on vss to the switch vss rail, its left part from under the first
+    # ring unit, its right part down metal2 from the unit right of the out dummy
+    set xr -22.2
     rect m3 -32.255 [expr {$ylow + 0.7}] -14.745 [expr {$ylow + 2.0}]
     via3 $xr [expr {$ylow + 1.1}]
     wire m4 1.2 $xr [expr {$ylow + 1.1}] $xr $yrow(vss)
     stack $xr $yrow(vss) m1 m4
+    set xt 21.0
+    lassign $rail(xs4,vss) x1 y1 x2 y2
+    rect m1 $x2 $y1 [expr {$xt + 0.5}] $y2
+    rect m3 [expr {$xt - 0.3}] [expr {$ylow + 1.0}] [expr {$xt + 0.3}] [expr {$ylow + 2.1}]
+    via2 $xt [expr {$ylow + 1.3}]
+    via1 $xt $yrow(vss)
+    wire m2 0.4 $xt [expr {$ylow + 1.3}] $xt $yrow(vss)
 
-    # integrator and sr supplies down the left side
+    # bias block right of the integrator on its rails, its ibias tap 1 um short of
+    # the vbs line down the right side
+    set xrvbs 73.0
+    set xrib 74.0
     lassign $rail(xa1,vdd) x1 y1 x2 y2
-    rect m1 [expr {$xvdd - 0.3}] $y1 $x2 $y2
     set ya1vdd [expr {($y1 + $y2) / 2.0}]
+    set xbias [expr {$xrvbs - 1.0 - [lindex [pinxy readout_bias ibias 0 0] 0]}]
+    place xbias readout_bias $xbias $ya1vdd
+
+    # integrator, bias and sr supplies down the left side
+    rect m1 [expr {$xvdd - 0.3}] $y1 [expr {$xbias + 0.5}] $y2
     lassign $rail(xa1,vss) x1 y1 x2 y2
-    rect m1 [expr {$xvss - 0.3}] $y1 $x2 $y2
+    rect m1 [expr {$xvss - 0.3}] $y1 [expr {$xbias + 0.5}] $y2
     set ya1vss [expr {($y1 + $y2) / 2.0}]
     foreach net {vdd vss} {
         lassign $rail(xsr,$net) x1 y1 x2 y2
@@ -933,14 +1294,14 @@ proc draw_top {} {
     }
 
     # ibias and vbs: over the integrator, down the right side, under the buffers
-    set xrvbs 73.0
-    set xrib 74.0
-    set ybvbs -123.5
-    set ybib -124.5
+    set ybvbs [expr {[lindex $p(xa3,vb) 1] - 1.2}]
+    set ybib [expr {$ybvbs - 1.0}]
     lassign $p(xa1,vb) bx by
-    path3 $bx $by $bx 112.5 $xrib 112.5 $xrib $ybib
+    set ytib [expr {$by + 2.0}]
+    set ytvbs [expr {$by + 1.0}]
+    path3 $bx $by $bx $ytib $xrib $ytib $xrib $ybib
     lassign $p(xa1,vbs) sx sy
-    path3 $sx $sy $sx 111.5 $xrvbs 111.5 $xrvbs $ybvbs
+    path3 $sx $sy $sx $ytvbs $xrvbs $ytvbs $xrvbs $ybvbs
     via2 $xrvbs $ybvbs
     foreach inst {xa4 xa3 xa2} {
         lassign $p($inst,vb) bx by
@@ -952,6 +1313,13 @@ proc draw_top {} {
     wire m3 0.4 [lindex $p(xa4,vb) 0] $ybib $xrib $ybib
     wire m2 0.4 [lindex $p(xa4,vbs) 0] $ybvbs $xrvbs $ybvbs
 
+    # bias block onto both lines
+    lassign [pinxy readout_bias vbs $xbias $ya1vdd] vx vy
+    path3 $vx $vy $vx $ytvbs
+    lassign [pinxy readout_bias ibias $xbias $ya1vdd] ix iy
+    wire m2 0.4 $ix $iy $xrib $iy
+    via2 $xrib $iy
+
     # ports on the leaf pins
     set order 1
     foreach {name inst leafpin} {
@@ -960,8 +1328,8 @@ proc draw_top {} {
         out xa3 out
     } {
         if {$name eq "det"} {
-            set yt [expr {$yhigh + 2.0}]
-            pin det m4 [expr {$line(det) - 0.6}] [expr {$yt - 1.2}] [expr {$line(det) + 0.6}] $yt $order
+            set yt [expr {$ydet + 1.5}]
+            pin det m4 [expr {$xdet - 0.6}] [expr {$yt - 1.2}] [expr {$xdet + 0.6}] $yt $order
         } elseif {$name eq "vl"} {
             lassign $sa(xs3) ax ay
             pin vl m3 [expr {$ax - 0.3}] [expr {$ay - 0.3}] [expr {$ax + 0.3}] [expr {$ay + 0.3}] $order
@@ -979,8 +1347,10 @@ draw_opamp opamp mirror_w 16 mirror_l 2 mirror_nf 2 tail_n 3 m7_w 32 m7_nf 8 \
     sink_n 4 rz_l 140 rz_segments 7 cc_w 38.5 cc_l 38.5
 writegds opamp
 draw_opamp opamp_bus mirror_w 6 mirror_l 4 mirror_nf 1 tail_n 8 tail_rows 2 m7_w 16 m7_nf 4 \
-    sink_n 12 rz_l 54 rz_segments 3 cc_w 36 cc_l 36
+    sink_n 12 rz_l 54 rz_segments 3 cc_w 36 cc_l 36 follower 1
 writegds opamp_bus
+draw_bias [expr {[lindex $pins(opamp,vdd) 2] - [lindex $pins(opamp,vss) 2]}]
+writegds readout_bias
 
 draw_top
 writegds readout_cell
