@@ -93,3 +93,18 @@ v2 above the supply at the start of the sample phase
 ----------------------------------------------------
 
 With phi_1 and phi_2 rising together, S1 lifted v1 from VL to vin while v2 floated, and v2 reached 1.57 V at ss_cold. The phases now run phi_3 down, phi_2 up and phi_1 up, 0.5 us apart, so A4 holds v2 when S1 closes. A4 can only sink its 400 nA of sink current, so it pulls v2 back at about 0.3 V/us, and the frame bench still prints v2_peak_v of 1.52 to 1.63 V over the corners (the aim was vref plus 0.1 V). A3 leaves its input range for up to 5 us and the bus goes high, but both recover more than 10 us before S3 closes, and no readout row moves. The aim stays open in the review table.
+
+Full-scale output low once drawn
+--------------------------------
+
+The first extracted cell gave 0.444 V of full-scale output at tt, below the 0.475 V of readout_typical (frame bench on the extraction). Magic extracts about 28 fF of fringe between the plates of every 0.5 pF MIM unit, which made Cint 1.056 pF, and Cp2 had grown to 3.7 percent of C1. Cint's two units are now drawn at 14.9 um instead of 15.65 um (0.906 pF nominal, about 0.96 pF with the fringe), and v2 is shielded (next entry). The extracted cell gives 0.4997 V at tt. C1 and C2 keep the full unit, since their ratio and not their value sets the transfer.
+
+Charge sharing on the drawn v2
+------------------------------
+
+In the first drawn cell the C1 units were joined by long metal4 lines in the array's column gaps, beside det and over the vss dummies, and cp2_share from the settle bench was 3.7 percent against 0.9 on the schematic. The dark pedestal row then failed (mean plus 3 sigma 34.2 mV against 25 mV). The C1 plates now meet on one metal4 spine with metal4 lines beside it and a metal3 plane under it, all on out, which A3 drives as a follower of v2, so that capacitance is bootstrapped. The spine runs straight to S2 and A3's input, and the dummies beside C1 sit on out. cp2_share fell to 1.36 percent and the pedestal to 21.3 mV. What is left (about 13 fF) is inside A3's pair and between neighbouring plates of the array.
+
+Dark frame after a bright one
+-----------------------------
+
+The first drawn cell read a dark frame after a full-scale one 3.3 mV low. When S2 closes, v2 steps from the previous frame's output to the reset level, and 6.6 fF from v2 to det put a charge proportional to that step onto Cint in the middle of the next integration. The det line now runs outside the array, away from v2. A residue of -0.7 mV remains from plate-to-plate coupling of neighbouring C1, C2 and Cint units, against an aim of 0.5 mV.

@@ -105,5 +105,5 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - C9
      - The planted Miller-capacitor fault patched the shared leaf while naming pm_output_buffer, which A3 no longer used.
      - Serious
-     - The fault now enters opamp_bus's Cc as about 0.2 pF (W=3 where W=36 was meant).
+     - The fault now enters opamp_bus's Cc as about 0.26 pF (L=3.6 where L=36 was meant) in its schematic and its layout call alike, since the rows run on the extracted cell.
      - The fault check of ``signoff run``, which simulates ``pm_output_buffer`` on the patched copy at every corner and finds it failing.
