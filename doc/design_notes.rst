@@ -87,12 +87,12 @@ The schematic's dark-noise estimate was 301 to 366 uV over the corners, worst at
 2. A3 got its own leaf, opamp_bus, with eight tail units, twelve sink units, Cc of 2.6 pF and Rz of 55 kOhm (gm1 (Rz - 1/gm7) at most 0.26). A3 fell from 193 to 154 uV. Fifteen variants of Rz, Cc, M7 and the mirror stayed between 149 and 167 uV, because M7, the sinks and Rz each leave close to 69 uV on the bus at 85 C.
 3. The 1x op-amp got a third tail unit, Cc of 3 pF, a mirror matched in current density to M7 (W=16 L=2 nf=2 against W=32 L=1.5 nf=8) and Rz of 140 kOhm. A1 fell from 212 to 191 uV and A2 and A4 from 117 to 106 uV. Twenty-one variants of pair, mirror, M7, sink count and Rz stayed between 184 and 203 uV for A1, and the lowest of them cost 3 to 7 mV of systematic offset or the headroom at ss_cold.
 
-The estimate now lies between 216 uV (ss_cold) and 293 uV (ff_hot) in the sign-off run of this commit, so the 300 uV limit is met on the schematic and the 255 uV target is missed at tt (277 uV), ff_hot and ff_cap_high (276 uV). A lower figure needs a different output stage (class AB, or a cascoded sink with less gm for its current) or more supply current, and is left to the transfer-matrix budget, which will also weight A1's two samples separately.
+On the schematic, in the sign-off run of commit fac15bf, the estimate lay between 216 uV (ss_cold) and 293 uV (ff_hot). On the extracted leaves, in the sign-off run that the README names, it is 216 to 291 uV, so the 300 uV limit is met and the 255 uV target is missed at ff_hot and ff_cap_high (257 uV). A lower figure needs a different output stage (class AB, or a cascoded sink with less gm for its current) or more supply current, and is left to the transfer-matrix budget, which will also weight A1's two samples separately.
 
 v2 above the supply at the start of the sample phase
 ----------------------------------------------------
 
-With phi_1 and phi_2 rising together, S1 lifted v1 from VL to vin while v2 floated, and v2 reached 1.57 V at ss_cold. The phases now run phi_3 down, phi_2 up and phi_1 up, 0.5 us apart, so A4 holds v2 when S1 closes. A4 can only sink its 400 nA of sink current, so it pulls v2 back at about 0.3 V/us, and the frame bench still prints v2_peak_v of 1.52 to 1.63 V over the corners (the aim was vref plus 0.1 V). A3 leaves its input range for up to 5 us and the bus goes high, but both recover more than 10 us before S3 closes, and no readout row moves. The aim stays open in the review table.
+With phi_1 and phi_2 rising together, S1 lifted v1 from VL to vin while v2 floated, and v2 reached 1.57 V at ss_cold. The phases now run phi_3 down, phi_2 up and phi_1 up, 0.5 us apart, so A4 holds v2 when S1 closes. A4 can only sink its 400 nA of sink current, so it pulls v2 back at about 0.3 V/us, and the frame bench still prints v2_peak_v of 1.50 to 1.58 V over the corners on the extracted cell (the aim was vref plus 0.1 V). A3 leaves its input range for up to 5 us and the bus goes high, but both recover more than 10 us before S3 closes, and no readout row moves. The aim stays open in the review table.
 
 Full-scale output low once drawn
 --------------------------------
@@ -102,9 +102,9 @@ The first extracted cell gave 0.444 V of full-scale output at tt, below the 0.47
 Charge sharing on the drawn v2
 ------------------------------
 
-In the first drawn cell the C1 units were joined by long metal4 lines in the array's column gaps, beside det and over the vss dummies, and cp2_share from the settle bench was 3.7 percent against 0.9 on the schematic. The dark pedestal row then failed (mean plus 3 sigma 34.2 mV against 25 mV). The C1 plates now meet on one metal4 spine with metal4 lines beside it and a metal3 plane under it, all on out, which A3 drives as a follower of v2, so that capacitance is bootstrapped. The spine runs straight to S2 and A3's input, and the dummies beside C1 sit on out. cp2_share fell to 1.36 percent and the pedestal to 21.3 mV. What is left (about 13 fF) is inside A3's pair and between neighbouring plates of the array.
+In the first drawn cell the C1 units were joined by long metal4 lines in the array's column gaps, beside det and over the vss dummies, and cp2_share from the settle bench was 3.7 percent against 0.9 on the schematic. The dark pedestal row then failed (mean plus 3 sigma 34.2 mV against 25 mV). The C1 plates now meet on one metal4 spine with metal4 lines beside it and a metal3 plane under it, all on out, which A3 drives as a follower of v2, so that capacitance is bootstrapped. The spine runs straight to S2 and A3's input, and the dummies beside C1 sit on out. cp2_share fell to 1.36 percent at tt and the pedestal to 21.3 mV (sign-off run on the extracted cell). What is left (about 13 fF) is inside A3's pair and between neighbouring plates of the array.
 
 Dark frame after a bright one
 -----------------------------
 
-The first drawn cell read a dark frame after a full-scale one 3.3 mV low. When S2 closes, v2 steps from the previous frame's output to the reset level, and 6.6 fF from v2 to det put a charge proportional to that step onto Cint in the middle of the next integration. The det line now runs outside the array, away from v2. A residue of -0.7 mV remains from plate-to-plate coupling of neighbouring C1, C2 and Cint units, against an aim of 0.5 mV.
+The first drawn cell read a dark frame after a full-scale one 3.3 mV low. When S2 closes, v2 steps from the previous frame's output to the reset level, and 6.6 fF from v2 to det put a charge proportional to that step onto Cint in the middle of the next integration. The det line now runs outside the array, away from v2. A residue of -0.6 to -1.0 mV over the corners remains (sign-off run on the extracted cell), from plate-to-plate coupling of neighbouring C1, C2 and Cint units, against an aim of 0.5 mV.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who were given only the requirements and the plan. Each fault below was shown with a failing case worked by hand. A second reading of the plan added B1, and a review of the first schematic cell added C1 to C9. The last column names the bench and the figure that now covers each case. Figures of C1 to C9 are from the schematic sign-off run of the commit that made them (four corners, rows with both temperatures at -40 C and 85 C).
+The plan was reviewed before design work by reviewers who had no part in it and who were given only the requirements and the plan. Each fault below was shown with a failing case worked by hand. A second reading of the plan added B1, and a review of the first schematic cell added C1 to C9. The last column names the bench and the figure that now covers each case. Figures of C1 to C9 are from the sign-off run on the extracted cell at the commit that the README names (four corners, rows with temperatures at -40 C and 85 C), unless they say schematic.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The dark pedestal budget did not close (28 to 32 mV against 25 mV), from unbootstrapped gate-to-bulk capacitance of A3 on v2 and 2.3 mV offsets.
      - Serious
      - Input pairs in an isolated p-well tied to the tail, v2 on C1's top plate with its shield driven from out, Cp2 held under 15 fF, input pairs of 40 um² or more.
-     - ``pedestal`` (``dark_mv``, 30 mismatch samples); ``settle`` prints ``cp2_share``; the extracted Cp2 once the cell is drawn.
+     - ``pedestal`` (``dark_mv``, 30 mismatch samples): -1.0 to 21.3 mV on the extracted cell. ``settle`` prints ``cp2_share``: 1.25 to 1.54 percent extracted against 0.86 to 1.05 on the schematic. The drawn v2 carries 7.6 fF of wiring that A3 does not bootstrap (13.0 fF with A3's tail), read from the extracted netlist of the sign-off run.
    * - R4
      - The charge on v2 is fixed when S2 opens, behind A2's lag, so a Tint taken to the fall of phi_1 reads about 1 percent low and goes negative at 200 ns.
      - Serious
@@ -66,32 +66,32 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - With the shared 180 kOhm nulling resistor at three times the 1x bias, gm1 (Rz - 1/gm7) of A3 was about 1.3, and its loop gain stayed near 0 dB from 0.4 MHz to the output pole (8.3 dB one decade below unity gain at ss_cold, -40 C).
      - Serious
      - A3 is its own leaf, opamp_bus, with Cc of 2.6 pF and Rz of 55 kOhm for its currents, which keeps gm1 (Rz - 1/gm7) at or below 0.26.
-     - ``stability`` prints ``t_decade_STATE_db`` and ``gain_margin_STATE_db`` for every state: the loop gain one decade below unity is 19.8 dB or more in every state and corner, the gain margin 18.8 dB or more, and A3's margin 69.8 degrees or more.
+     - ``stability`` prints ``t_decade_STATE_db`` and ``gain_margin_STATE_db`` for every state: the loop gain one decade below unity is 19.8 dB or more in every state and corner, the gain margin 18.9 dB or more, and A3's margin 69.0 degrees or more.
    * - C2
      - The first dark-noise estimate was 301 to 366 uV, mostly thermal noise of the output stages, sink units and bias diode.
      - Serious
      - Sink units on their own filtered gate in strong inversion, A3's own compensation, Cc of 3 pF and a third tail unit in the 1x op-amp, mirror matched to M7. Three attempts are recorded in the design notes.
-     - ``noise``: 216 to 293 uV (ff_hot), each share printed. The 300 uV limit is met and the 255 uV target is missed at tt, ff_hot and ff_cap_high.
+     - ``noise`` on the extracted leaves: 216 to 291 uV (ff_hot), each share printed. The 300 uV limit is met and the 255 uV target is missed at ff_hot and ff_cap_high.
    * - C3
      - With phi_1 and phi_2 rising together, v2 followed v1 up and reached 1.57 V at ss_cold and 1.65 V at ff_hot.
      - Margin
      - phi_3 falls, then phi_2 rises, then phi_1 rises, 0.5 us apart.
-     - ``frame`` prints ``v2_peak_v``: 1.52 to 1.63 V, because A4 sinks only 400 nA against C1's step. The aim of vref plus 0.1 V is missed, and no readout row moves (design notes).
+     - ``frame`` prints ``v2_peak_v``: 1.50 to 1.58 V, because A4 sinks only 400 nA against C1's step. The aim of vref plus 0.1 V is missed, and no readout row moves (design notes).
    * - C4
      - Settling took 4.78 and 4.88 us at ss and ff with MIM high, against 5 us.
      - Serious
      - A fourth locked corner, ff_cap_high, and A3 with eight tail units for 0.3 V/us of slew.
-     - ``settle`` at four corners: 2.35 to 3.28 us (ff_cap_high, 85 C). ``make crossings`` runs it at the crossings.
+     - ``settle`` at four corners: 2.48 to 3.42 us (ff_cap_high, 85 C), against 4.25 us aimed for. ``make crossings`` runs it at the crossings.
    * - C5
      - S4 opened 1 us after Sr while A1's integrating loop settles with tau of 0.9 to 1.5 us, so 40 to 60 percent of Sr's reset noise stayed in the output.
      - Serious
      - phi_r falls at 9 us and phi_4 at 17 us, more than 5 tau at every corner.
-     - ``stability`` prints ``tau_a1_integrate_us`` (S4 still closed): at most 1.45 us, so the 8 us gap is 5.5 tau. ``noise`` adds the unsettled share of kT/Cint (``sr_unsettled_uv``, 0.3 uV or less). ``frame``: ``dark_after_bright_mv`` 0.08 to 0.15 mV.
+     - ``stability`` prints ``tau_a1_integrate_us`` (S4 still closed): at most 1.53 us (ff_cap_high, 85 C), so the 8 us gap is 5.2 tau. ``noise`` adds the unsettled share of kT/Cint (``sr_unsettled_uv``, 0.4 uV or less). ``frame``: ``dark_after_bright_mv`` -0.62 to -1.02 mV, which misses the 0.5 mV aim through plate-to-plate coupling in the array (design notes).
    * - C6
      - A sink sharing the tail's gate in strong inversion would put the tail there too and take 40 to 110 mV of A3's headroom at 0.55 V.
      - Serious
      - The sink has its own gate vbs, and the tail stays in weak inversion on vb.
-     - ``headroom`` (schematic only, run by ``make crossings``) prints Vds less Vdsat of pair, mirror and tail of each op-amp; the least margin is listed in the crossings table for ss_cold and ff_cap_high.
+     - ``headroom`` (schematic only, run by ``make crossings``) prints Vds less Vdsat of pair, mirror and tail of each op-amp, and the crossings table lists the least margin at ss_cold and ff_cap_high against 50 mV.
    * - C7
      - The budget as written would count the bias mirror four times as independent and weight A1 with one CDS factor.
      - Serious

@@ -18,7 +18,7 @@ def main(source, target):
         axis.plot(1e6 * time, vector(vectors, name), label=label, linewidth=1)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("voltage (V)")
-    axis.set_title("dark, dark, full-scale and dark frames at Tint 100 us (schematic, tt)")
+    axis.set_title("dark, dark, full-scale and dark frames at Tint 100 us (extracted cell, tt)")
     axis.grid(alpha=0.3)
     axis.legend(loc="lower left", fontsize=8)
     figure.tight_layout()

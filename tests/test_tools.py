@@ -62,3 +62,15 @@ def test_mismatch_garbled_figure_fails(tmp_path):
         mismatch.sample_figures(tmp_path, ("settle_us",))
     with pytest.raises(mismatch.MismatchError):
         mismatch.sample_figures(tmp_path, ("dark_offset_mv",))
+
+
+def test_crossing_figures_from_post_logs(tmp_path):
+    for name, value in (("ss_cold_temp_-40", 61.5), ("ss_cold_temp_85", 58.25), ("ss_cold_extra", 1.0)):
+        run = tmp_path / "spec" / "stability" / name
+        run.mkdir(parents=True)
+        (run / "post.log").write_text(f"pm_output_buffer_deg = {value}\nugf_a3_low_khz = 700\n")
+    (tmp_path / "spec" / "stability" / "ff_hot").mkdir()
+    results = crossings.logged_figures(tmp_path, "stability", "ss_cold")
+    assert results["temp=-40"]["pm_output_buffer_deg"] == 61.5
+    assert results["temp=85"]["pm_output_buffer_deg"] == 58.25
+    assert "ff_hot" not in " ".join(results)

@@ -59,6 +59,25 @@ def parse(bench, text):
     return results, errors
 
 
+def logged_figures(folder, bench, corner):
+    """Every figure that each run's post script printed, by condition.
+
+    signoff sim shortens long lines, so the post logs are read where a bench has them.
+    """
+    results = {}
+    for run in sorted((Path(folder) / "spec" / bench).glob(f"{corner}*")):
+        log = run / "post.log"
+        if not log.is_file():
+            continue
+        condition = run.name[len(corner):].lstrip("_").replace("temp_", "temp=")
+        pairs = re.findall(r"^(\w+) = (\S+)$", log.read_text(), re.MULTILINE)
+        try:
+            results[condition] = {name: float(value) for name, value in pairs}
+        except ValueError as error:
+            raise SystemExit(f"{log}: {error}") from None
+    return results
+
+
 def verdict(value, low, high):
     if low is not None and value < low:
         return "miss"
@@ -93,6 +112,8 @@ def main(argv):
                 command.append("--schematic")
             run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1800)
             results, errors = parse(bench, run.stdout + run.stderr)
+            for condition, figures in logged_figures(folder, bench, corner).items():
+                results.setdefault(condition, {}).update(figures)
             if run.returncode != 0 or errors or not results:
                 reason = "; ".join(errors) or f"signoff sim exited {run.returncode} with no figures"
                 rows.append((corner, bench, "run", "failed", "", reason))

@@ -19,57 +19,82 @@ A pixel readout cell for a snapshot infrared focal-plane array, on the SKY130 PD
                                  vss
 ```
 
-All four op-amps are one two-stage Miller design biased in weak inversion (input pair gm/Id of 28 at tt and 35 at -40 C), with the nfet_01v8_lvt input pair in an isolated p-well tied to its tail. The CDS works by charge transfer: A4 holds the reset level that C2 sampled, A2 follows the integrator, and C1 is charged between them. S3 then pulls the A2 side of C1 to VL, so the far plate moves to VL plus the net signal and A3 drives it onto the bus. Because C1 holds the result while A1 and C2 start the next frame, the cell integrates while it is read.
+A1, A2 and A4 are one two-stage Miller op-amp (leaf opamp) biased in weak inversion, with the nfet_01v8_lvt input pair in an isolated p-well tied to its tail. A3 drives the bus from its own leaf (opamp_bus) with the same topology at about three times the current and its own Cc and nulling resistor. Every tail is a weak-inversion unit on the ibias gate (vb), and every sink is a strong-inversion unit on a second gate (vbs), which the bias block copies from ibias and filters through about 1 MOhm and 2 pF. The CDS works by charge transfer: A4 holds the reset level that C2 sampled, A2 follows the integrator, and C1 is charged between them. S3 then pulls the A2 side of C1 to VL, so the far plate moves to VL plus the net signal and A3 drives it onto the bus. Because C1 holds the result while A1 and C2 start the next frame, the cell integrates while it is read.
+
+The cell is drawn in Magic from one Tcl script (layout/readout_cell.tcl) and is 138.5 x 245.1 um (33951 um2). C1, C2 and Cint share one array of MIM units in common centroid with a ring of dummies. v2 runs on one metal4 spine from C1's top plates to S2 and A3's input, with shields driven from out, so its wiring adds about 8 fF that A3 does not bootstrap.
+
+![Layout of the readout cell](doc/layout.png)
+
+The picture is drawn by `make layout-png` from the GDS that `make layout` builds.
 
 ## Results
 
-Every figure below is from the schematic netlists (xschem leaves, hand-written cell netlist with estimated wire loads and junction areas), at the worst of the corners the row is judged at, from the sign-off run `signoff run signoff/readout_cell.toml` of 2026-12-22 at this commit unless the run column says otherwise. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, MIM low) and ff_hot (1.98 V, 85 C, MIM low); rows marked "both temps" also run each corner at -40 C and 85 C. Nothing is extracted yet.
+The extracted column is the sign-off: `signoff run signoff/readout_cell.toml` at commit 7a6db36, on the cell extracted flat by Magic (capacitance only) with the op-amp and switch leaves extracted from their own layouts for the noise decks. The schematic column is `signoff sim --schematic` of every bench at the same commit, on the xschem leaves and the hand-written cell netlist, which carries no wiring. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, MIM low), ff_hot (1.98 V, 85 C, MIM low) and ff_cap_high (1.62 V, 85 C, MIM and poly high); rows with temperatures run each corner at -40 C and 85 C. Each figure is the worst over the corners at which its row is judged, with that corner in parentheses.
 
-| Row | Limit | Result | Worst at | Status |
+| Row | Limit | Schematic | Extracted | Status |
 |---|---|---|---|---|
-| Full-scale net output, typical (`readout_typical`) | 0.475 to 0.525 V | 0.489 V | tt | met |
-| Full-scale net output, corners (`readout_corners`) | 0.40 to 0.60 V | 0.489 to 0.557 V | ss_cold | met |
-| Dark readout noise (`dark_noise`) | 300 uV | 301 to 366 uV, first direct .noise estimate | ff_hot | pending |
-| Nonlinearity (`nonlinearity`) | 0.5 % | 0.015 % | tt | met |
-| Dark pedestal, mean and 3 sigma of 30 samples (`dark_pedestal`) | 25 mV | -2.3 to 19.5 mV | tt | met |
-| CDS settling to 1 mV (`cds_settling`) | 5 us | 3.98 us | tt, 85 C | met |
-| Phase margin A1, reset and integration (`pm_integrator`) | 55 deg | 67.8 deg | ff_hot, 85 C | met |
-| Phase margin A2 (`pm_signal_buffer`) | 55 deg | 63.5 deg | ff_hot, 85 C | met |
-| Phase margin A3 on the bus (`pm_output_buffer`) | 55 deg | 84.6 deg | ss_cold, -40 C | met |
-| Phase margin A4 (`pm_reset_buffer`) | 55 deg | 63.6 deg | ff_hot, 85 C | met |
-| Hold droop over 1 ms at 85 C (`hold_droop`) | 3 mV | 0.69 mV | ss_cold | met |
-| Supply power, bias included (`supply_power`) | 10 uW | 7.61 uW | tt | met |
-| Buffer follow error (`buffer_span`) | 2.5 mV | 0.047 mV | ss_cold | met |
-| Model against transistors (`model_agreement`) | 1 % | not built | | pending |
-| Dark noise, stretch | 200 uV | 366 uV | ff_hot | missed, stretch |
-| Supply power, stretch | 5 uW | 7.61 uW | tt | missed, stretch |
+| Full-scale net output, typical (`readout_typical`) | 0.475 to 0.525 V | 0.542 V (tt) | 0.500 V (tt) | met |
+| Full-scale net output, corners (`readout_corners`) | 0.40 to 0.60 V | 0.479 to 0.617 V (ss_cold) | 0.445 to 0.563 V | met |
+| Dark readout noise (`dark_noise`) | 300 uV | 218 to 295 uV (ff_hot) | 216 to 291 uV (ff_hot) | met, first direct estimate |
+| Nonlinearity (`nonlinearity`) | 0.5 % | 0.013 % (ss_cold) | 0.102 % (ff_hot) | met |
+| Dark pedestal, mean and 3 sigma of 30 samples (`dark_pedestal`) | 25 mV | -3.2 to 17.5 mV (tt) | -1.0 to 21.3 mV (tt) | met |
+| CDS settling to 1 mV (`cds_settling`) | 5 us | 3.31 us (ff_cap_high, 85 C) | 3.42 us (ff_cap_high, 85 C) | met |
+| Phase margin A1, reset and integration (`pm_integrator`) | 55 deg | 67.9 deg (ff_hot, -40 C) | 66.2 deg (ff_hot, -40 C) | met |
+| Phase margin A2 (`pm_signal_buffer`) | 55 deg | 63.2 deg (ff_hot, -40 C) | 62.0 deg (ff_hot, -40 C) | met |
+| Phase margin A3 on the bus (`pm_output_buffer`) | 55 deg | 69.9 deg (ff_hot, 85 C) | 69.0 deg (ff_hot, 85 C) | met |
+| Phase margin A4 (`pm_reset_buffer`) | 55 deg | 63.1 deg (ff_hot, -40 C) | 62.3 deg (ff_hot, -40 C) | met |
+| Hold droop over 1 ms at 85 C (`hold_droop`) | 3 mV | 0.76 mV (ss_cold) | 0.33 mV (ff_hot) | met |
+| Supply power, bias included (`supply_power`) | 10 uW | 8.44 uW (tt) | 8.45 uW (tt) | met |
+| Buffer follow error (`buffer_span`) | 2.5 mV | 0.075 mV (ss_cold) | 0.073 mV (ss_cold) | met |
+| Model against transistors (`model_agreement`) | 1 % | not built | not built | pending |
+| Dark noise, stretch | 200 uV | 295 uV | 291 uV | missed, stretch |
+| Supply power, stretch | 5 uW | 8.44 uW | 8.45 uW | missed, stretch |
+| Area, stretch | none | | 33951 um2 | reported |
 
-The dark-noise figure is a first estimate. It combines leaf .noise runs (A1 integrating with CDS weighting, A2 and A4 sampling onto C1, A3 with S3 holding onto the bus) down to 1 Hz, and counts A3 over its whole band. The transfer-matrix budget that replaces it is not built yet, so the row stays in `signoff/pending`. Its largest terms at ff_hot are A1 (220 uV) and A3 (206 uV).
+Cint is drawn 9 percent smaller than its 1.0 pF so that the drawn cell, whose MIM units gain about 28 fF of fringe each and whose v2 carries its wiring, reads 0.500 V at tt. The schematic has neither, so its full-scale figures read about 8 percent high and miss readout_typical and, at ss_cold, readout_corners. Only the extracted column is signed off.
 
-Other figures from the same run, which no row judges:
+The layout configuration, `signoff run signoff/readout_cell_layout.toml` at the same commit, passes DRC (KLayout deck and Magic full rules, zero errors) and LVS (79 devices, 42 nets), and its drawn_readout row reads 0.500 V at tt, 0.563 V at ss_cold and 0.561 V at ff_hot on the extracted cell. Both planted faults are caught: the Miller capacitor of opamp_bus entered at a tenth of its length fails pm_output_buffer, and one C1 unit wired to C2's node fails LVS. A frame run's cells.spice was read to check that the extracted netlists are the ones simulated (readout_cell, and opamp, opamp_bus and tgate in the noise decks, each marked as extracted by Magic).
 
-| Figure | Value | Where |
+The dark-noise figure is a first estimate. It combines .noise runs of the extracted leaves (A1 integrating with CDS weighting, A2 and A4 sampling onto C1, A3 with S3 holding onto the bus) down to 1 Hz, and counts A3 over its whole band. The transfer-matrix budget that will replace it is not built yet, and stands in `signoff/pending`. Its shares in the same sign-off run are:
+
+| Corner | Total | A1 | A3 | A2 | A4 | Bias | S4 on C2 | S1, S2 on C1 | S3 | Sr unsettled |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 243 | 158 | 131 | 86 | 86 | 37 | 24 | 18 | 7 | 0.1 |
+| ss_cold | 216 | 143 | 114 | 75 | 75 | 31 | 24 | 19 | 8 | 0.0 |
+| ff_hot | 291 | 191 | 151 | 105 | 105 | 49 | 24 | 14 | 6 | 0.2 |
+| ff_cap_high | 257 | 165 | 143 | 89 | 89 | 37 | 24 | 17 | 7 | 0.4 |
+
+All figures are in uV rms. The target of 255 uV, which would leave room under the 300 uV limit, is missed at ff_hot and ff_cap_high after three recorded attempts (doc/design_notes.rst).
+
+Other figures from the same two runs, which no row judges:
+
+| Figure | Schematic | Extracted |
 |---|---|---|
-| Dark offset above VL (`frame.dark_offset_mv`) | 7.3 to 8.8 mV | all corners |
-| Dark frame after a full-scale frame, against one after a dark frame (`frame.dark_after_bright_mv`) | 0.20 mV | tt |
-| Charge sharing on v2, Cp2 / (C1 + Cp2) (`settle.cp2_share`) | 1.03 to 1.18 % | all corners |
-| Least Vds less Vdsat of tail, pair or mirror over the span (`span.margin_min_mv`) | 78 mV (A3 tail at 0.55 V) | ss_cold |
-| Input pair gm/Id at vref (`span.gm_id_a1`) | 24.1, 28.4, 35.5 | ff_hot, tt, ss_cold |
+| Dark offset above VL (`frame.dark_offset_mv`) | 6.6 to 7.9 mV | 12.1 to 14.4 mV |
+| Dark frame after a full-scale frame, against one after a dark frame (`frame.dark_after_bright_mv`) | 0.12 to 0.19 mV | -0.62 to -1.02 mV |
+| Peak of v2 over a run (`frame.v2_peak_v`) | 1.56 to 1.69 V | 1.50 to 1.58 V |
+| Charge sharing on v2, Cp2 / (C1 + Cp2) (`settle.cp2_share`) | 0.86 to 1.05 % | 1.25 to 1.54 % |
+| Wiring capacitance on v2 that A3 does not bootstrap (from the tt run's extracted netlist) | none | 7.6 fF, 13.0 fF with A3's tail |
+| A1's integrating time constant with S4 closed (`stability.tau_a1_integrate_us`) | | 0.90 to 1.53 us (ff_cap_high, 85 C) |
+| Loop gain one decade below unity gain, least of every state (`stability.t_decade_min_db`) | | 19.8 dB (ff_cap_high, -40 C) |
+| Gain margin, least of every state (`stability.gain_margin_min_db`) | | 18.9 dB (ff_hot, 85 C) |
 
-Runs recorded by make targets on 2026-12-22, on the schematic netlists:
+Runs recorded by make targets at commit 7a6db36, on the extracted cell unless the row says otherwise:
 
 | Target | Figure | Result |
 |---|---|---|
-| `make ron-check` | switch on-resistance over 0.5 to 1.2 V | at most 38.0 kOhm at ss_cold, 10.7 kOhm at tt, 4.6 kOhm at ff_hot |
-| `make ron-check` | switch off-leakage | 0.32 pA at ff_hot |
-| `make tint-check` (tt) | net output of a 5 nA frame against I Tint / Cint | 0.218 at Tint 1 us, 0.856 at 10 us, 0.978 at 100 us |
-| `make cpu-times` (tt) | CPU seconds of each bench | frame 5.5, transfer 10.2, pedestal 45.5 (30 samples), settle 5.9, stability 5.9, hold 19.3, span 7.5, noise 3.1 |
+| `make crossings` | every row's figure at ss with MIM high (1.62 V, -40 C), ff at 1.62 V and 85 C with MIM low, and passives against transistors both ways | RON_TINT_CROSSINGS |
+| `make crossings` (schematic) | least Vds less Vdsat of pair, mirror and tail over the span | 86 mV at ss_cold, 99 mV at ff_cap_high, against 50 mV aimed for |
+| `make mismatch` (30 samples, tt) | mean and sigma of net_fullscale_v, dark_offset_mv and settle_us | 0.4998 V and 0.17 mV, 11.6 mV and 3.7 mV, 2.93 us and 0.24 us (doc/mismatch.rst) |
+| `make ron-check` | switch on-resistance over 0.5 to 1.2 V, and off-leakage | RON_RESULT |
+| `make tint-check` (tt) | net output of a 5 nA frame against I Tint / 1 pF | TINT_RESULT |
+| `make cpu-times` (tt) | CPU seconds of each bench | frame 17.7, transfer 39.6, pedestal 176.7 (30 samples), settle 16.2, stability 13.2, hold 54.0, span 22.9, noise 6.5 |
 
-The Tint check shows a window about 1.3 us short of the phase edges, because A2 lags the integrator ramp by about 1.2 us and charge sharing on v2 takes 1 percent. The model will take this window from block simulations. A whole `.ci/run` on a clean clone with an empty HOME took 28 s of wall time on 8 cores, the sign-off run included (run of 2026-12-22).
+A whole `.ci/run` on a clean clone with an empty HOME took CI_WALL s of wall time on 8 cores, both sign-off runs included (run of 2026-12-23).
 
 ![Dark, dark, full-scale and dark frames at tt](doc/frame_tt.png)
 
-The plot is made by `make frame` from the frame bench at tt (schematic).
+The plot is made by `make frame` from the frame bench at tt on the extracted cell.
 
 ## Ports
 
@@ -83,7 +108,7 @@ The plot is made by `make frame` from the frame bench at tt (schematic).
 | phi_r, phi_1, phi_2, phi_3, phi_4 | input | 0 or vdd | switch phases, active high |
 | out | output | 0.55 to about 1.1 V | VL plus the net integration voltage, on the column bus |
 
-Tint runs from the fall of phi_4 to the fall of phi_2. With Tint = 100 us, phi_r is high from 0 to 12 us, phi_4 from 0 to 13 us, phi_2 from 98 to 113 us, phi_1 from 98 to 113.5 us, and phi_3 from 114 us until 0.5 us before the next phi_1. The output is valid 5 us after phi_3 rises.
+Tint runs from the fall of phi_4 to the fall of phi_2. With Tint = 100 us in a 120 us frame, phi_r is high from 0 to 9 us and phi_4 from 0 to 17 us, so A1 has settled Sr's reset for more than 5 time constants when C2 samples. phi_3 falls at 101 us, phi_2 is high from 101.5 to 117 us and phi_1 from 102 to 117.5 us, and phi_3 rises again at 118 us and stays high until 101 us of the next frame. The output is valid 5 us after phi_3 rises. For a shorter Tint the sample phases move with the end of Tint, and start no earlier than 1 us into the frame (benches/phases.spice).
 
 ## Use
 
@@ -93,21 +118,25 @@ The main job builds the netlists from the schematics and runs one typical frame,
 make frame
 ```
 
-The tests build everything from source, run the measurement tests, run the sign-off whole and print the open items:
+The tests build the netlists and the layout from source, run the measurement tests, run both sign-off configurations whole and print the open items:
 
 ```
 make test
 ```
 
-This needs `signoff`, the project's sign-off tool, installed on the PATH, with ngspice, xschem and the SKY130 PDK under `PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything failing is listed in `signoff/pending`, which is the case now.
+This needs `signoff`, the project's sign-off tool, installed on the PATH, with ngspice, xschem, Magic, Netgen, KLayout and the SKY130 PDK under `PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything failing is listed in `signoff/pending`, which is the case now.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `xschem/opamp.sch`, `xschem/tgate.sch` | the op-amp and the transmission gate, netlisted into `build/xschem/` |
-| `cells/readout_cell.spice` | the cell netlist, with the bias mirror |
+| `xschem/opamp.sch`, `xschem/opamp_bus.sch`, `xschem/tgate.sch` | the 1x op-amp, the column driver and the transmission gate, netlisted into `build/xschem/` |
+| `cells/readout_cell.spice` | the cell netlist, with the bias block |
+| `layout/readout_cell.tcl`, `layout/layout.mk` | the Magic script that draws every cell, and its make rules (`make layout`, `make layout-png`) |
 | `benches/` | the ngspice decks, the phase and fixture includes, the figures script `post.py` and the noise bench |
 | `readout/` | measurement and noise-combining code, tested in `tests/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tools/` | the crossings and mismatch runners behind `make crossings` and `make mismatch` |
+| `signoff/` | the sign-off configurations (the extracted cell, the drawn cell, the crossings), the locked limits and the pending list |
+| `tests/faults/` | the planted faults, each a patch applied to a copy |
 | `doc/design_review.rst`, `doc/design_notes.rst` | review faults with their coverage, and design failures with their fixes |
+| `doc/crossings.rst`, `doc/mismatch.rst` | tables written by `make crossings` and `make mismatch`, each naming its run |
