@@ -108,3 +108,8 @@ Dark frame after a bright one
 -----------------------------
 
 The first drawn cell read a dark frame after a full-scale one 3.3 mV low. When S2 closes, v2 steps from the previous frame's output to the reset level, and 6.6 fF from v2 to det put a charge proportional to that step onto Cint in the middle of the next integration. The det line now runs outside the array, away from v2. A residue of -0.6 to -1.0 mV over the corners remains (sign-off run on the extracted cell), from plate-to-plate coupling of neighbouring C1, C2 and Cint units, against an aim of 0.5 mV.
+
+Planted fault hidden by the layout
+----------------------------------
+
+Once the rows ran on the extracted cell, the planted Miller-capacitor slip in opamp_bus's schematic was no longer caught, because the simulated A3 came from the unchanged layout. The slip is now entered in the layout call as well, so both views agree and LVS passes. A dropped digit (W=3 for W=36) opened the connection from Rz to the narrowed plate in the drawing procedure, so the slip is a misplaced decimal point in the length (L=3.6 for L=36). In a stability run of the patched copy pm_output_buffer fell to 10.0 degrees at tt and 5.3 degrees at ff_hot.

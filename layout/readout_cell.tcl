@@ -116,20 +116,20 @@ proc pin {name layer x1 y1 x2 y2 order} {
 }
 
 # tap strips of contact, local interconnect and implant, with mcon to metal1
-proc ptap {x1 y1 x2 y2} {
-    rect psd [expr {$x1 - 0.125}] [expr {$y1 - 0.125}] [expr {$x2 + 0.125}] [expr {$y2 + 0.125}]
+proc tap {implant contact x1 y1 x2 y2} {
+    rect $implant [expr {$x1 - 0.125}] [expr {$y1 - 0.125}] [expr {$x2 + 0.125}] [expr {$y2 + 0.125}]
     rect li [expr {$x1 - 0.08}] $y1 [expr {$x2 + 0.08}] $y2
-    rect psc $x1 $y1 $x2 $y2
+    rect $contact $x1 $y1 $x2 $y2
     rect mcon $x1 $y1 $x2 $y2
     rect m1 [expr {$x1 - 0.06}] [expr {$y1 - 0.03}] [expr {$x2 + 0.06}] [expr {$y2 + 0.03}]
 }
 
+proc ptap {x1 y1 x2 y2} {
+    tap psd psc $x1 $y1 $x2 $y2
+}
+
 proc ntap {x1 y1 x2 y2} {
-    rect nsd [expr {$x1 - 0.125}] [expr {$y1 - 0.125}] [expr {$x2 + 0.125}] [expr {$y2 + 0.125}]
-    rect li [expr {$x1 - 0.08}] $y1 [expr {$x2 + 0.08}] $y2
-    rect nsc $x1 $y1 $x2 $y2
-    rect mcon $x1 $y1 $x2 $y2
-    rect m1 [expr {$x1 - 0.06}] [expr {$y1 - 0.03}] [expr {$x2 + 0.06}] [expr {$y2 + 0.03}]
+    tap nsd nsc $x1 $y1 $x2 $y2
 }
 
 proc newcell {name} {
@@ -203,6 +203,27 @@ proc mos {inst type x y args} {
 proc sdx {g k} {
     dict with g {}
     return [expr {$x + ($k - $nf / 2.0) * $pitch}]
+}
+
+# two metal4 lines up from ylow to y, joined there on metal3
+proc join_lines {xs ylow y} {
+    foreach x $xs {
+        wire m4 1.2 $x $ylow $x $y
+        via3 $x $y
+    }
+    wire m3 0.4 [lindex $xs 0] $y [lindex $xs end] $y
+}
+
+# odd contacts strapped on metal1 from the row to ystrap, even ones taken up by via1
+proc strap {g nf y ystrap} {
+    for {set k 0} {$k <= $nf} {incr k} {
+        set xk [sdx $g $k]
+        if {$k % 2} {
+            rect m1 [expr {$xk - 0.115}] $y [expr {$xk + 0.115}] $ystrap
+        } else {
+            via1 $xk $y
+        }
+    }
 }
 
 # centre of row r
@@ -440,14 +461,7 @@ proc draw_opamp {name args} {
 
     # tail: sources down to the rail, drains on metal2, gate bar up
     set yt [rowy $gT]
-    for {set k 0} {$k <= $tail_nf} {incr k} {
-        set xk [sdx $gT $k]
-        if {$k % 2} {
-            rect m1 [expr {$xk - 0.115}] 0 [expr {$xk + 0.115}] $yt
-        } else {
-            via1 $xk $yt
-        }
-    }
+    strap $gT $tail_nf $yt 0
     set xtd [expr {max(0.0, [sdx $gT [expr {$tail_nf - $tail_nf % 2}]])}]
     wire m2 0.4 [sdx $gT 0] $yt $xtd $yt
     set ygT [gatebar $gT 1]
@@ -457,14 +471,7 @@ proc draw_opamp {name args} {
     if {$tail_rows == 2} {
         set yu [rowy $gU]
         set yring [expr {$yT1 + $hyT}]
-        for {set k 0} {$k <= $tail_nf} {incr k} {
-            set xk [sdx $gU $k]
-            if {$k % 2} {
-                rect m1 [expr {$xk - 0.115}] $yu [expr {$xk + 0.115}] $yring
-            } else {
-                via1 $xk $yu
-            }
-        }
+        strap $gU $tail_nf $yu $yring
         wire m2 0.4 [sdx $gU 0] $yu $xtd $yu
         via2 0 $yu
         set ygU [gatebar $gU -1]
@@ -587,14 +594,7 @@ proc draw_opamp {name args} {
     # second stage drains to out
     set y7 [rowy $g7]
     set xout $xsr
-    for {set k 0} {$k <= $m7_nf} {incr k} {
-        set xk [sdx $g7 $k]
-        if {$k % 2} {
-            rect m1 [expr {$xk - 0.115}] $y7 [expr {$xk + 0.115}] $ytop
-        } else {
-            via1 $xk $y7
-        }
-    }
+    strap $g7 $m7_nf $y7 $ytop
     wire m2 0.4 [sdx $g7 0] $y7 $xout $y7
     via2 $xout $y7
     set yg7 [gatebar $g7 -1]
@@ -1187,22 +1187,14 @@ proc draw_top {} {
 
     # vh above: the two halves meet on a run over the array
     set yvhh 45.3
-    foreach x [list $xvhl $xvhr] {
-        wire m4 1.2 $x $yhigh $x $yvhh
-        via3 $x $yvhh
-    }
-    wire m3 0.4 $xvhl $yvhh $xvhr $yvhh
+    join_lines [list $xvhl $xvhr] $yhigh $yvhh
 
     # det above: both lines onto one run, then up to the integrator and sr. det
     # turns to metal3 short of the integrator, to stay clear of its miller capacitor.
     set ydet 47.9
     set xdetl [dict get $line det,left]
     set xdetr [dict get $line det,gap]
-    foreach x [list $xdetl $xdetr] {
-        wire m4 1.2 $x $yhigh $x $ydet
-        via3 $x $ydet
-    }
-    wire m3 0.4 $xdetl $ydet $xdetr $ydet
+    join_lines [list $xdetl $xdetr] $yhigh $ydet
     lassign $p(xa1,inn) nx ny
     set yturn [expr {$ny - 1.7}]
     via3 $xdet $ydet
@@ -1216,11 +1208,7 @@ proc draw_top {} {
     # vin above: both lines onto one run under the integrator, its output and sr
     set yvinh 55.0
     set xvinl [dict get $line vin,left]
-    foreach x [list $xvinl $xvinr] {
-        wire m4 1.2 $x $yhigh $x $yvinh
-        via3 $x $yvinh
-    }
-    wire m3 0.4 $xvinl $yvinh $xvinr $yvinh
+    join_lines [list $xvinl $xvinr] $yhigh $yvinh
     lassign $p(xa1,out) ox oy
     path3 $ox $yvinh $ox $oy
     lassign $sa(xsr) ax ay

@@ -79,16 +79,18 @@ Other figures from the same two runs, which no row judges:
 | Loop gain one decade below unity gain, least of every state (`stability.t_decade_min_db`) | | 19.8 dB (ff_cap_high, -40 C) |
 | Gain margin, least of every state (`stability.gain_margin_min_db`) | | 18.9 dB (ff_hot, 85 C) |
 
-Runs recorded by make targets at commit 7a6db36, on the extracted cell unless the row says otherwise:
+Runs recorded by make targets at commits 7a6db36 (mismatch, cpu-times) and e39d3c1 (crossings, ron-check, tint-check), which hold the same circuit and layout, on the extracted cell unless the row says otherwise:
 
 | Target | Figure | Result |
 |---|---|---|
-| `make crossings` | every row's figure at ss with MIM high (1.62 V, -40 C), ff at 1.62 V and 85 C with MIM low, and passives against transistors both ways | RON_TINT_CROSSINGS |
+| `make crossings` | every row's figure at ss with MIM high (1.62 V, -40 C), ff at 1.62 V and 85 C with MIM low, and passives against transistors both ways | none of 54 entries missed; least margin 58.1 deg (A2, ss with passives low), settling at most 3.51 us (ff with passives high), full scale 0.446 to 0.563 V (doc/crossings.rst) |
 | `make crossings` (schematic) | least Vds less Vdsat of pair, mirror and tail over the span | 86 mV at ss_cold, 99 mV at ff_cap_high, against 50 mV aimed for |
 | `make mismatch` (30 samples, tt) | mean and sigma of net_fullscale_v, dark_offset_mv and settle_us | 0.4998 V and 0.17 mV, 11.6 mV and 3.7 mV, 2.93 us and 0.24 us (doc/mismatch.rst) |
-| `make ron-check` | switch on-resistance over 0.5 to 1.2 V, and off-leakage | RON_RESULT |
-| `make tint-check` (tt) | net output of a 5 nA frame against I Tint / 1 pF | TINT_RESULT |
+| `make ron-check` | switch on-resistance over 0.5 to 1.2 V, and off-leakage | at most 37.6 kOhm at ss_cold, 10.1 kOhm at tt, 9.5 kOhm at ff_cap_high, 4.4 kOhm at ff_hot; leakage at most 0.98 pA (ff_cap_high) |
+| `make tint-check` (tt) | net output of a 5 nA frame against I Tint / 1 pF | 0.246 at Tint 1 us, 0.894 at 10 us, 1.000 at 100 us |
 | `make cpu-times` (tt) | CPU seconds of each bench | frame 17.7, transfer 39.6, pedestal 176.7 (30 samples), settle 16.2, stability 13.2, hold 54.0, span 22.9, noise 6.5 |
+
+The Tint check shows a window 0.75 to 1.06 us short of the phase edges, because A2 lags the integrator ramp. At 100 us the trimmed Cint makes up for that lag and for the charge sharing on v2. The model will take the window from block simulations.
 
 A whole `.ci/run` on a clean clone with an empty HOME took CI_WALL s of wall time on 8 cores, both sign-off runs included (run of 2026-12-23).
 
