@@ -22,21 +22,21 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
 
 # one typical frame and its plot
-frame: netlist
+frame: netlist layout
 	signoff sim $(CONFIG) frame --corner tt
 	python3 doc/plot_frame.py $(FRAME_RUN)/frame.dat doc/frame_tt.png
 
 # window against I Tint / Cint at three integration times, recorded in build/
-tint-check: netlist
+tint-check: netlist layout
 	signoff sim $(CONFIG) tint --corner tt --at tint=1u,10u,100u | tee build/tint_check.txt
 
 # switch on-resistance and leakage at every corner
-ron-check: netlist
+ron-check: netlist layout
 	signoff sim $(CONFIG) tgate_ron | tee build/ron_check.txt
 
 # cpu seconds (user and system, ngspice and post script) of each bench at tt
 BENCHES := frame transfer pedestal settle stability hold span noise
-cpu-times: netlist
+cpu-times: netlist layout
 	@rm -f build/cpu_times.txt
 	@mkdir -p build/cpu
 	@for bench in $(BENCHES); do \
@@ -47,11 +47,11 @@ cpu-times: netlist
 	@awk 'NF == 3 { printf "%-10s %6.1f s\n", $$1, $$2 + $$3 }' build/cpu_times.txt
 
 # shortest bench of each block at the corner crossings, failures too
-crossings: netlist
+crossings: netlist layout
 	python3 tools/crossings.py doc/crossings.rst
 
 # frame and settle with 30 mismatch samples at tt, not gating
-mismatch: netlist
+mismatch: netlist layout
 	python3 tools/mismatch.py doc/mismatch.rst
 
 pytest:

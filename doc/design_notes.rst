@@ -113,3 +113,13 @@ Planted fault hidden by the layout
 ----------------------------------
 
 Once the rows ran on the extracted cell, the planted Miller-capacitor slip in opamp_bus's schematic was no longer caught, because the simulated A3 came from the unchanged layout. The slip is now entered in the layout call as well, so both views agree and LVS passes. A dropped digit (W=3 for W=36) opened the connection from Rz to the narrowed plate in the drawing procedure, so the slip is a misplaced decimal point in the length (L=3.6 for L=36). In a stability run of the patched copy pm_output_buffer fell to 10.0 degrees at tt and 5.3 degrees at ff_hot.
+
+Departures from the architecture
+--------------------------------
+
+The cell differs from the architecture in four places, each for a reason given in an entry above.
+
+- A3 takes its three-times bias from unit counts (eight tail and twelve sink units on the shared vb and vbs), not from a separate bus bias net, so the bias block has no bus diode to mismatch against the 1x one.
+- The 1x op-amp has three tail units (300 nA) rather than two, which keeps A1's integrating loop above 100 kHz with a 3 pF Cc.
+- Cint's units are drawn at 14.9 um rather than at the 15.65 um unit of C1 and C2, to make up for the fringe and charge sharing of the drawn cell.
+- The planted Miller slip is a misplaced decimal point (about 0.26 pF) entered in both the schematic and the layout script, rather than a dropped digit in the schematic alone.

@@ -1,6 +1,6 @@
 # handoff-readout-cell
 
-A pixel readout cell for a snapshot infrared focal-plane array, on the SKY130 PDK. A capacitive transimpedance amplifier (CTIA) integrates a detector current of 0 to 5 nA on Cint = 1.0 pF, and a charge-transfer correlated double sampler (CDS) subtracts the reset level and drives the net integration voltage onto a 1 pF column bus. Full scale is 0.5 V above VL (0.55 V) at Tint = 100 us. The cell runs from 1.62 to 1.98 V over -40 to 85 C.
+A pixel readout cell for a snapshot infrared focal-plane array, on the SKY130 PDK. A capacitive transimpedance amplifier (CTIA) integrates a detector current of 0 to 5 nA on Cint (about 0.96 pF as drawn, fringe included), and a charge-transfer correlated double sampler (CDS) subtracts the reset level and drives the net integration voltage onto a 1 pF column bus. Full scale is 0.5 V above VL (0.55 V) at Tint = 100 us. The cell runs from 1.62 to 1.98 V over -40 to 85 C.
 
 ```
                  Sr (phi_r)
@@ -92,7 +92,7 @@ Runs recorded by make targets at commits 7a6db36 (mismatch, cpu-times) and e39d3
 
 The Tint check shows a window 0.75 to 1.06 us short of the phase edges, because A2 lags the integrator ramp. At 100 us the trimmed Cint makes up for that lag and for the charge sharing on v2. The model will take the window from block simulations.
 
-A whole `.ci/run` on a clean clone with an empty HOME took CI_WALL s of wall time on 8 cores, both sign-off runs included (run of 2026-12-23).
+A whole `.ci/run` on a clean clone with an empty HOME took 154 s of wall time on 8 cores, both sign-off runs included (run of 2026-12-23).
 
 ![Dark, dark, full-scale and dark frames at tt](doc/frame_tt.png)
 
@@ -114,7 +114,7 @@ Tint runs from the fall of phi_4 to the fall of phi_2. With Tint = 100 us in a 1
 
 ## Use
 
-The main job builds the netlists from the schematics and runs one typical frame, with the plot above:
+The main job builds the netlists from the schematics and the layout from its script, and runs one typical frame on the extracted cell, with the plot above:
 
 ```
 make frame
@@ -126,7 +126,7 @@ The tests build the netlists and the layout from source, run the measurement tes
 make test
 ```
 
-This needs `signoff`, the project's sign-off tool, installed on the PATH, with ngspice, xschem, Magic, Netgen, KLayout and the SKY130 PDK under `PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything failing is listed in `signoff/pending`, which is the case now.
+This needs `signoff`, the project's sign-off tool, installed on the PATH, with ngspice, xschem, Magic, Netgen, KLayout and the SKY130 PDK under `PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything failing is listed in `signoff/pending`, which is the case now for signoff/readout_cell.toml. The drawn cell's configuration, signoff/readout_cell_layout.toml, ends in SIGNOFF PASS.
 
 ## Files
 
