@@ -108,7 +108,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The fault now enters opamp_bus's Cc as about 0.26 pF (L=3.6 where L=36 was meant) in its schematic and its layout call alike, since the rows run on the extracted cell.
      - The fault check of ``signoff run``, which simulates ``pm_output_buffer`` on the patched copy at every corner and finds it failing.
    * - D1
-     - Magic extracts about 20 fF of metal4 to metal3 overlap between the plates of every 0.5 pF MIM unit on top of the device model, because the MIM layer lies in a plane of its own. Cint was trimmed against that count, so with the overlap removed from det to vin (40.6 fF) and v1 to v2 (66.9 fF) the frame deck reads 0.521 V at tt, 0.590 V at ss_cold and 0.463 V at ff_cap_high, against 0.500, 0.563 and 0.445 V on the sign-off extraction. Every Miller capacitor reads 3.5 to 4 percent high as well.
+     - Magic extracts about 20 fF of metal4 to metal3 overlap between the plates of every 0.5 pF MIM unit on top of the device model, because the MIM layer lies in a plane of its own. Cint was sized against that count, so with the overlap removed from det to vin (40.6 fF) and v1 to v2 (66.9 fF) the frame deck reads 0.521 V at tt, 0.590 V at ss_cold and 0.463 V at ff_cap_high, against 0.500, 0.563 and 0.445 V on the sign-off extraction. Every Miller capacitor reads 3.5 to 4 percent high as well.
      - Margin
      - Not fixed. Both readings are inside readout_typical and readout_corners, and the silicon value is taken to lie between them. Centring Cint on the silicon reading (15.2 um units) would put the sign-off reading 3 mV inside the 0.475 V limit.
      - A frame run of the extraction with the overlap removed, in the review's run folder. A lone-unit extraction kept as a test case is not built yet and stands in the pending list.

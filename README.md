@@ -90,7 +90,7 @@ Runs recorded by make targets at commits 7a6db36 (mismatch, cpu-times) and e39d3
 | `make tint-check` (tt) | net output of a 5 nA frame against I Tint / 1 pF | 0.246 at Tint 1 us, 0.894 at 10 us, 1.000 at 100 us |
 | `make cpu-times` (tt) | CPU seconds of each bench | frame 17.7, transfer 39.6, pedestal 176.7 (30 samples), settle 16.2, stability 13.2, hold 54.0, span 22.9, noise 6.5 |
 
-The Tint check shows a window 0.75 to 1.06 us short of the phase edges, because A2 lags the integrator ramp. At 100 us the trimmed Cint makes up for that lag and for the charge sharing on v2. The model will take the window from block simulations.
+The Tint check shows a window 0.75 to 1.06 us short of the phase edges, because A2 lags the integrator ramp. At 100 us the smaller drawn Cint makes up for that lag and for the charge sharing on v2. The model will take the window from block simulations.
 
 A whole `.ci/run` on a clean clone with an empty HOME took 154 s of wall time on 8 cores, both sign-off runs included (run of 2026-12-23).
 
