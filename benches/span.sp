@@ -1,14 +1,7 @@
 span: dc transfer of a2, a4 and a3 in place from 0.53 V to 1.2 V
 .include ../cells/readout_cell.spice
 .include fixture.spice
-
-* reset, sample and both plate switches closed, so vref reaches every buffer input
-vphi_r phi_r 0 {vdd}
-vphi_4 phi_4 0 {vdd}
-vphi_1 phi_1 0 {vdd}
-vphi_2 phi_2 0 {vdd}
-vphi_3 phi_3 0 0
-idet 0 det 0
+.include span_phases.spice
 
 .control
 set num_threads=1

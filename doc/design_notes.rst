@@ -71,17 +71,17 @@ The first Tint check put 0.4 pC into every bright frame, so at Tint 1 us the det
 Triode filter on the sink gate
 ------------------------------
 
-The first filter between the sink diode and vbs was four nfet_01v8 (W=0.42 L=20) in series with their gates at vdd, about 2 MOhm carrying no dc current. The operating point of the stability bench then failed at ss_cold in every state (gmin and source stepping both failed), and one such device alone failed the same way. The filter is now about 1 MOhm of res_high_po in four straight segments, which converges at every corner and took the bias term from 80 to 49 uV at ff_hot against no filter (noise bench).
+The first filter between the sink diode and vbs was four nfet_01v8 (W=0.42 L=20) in series with their gates at vdd, about 2 MOhm carrying no dc current. The operating point of the stability bench then failed at ss_cold in every state (gmin and source stepping both failed), and one such device alone failed the same way. The filter is now about 1 MOhm of res_high_po in four straight segments, which converges at every corner and took the bias term from 80 to 49 uV at ff_hot against no filter (noise bench on the schematic, run by hand in a copy of commit e7e3e06 with the new bias block).
 
 Gain margin read beyond the loop's last pole
 --------------------------------------------
 
-Taken from node voltages, T = v(inn) / (v(inp) - v(inn)) rises again above a few MHz, where the input feeds through the pair and Cc to the output, and its phase starts at -180 degrees where the common-mode gain dominates at dc. The first gain-margin figure therefore read -3.2 dB for A2, a follower with 70 degrees of margin. The margin is now searched only between the unity-gain frequency and the least loop gain above it.
+Taken from node voltages, T = v(inn) / (v(inp) - v(inn)) rises again above a few MHz, where the input feeds through the pair and Cc to the output, and its phase starts at -180 degrees where the common-mode gain dominates at dc. The first gain-margin figure therefore read -3.2 dB for A2, a follower with 70 degrees of margin (stability bench on the schematic at ss_cold, run by hand on the working tree after commit e7e3e06). The margin is now searched only between the unity-gain frequency and the least loop gain above it.
 
 Dark noise above its 255 uV target
 ----------------------------------
 
-The schematic's dark-noise estimate was 301 to 366 uV over the corners, worst at ff_hot, against a target of 255 uV that leaves room for extraction under the 300 uV limit. Most of it is thermal noise of each op-amp's output stage (M7, the sink units and the nulling resistor), which reaches the sampled nodes over the loop bandwidth and, for A3, leaves about kT/C of the 1 pF bus on out whatever Cc is. Three attempts were made, each figure from the noise bench at ff_hot on the schematic.
+The schematic's dark-noise estimate was 301 to 366 uV over the corners, worst at ff_hot, against a target of 255 uV that leaves room for extraction under the 300 uV limit. Most of it is thermal noise of each op-amp's output stage (M7, the sink units and the nulling resistor), which reaches the sampled nodes over the loop bandwidth and, for A3, leaves about kT/C of the 1 pF bus on out whatever Cc is. Three attempts were made, each figure from the noise bench at ff_hot on the schematic, run in working copies between commits e7e3e06 and fac15bf.
 
 1. The sink units moved to their own gate vbs in strong inversion (nfet_01v8 W=0.5 L=20, gm/Id near 10), fed from a sink diode behind a 1 MOhm filter with 2 pF. The bias term fell from 112 to 47 uV. The total was 336 uV, with A1 at 212 and A3, still the 1x leaf at three times its currents, at 193 uV.
 2. A3 got its own leaf, opamp_bus, with eight tail units, twelve sink units, Cc of 2.6 pF and Rz of 55 kOhm (gm1 (Rz - 1/gm7) at most 0.26). A3 fell from 193 to 154 uV. Fifteen variants of Rz, Cc, M7 and the mirror stayed between 149 and 167 uV, because M7, the sinks and Rz each leave close to 69 uV on the bus at 85 C.
@@ -92,27 +92,27 @@ On the schematic, in the sign-off run of commit fac15bf, the estimate lay betwee
 v2 above the supply at the start of the sample phase
 ----------------------------------------------------
 
-With phi_1 and phi_2 rising together, S1 lifted v1 from VL to vin while v2 floated, and v2 reached 1.57 V at ss_cold. The phases now run phi_3 down, phi_2 up and phi_1 up, 0.5 us apart, so A4 holds v2 when S1 closes. A4 can only sink its 400 nA of sink current, so it pulls v2 back at about 0.3 V/us, and the frame bench still prints v2_peak_v of 1.50 to 1.58 V over the corners on the extracted cell (the aim was vref plus 0.1 V). A3 leaves its input range for up to 5 us and the bus goes high, but both recover more than 10 us before S3 closes, and no readout row moves. The aim stays open in the review table.
+With phi_1 and phi_2 rising together, S1 lifted v1 from VL to vin while v2 floated, and v2 reached 1.57 V at ss_cold (frame bench on the schematic, first landing). The phases now run phi_3 down, phi_2 up and phi_1 up, 0.5 us apart, so A4 holds v2 when S1 closes. A4 can only sink its 400 nA of sink current, so it pulls v2 back at about 0.3 V/us, and the frame bench still prints v2_peak_v of 1.50 to 1.58 V over the corners on the extracted cell (sign-off run of commit 7a6db36) (the aim was vref plus 0.1 V). A3 leaves its input range for up to 5 us and the bus goes high, but both recover more than 10 us before S3 closes, and no readout row moves. The aim stays open in the review table.
 
 Full-scale output low once drawn
 --------------------------------
 
-The first extracted cell gave 0.444 V of full-scale output at tt, below the 0.475 V of readout_typical (frame bench on the extraction). Magic extracts about 28 fF of fringe between the plates of every 0.5 pF MIM unit, which made Cint 1.056 pF, and Cp2 had grown to 3.7 percent of C1. Cint's two units are now drawn at 14.9 um instead of 15.65 um (0.906 pF nominal, about 0.96 pF with the fringe), and v2 is shielded (next entry). The extracted cell gives 0.4997 V at tt. C1 and C2 keep the full unit, since their ratio and not their value sets the transfer.
+The first extracted cell gave 0.444 V of full-scale output at tt, below the 0.475 V of readout_typical (frame bench on the extraction of the working tree after commit fac15bf). Magic extracts about 28 fF of fringe between the plates of every 0.5 pF MIM unit, which made Cint 1.056 pF, and Cp2 had grown to 3.7 percent of C1. Cint's two units are now drawn at 14.9 um instead of 15.65 um (0.906 pF nominal, about 0.96 pF with the fringe), and v2 is shielded (next entry). The extracted cell gives 0.4997 V at tt (sign-off run of commit 7a6db36). C1 and C2 keep the full unit, since their ratio and not their value sets the transfer.
 
 Charge sharing on the drawn v2
 ------------------------------
 
-In the first drawn cell the C1 units were joined by long metal4 lines in the array's column gaps, beside det and over the vss dummies, and cp2_share from the settle bench was 3.7 percent against 0.9 on the schematic. The dark pedestal row then failed (mean plus 3 sigma 34.2 mV against 25 mV). The C1 plates now meet on one metal4 spine with metal4 lines beside it and a metal3 plane under it, all on out, which A3 drives as a follower of v2, so that capacitance is bootstrapped. The spine runs straight to S2 and A3's input, and the dummies beside C1 sit on out. cp2_share fell to 1.36 percent at tt and the pedestal to 21.3 mV (sign-off run on the extracted cell). What is left (about 13 fF) is inside A3's pair and between neighbouring plates of the array.
+In the first drawn cell the C1 units were joined by long metal4 lines in the array's column gaps, beside det and over the vss dummies, and cp2_share from the settle bench was 3.7 percent on the extraction against 0.9 on the schematic (runs at tt on the working tree after commit fac15bf). The dark pedestal row then failed (mean plus 3 sigma 34.2 mV against 25 mV). The C1 plates now meet on one metal4 spine with metal4 lines beside it and a metal3 plane under it, all on out, which A3 drives as a follower of v2, so that capacitance is bootstrapped. The spine runs straight to S2 and A3's input, and the dummies beside C1 sit on out. cp2_share fell to 1.36 percent at tt and the pedestal to 21.3 mV (sign-off run on the extracted cell, commit 7a6db36). What is left (about 13 fF) is inside A3's pair and between neighbouring plates of the array.
 
 Dark frame after a bright one
 -----------------------------
 
-The first drawn cell read a dark frame after a full-scale one 3.3 mV low. When S2 closes, v2 steps from the previous frame's output to the reset level, and 6.6 fF from v2 to det put a charge proportional to that step onto Cint in the middle of the next integration. The det line now runs outside the array, away from v2. A residue of -0.6 to -1.0 mV over the corners remains (sign-off run on the extracted cell), from plate-to-plate coupling of neighbouring C1, C2 and Cint units, against an aim of 0.5 mV.
+The first drawn cell read a dark frame after a full-scale one 3.3 mV low (frame bench at tt on the extraction of the working tree after commit fac15bf). When S2 closes, v2 steps from the previous frame's output to the reset level, and 6.6 fF from v2 to det put a charge proportional to that step onto Cint in the middle of the next integration. The det line now runs outside the array, away from v2. A residue of -0.6 to -1.0 mV over the corners remains (sign-off run on the extracted cell, commit 7a6db36), from plate-to-plate coupling of neighbouring C1, C2 and Cint units, against an aim of 0.5 mV.
 
 Planted fault hidden by the layout
 ----------------------------------
 
-Once the rows ran on the extracted cell, the planted Miller-capacitor slip in opamp_bus's schematic was no longer caught, because the simulated A3 came from the unchanged layout. The slip is now entered in the layout call as well, so both views agree and LVS passes. A dropped digit (W=3 for W=36) opened the connection from Rz to the narrowed plate in the drawing procedure, so the slip is a misplaced decimal point in the length (L=3.6 for L=36). In a stability run of the patched copy pm_output_buffer fell to 10.0 degrees at tt and 5.3 degrees at ff_hot.
+Once the rows ran on the extracted cell, the planted Miller-capacitor slip in opamp_bus's schematic was no longer caught, because the simulated A3 came from the unchanged layout. The slip is now entered in the layout call as well, so both views agree and LVS passes. A dropped digit (W=3 for W=36) opened the connection from Rz to the narrowed plate in the drawing procedure, so the slip is a misplaced decimal point in the length (L=3.6 for L=36). In a stability run on the extraction of a patched copy of commit 92d4752, pm_output_buffer fell to 10.0 degrees at tt and 5.3 degrees at ff_hot.
 
 Departures from the architecture
 --------------------------------

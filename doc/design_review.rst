@@ -111,14 +111,14 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Magic extracts about 20 fF of metal4 to metal3 overlap between the plates of every 0.5 pF MIM unit on top of the device model, because the MIM layer lies in a plane of its own. Cint was sized against that count, so with the overlap removed from det to vin (40.6 fF) and v1 to v2 (66.9 fF) the frame deck reads 0.521 V at tt, 0.590 V at ss_cold and 0.463 V at ff_cap_high, against 0.500, 0.563 and 0.445 V on the sign-off extraction. Every Miller capacitor reads 3.5 to 4 percent high as well.
      - Margin
      - Not fixed. Both readings are inside readout_typical and readout_corners, and the silicon value is taken to lie between them. Centring Cint on the silicon reading (15.2 um units) would put the sign-off reading 3 mV inside the 0.475 V limit.
-     - A frame run of the extraction with the overlap removed, in the review's run folder. A lone-unit extraction kept as a test case is not built yet and stands in the pending list.
+     - A frame run by the review on the extraction of commit bbd593b with the overlap removed. A lone-unit extraction kept as a test case is not built yet and stands in the pending list.
    * - D2
-     - vbs settles through its 1 MOhm and 2 pF filter with a time constant of about 7 us, and every bench starts from a settled operating point. With vbs at 0 V at start-up the sinks are off through the first reset, the first dark frame reads 1.570 V instead of 0.562 V at tt, and v2 reaches 1.915 V in the second frame.
+     - vbs settles through its 1 MOhm and 2 pF filter with a time constant of about 7 us, and every bench starts from a settled operating point. In the review's frame run on the extraction of commit bbd593b with vbs at 0 V at start-up, the sinks are off through the first reset, the first dark frame reads 1.570 V instead of 0.562 V at tt, and v2 reaches 1.915 V in the second frame.
      - Note
      - Not fixed. The first frame after power-up is invalid, and the second reads 1.4 mV low.
      - A power-up bench reading three frames at ss_cold and ff_cap_high is not built yet and stands in the pending list.
    * - D3
-     - The bias copies run their drains 0.8 to 1.3 V away from their diodes, so a sink unit carries 104 to 116 nA over the corners (110 nA with 6.4 nA sigma in 30 mismatch samples at tt) against 100 nA, which adds about 0.5 uW.
+     - The bias copies run their drains 0.8 to 1.3 V away from their diodes, so a sink unit carries 104 to 116 nA over the corners in the review's runs on commit bbd593b (110 nA with 6.4 nA sigma in 30 mismatch samples at tt) against 100 nA, which adds about 0.5 uW.
      - Margin
      - Not fixed. With every sink 20 percent weaker, settling at ff_cap_high, 85 C moves only from 3.42 to 3.72 us.
      - ``frame`` (``power_uw``): 8.45 uW at tt against the 10 uW limit.

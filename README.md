@@ -21,7 +21,7 @@ A pixel readout cell for a snapshot infrared focal-plane array, on the SKY130 PD
 
 A1, A2 and A4 are one two-stage Miller op-amp (leaf opamp) biased in weak inversion, with the nfet_01v8_lvt input pair in an isolated p-well tied to its tail. A3 drives the bus from its own leaf (opamp_bus) with the same topology at about three times the current and its own Cc and nulling resistor. Every tail is a weak-inversion unit on the ibias gate (vb), and every sink is a strong-inversion unit on a second gate (vbs), which the bias block copies from ibias and filters through about 1 MOhm and 2 pF. The CDS works by charge transfer: A4 holds the reset level that C2 sampled, A2 follows the integrator, and C1 is charged between them. S3 then pulls the A2 side of C1 to VL, so the far plate moves to VL plus the net signal and A3 drives it onto the bus. Because C1 holds the result while A1 and C2 start the next frame, the cell integrates while it is read.
 
-The cell is drawn in Magic from one Tcl script (layout/readout_cell.tcl) and is 138.5 x 245.1 um (33951 um2). C1, C2 and Cint share one array of MIM units in common centroid with a ring of dummies. v2 runs on one metal4 spine from C1's top plates to S2 and A3's input, with shields driven from out, so its wiring adds about 8 fF that A3 does not bootstrap.
+The cell is drawn in Magic from one Tcl script (layout/readout_cell.tcl) and is 138.5 x 245.1 um (33951 um2). C1, C2 and Cint share one array of MIM units in common centroid with a ring of dummies. v2 runs on one metal4 spine from C1's top plates to S2 and A3's input, with shields driven from out, so its wiring adds about 8 fF that A3 does not bootstrap (extracted netlist of the sign-off run at commit 7a6db36).
 
 ![Layout of the readout cell](doc/layout.png)
 
@@ -51,7 +51,7 @@ The extracted column is the sign-off: `signoff run signoff/readout_cell.toml` at
 | Supply power, stretch | 5 uW | 8.44 uW | 8.45 uW | missed, stretch |
 | Area, stretch | none | | 33951 um2 | reported |
 
-Cint is drawn 9 percent smaller than its 1.0 pF so that the drawn cell, whose MIM units gain about 28 fF of fringe each and whose v2 carries its wiring, reads 0.500 V at tt. The schematic has neither, so its full-scale figures read about 8 percent high and miss readout_typical and, at ss_cold, readout_corners. Only the extracted column is signed off.
+Cint is drawn 9 percent smaller than its 1.0 pF so that the drawn cell, whose MIM units gain about 28 fF of fringe each and whose v2 carries its wiring, reads 0.500 V at tt. The schematic has neither, so its full-scale figures read about 8 percent high and miss readout_typical and, at ss_cold, readout_corners. Only the extracted column is signed off. A review of the drawn cell found that Magic's extraction counts about 20 fF of metal4 to metal3 overlap between the plates of every MIM unit on top of the device model. Without that overlap the frame deck reads 0.521 V at tt (a review run on the extraction of commit bbd593b), so the silicon value is taken to lie between the two readings. The item stands in `signoff/pending` and in the review table as D1.
 
 The layout configuration, `signoff run signoff/readout_cell_layout.toml` at the same commit, passes DRC (KLayout deck and Magic full rules, zero errors) and LVS (79 devices, 42 nets), and its drawn_readout row reads 0.500 V at tt, 0.563 V at ss_cold and 0.561 V at ff_hot on the extracted cell. Both planted faults are caught: the Miller capacitor of opamp_bus entered at a tenth of its length fails pm_output_buffer, and one C1 unit wired to C2's node fails LVS. A frame run's cells.spice was read to check that the extracted netlists are the ones simulated (readout_cell, and opamp, opamp_bus and tgate in the noise decks, each marked as extracted by Magic).
 
