@@ -92,7 +92,7 @@ Runs recorded by make targets at commits 7a6db36 (mismatch, cpu-times) and e39d3
 
 The Tint check shows a window 0.75 to 1.06 us short of the phase edges, because A2 lags the integrator ramp. At 100 us the smaller drawn Cint makes up for that lag and for the charge sharing on v2. The model will take the window from block simulations.
 
-A whole `.ci/run` on a clean clone with an empty HOME took 154 s of wall time on 8 cores, both sign-off runs included (run of 2026-12-23).
+A whole `.ci/run` on a clean clone with an empty HOME took 178 s of wall time at commit 5d7b73f and 204 s at commit d96b82b on 8 cores, both sign-off runs included (runs of 2026-12-23).
 
 ![Dark, dark, full-scale and dark frames at tt](doc/frame_tt.png)
 
