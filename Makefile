@@ -11,8 +11,8 @@ all: netlist
 netlist: $(NETLISTS) build/readout_cell.spice
 
 # the whole cell in one file, for the layout's lvs
-build/readout_cell.spice: cells/readout_cell.spice $(NETLISTS)
-	cat $(NETLISTS) cells/readout_cell.spice >$@
+build/readout_cell.spice: cells/readout_bias.spice cells/readout_cell.spice $(NETLISTS)
+	cat $(NETLISTS) cells/readout_bias.spice cells/readout_cell.spice >$@
 
 # xschem exits 1 without a netlist when HOME has no .xschem
 build/xschem/%.spice: xschem/%.sch xschem/%.sym

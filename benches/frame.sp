@@ -1,5 +1,6 @@
 frame: dark, dark, full-scale and dark frames at tint 100 us
 .param tint=100u tframe=120u tread=120u
+.include ../cells/readout_bias.spice
 .include ../cells/readout_cell.spice
 .include fixture.spice
 .include phases.spice

@@ -1,4 +1,5 @@
 headroom: vds less vdsat of every op-amp's pair, mirror and tail over the span, schematic only
+.include ../cells/readout_bias.spice
 .include ../cells/readout_cell.spice
 .include fixture.spice
 .include span_phases.spice

@@ -1,5 +1,6 @@
 hold: dark and full-scale values held 1 ms while the integrator keeps running
 .param tint=100u tframe=120u tread=1080u
+.include ../cells/readout_bias.spice
 .include ../cells/readout_cell.spice
 .include fixture.spice
 .include phases.spice

@@ -1,5 +1,6 @@
 settle: a dark frame and a frame near full scale at tint 10 us
 .param tint=10u tframe=40u tread=40u
+.include ../cells/readout_bias.spice
 .include ../cells/readout_cell.spice
 .include fixture.spice
 .include phases.spice

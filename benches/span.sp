@@ -1,4 +1,5 @@
 span: dc transfer of a2, a4 and a3 in place from 0.53 V to 1.2 V
+.include ../cells/readout_bias.spice
 .include ../cells/readout_cell.spice
 .include fixture.spice
 .include span_phases.spice

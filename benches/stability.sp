@@ -1,4 +1,5 @@
 stability: loop gain of each op-amp in each switch state
+.include ../cells/readout_bias.spice
 .include ../cells/readout_cell.spice
 .include fixture.spice
 

@@ -1,5 +1,6 @@
 tint: a dark and a bright frame against I Tint / Cint
 .param tint=100u tframe={tint + 20u} tread={tint + 20u}
+.include ../cells/readout_bias.spice
 .include ../cells/readout_cell.spice
 .include fixture.spice
 .include phases.spice

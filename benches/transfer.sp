@@ -1,5 +1,6 @@
 transfer: 11 frames from 0 to 5 nA in 0.5 nA steps at tint 100 us
 .param tint=100u tframe=120u tread=120u
+.include ../cells/readout_bias.spice
 .include ../cells/readout_cell.spice
 .include fixture.spice
 .include phases.spice
