@@ -21,7 +21,7 @@ from readout.noise_estimate import (  # noqa: E402
     sampled_ktc,
 )
 
-CELL = ROOT / "cells" / "readout_cell.spice"
+CELL = ROOT / "cells" / "readout_bias.spice"
 
 # The flicker noise of the once-sampled buffers grows as ln(fmax/fmin) and has no
 # floor of its own. Drift faster than about a second is counted as noise, and slower
