@@ -4,7 +4,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/readout_cell.toml
 FRAME_RUN := build/signoff/readout_cell.sim.frame/spec/frame/tt
 
-.PHONY: all netlist frame tint-check ron-check cpu-times crossings mismatch pytest signoff test clean
+.PHONY: all netlist frame transfer-plot tint-check ron-check cpu-times crossings mismatch pytest signoff test clean
 
 all: netlist
 
@@ -26,6 +26,11 @@ frame: netlist layout
 	signoff sim $(CONFIG) frame --corner tt
 	python3 doc/plot_frame.py $(FRAME_RUN)/frame.dat doc/frame_tt.png
 
+# transfer curve and its deviation from the best-fit line at tt
+transfer-plot: netlist layout
+	signoff sim $(CONFIG) transfer --corner tt --out build/transfer_plot
+	python3 doc/plot_transfer.py build/transfer_plot/spec/transfer/tt/transfer.dat doc/transfer_tt.png
+
 # window against I Tint / Cint at three integration times, recorded in build/
 tint-check: netlist layout
 	signoff sim $(CONFIG) tint --corner tt --at tint=1u,10u,100u | tee build/tint_check.txt
@@ -35,7 +40,7 @@ ron-check: netlist layout
 	signoff sim $(CONFIG) tgate_ron | tee build/ron_check.txt
 
 # cpu seconds (user and system, ngspice and post script) of each bench at tt
-BENCHES := frame transfer pedestal settle stability hold span noise
+BENCHES := frame transfer pedestal settle stability hold span startup noise
 cpu-times: netlist layout
 	@rm -f build/cpu_times.txt
 	@mkdir -p build/cpu

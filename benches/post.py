@@ -125,6 +125,27 @@ def settle(folder):
     }
 
 
+STARTUP_FRAMES = 5
+STARTUP_BAND = 1e-3
+
+
+def startup(folder):
+    """Frames after power-up until the dark output stays within 1 mV of the last frame's."""
+    _, vectors, reads = read_frames(folder, "startup", STARTUP_FRAMES)
+    vl = float(vector(vectors, "v(vl)").mean())
+    final = reads[-1]
+    outside = [index for index, value in enumerate(reads[:-1]) if abs(value - final) > STARTUP_BAND]
+    first_valid = outside[-1] + 2 if outside else 1
+    if first_valid >= STARTUP_FRAMES:
+        raise MeasurementError("the dark output has not settled by the last frame")
+    return {
+        "startup_first_valid_frame": first_valid,
+        "startup_first_frame_error_mv": 1e3 * (reads[0] - final),
+        "startup_dark_offset_mv": 1e3 * (final - vl),
+        "startup_v2_peak_v": float(vector(vectors, "v(xcell.v2)").max()),
+    }
+
+
 TINT_CURRENT = 5e-9
 CINT = 1.0e-12
 
@@ -263,7 +284,7 @@ def stability(folder):
 
 
 BENCHES = {"frame": frame, "transfer": transfer, "pedestal": pedestal, "settle": settle, "hold": hold, "tint": tint, "span": span,
-           "headroom": headroom, "stability": stability}
+           "headroom": headroom, "stability": stability, "startup": startup}
 
 
 def main(argv):

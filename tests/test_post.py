@@ -292,3 +292,37 @@ def test_tint_window_against_charge(tmp_path):
     assert figures["net_mv"] == pytest.approx(40.0)
     assert figures["window_ratio"] == pytest.approx(0.8, rel=0.002)
     assert figures["window_loss_us"] == pytest.approx(2.0, rel=0.01)
+
+
+def startup_case(folder, reads):
+    period = 120e-6
+    time = np.arange(0, 602e-6 + 1e-12, 50e-9)
+    phi_3 = VDD - pulse_train(time, [97.5e-6 + k * period for k in range(5)], 16.5e-6)
+    out = np.zeros_like(time)
+    for index, value in enumerate(reads):
+        out[time >= 114e-6 + index * period + 1e-6] = value
+    write_wrdata(os.path.join(folder, "startup.dat"), time, {
+        "v(out)": out, "v(vl)": np.full_like(time, 0.55), "v(phi_3)": phi_3,
+        "v(vdd)": np.full_like(time, VDD), "v(xcell.v2)": np.full_like(time, 0.9),
+    })
+
+
+def test_startup_counts_frames_until_settled(tmp_path):
+    startup_case(tmp_path, [1.57, 0.5645, 0.5622, 0.5621, 0.5620])
+    figures = post.startup(tmp_path)
+    assert figures["startup_first_valid_frame"] == 3
+    assert figures["startup_first_frame_error_mv"] == pytest.approx(1008.0)
+    assert figures["startup_dark_offset_mv"] == pytest.approx(12.0)
+
+
+def test_startup_error_keeps_its_sign(tmp_path):
+    startup_case(tmp_path, [0.50, 0.562, 0.562, 0.562, 0.562])
+    figures = post.startup(tmp_path)
+    assert figures["startup_first_valid_frame"] == 2
+    assert figures["startup_first_frame_error_mv"] == pytest.approx(-62.0)
+
+
+def test_startup_unsettled_at_the_end_fails(tmp_path):
+    startup_case(tmp_path, [1.57, 0.70, 0.60, 0.58, 0.562])
+    with pytest.raises(MeasurementError):
+        post.startup(tmp_path)
