@@ -74,3 +74,47 @@ def test_crossing_figures_from_post_logs(tmp_path):
     assert results["temp=-40"]["pm_output_buffer_deg"] == 61.5
     assert results["temp=85"]["pm_output_buffer_deg"] == 58.25
     assert "ff_hot" not in " ".join(results)
+
+
+import characteristics  # noqa: E402
+
+
+def write_values(path, records):
+    lines = ["row,where,value,unit,netlist"] + [f"{row},{where},{value},uV,configured" for row, where, value in records]
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("first, second", [(216.0, 291.0), (291.0, 216.0)])
+def test_characteristics_picks_least_and_greatest(tmp_path, first, second):
+    write_values(tmp_path / "values.csv", [("dark_noise", "tt", 243.0), ("dark_noise", "ss_cold", first),
+                                           ("dark_noise", "ff_hot", second)])
+    limits = {"spec": [{"name": "dark_noise", "max": 300, "unit": "uV"}]}
+    (row,) = characteristics.rows(limits, characteristics.read_values(tmp_path / "values.csv"))
+    assert (row["min"], row["typical"], row["max"]) == (216.0, 243.0, 291.0)
+    assert row["status"] == "met"
+
+
+def test_characteristics_missed_and_stretch(tmp_path):
+    write_values(tmp_path / "values.csv", [("dark_noise", "tt", 243.0), ("dark_noise", "ff_hot", 301.0)])
+    limits = {"spec": [{"name": "dark_noise", "max": 300}, {"name": "dark_noise_stretch", "max": 200, "stretch": True}]}
+    values = characteristics.read_values(tmp_path / "values.csv")
+    values["dark_noise_stretch"] = values["dark_noise"]
+    first, second = characteristics.rows(limits, values)
+    assert first["status"] == "missed"
+    assert second["status"] == "missed (stretch)"
+
+
+def test_characteristics_refuses_garbled_values(tmp_path):
+    (tmp_path / "values.csv").write_text("row,where,value\ndark_noise,tt,abc\n")
+    with pytest.raises(characteristics.TableError):
+        characteristics.read_values(tmp_path / "values.csv")
+    with pytest.raises(characteristics.TableError):
+        characteristics.read_values(tmp_path / "missing.csv")
+
+
+def test_characteristics_typical_of_a_statistic_is_its_mean(tmp_path):
+    write_values(tmp_path / "values.csv", [("dark_pedestal", '"tt, 3sigma of 30 samples"', -1.0),
+                                           ("dark_pedestal", '"tt, 3sigma of 30 samples"', 21.0)])
+    limits = {"spec": [{"name": "dark_pedestal", "min": -25, "max": 25}]}
+    (row,) = characteristics.rows(limits, characteristics.read_values(tmp_path / "values.csv"))
+    assert (row["min"], row["typical"], row["max"]) == (-1.0, 10.0, 21.0)
