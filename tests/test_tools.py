@@ -118,3 +118,38 @@ def test_characteristics_typical_of_a_statistic_is_its_mean(tmp_path):
     limits = {"spec": [{"name": "dark_pedestal", "min": -25, "max": 25}]}
     (row,) = characteristics.rows(limits, characteristics.read_values(tmp_path / "values.csv"))
     assert (row["min"], row["typical"], row["max"]) == (-1.0, 10.0, 21.0)
+
+
+import noise_shares  # noqa: E402
+
+
+def write_noise_log(folder, corner, total, sources):
+    path = folder / corner
+    path.mkdir(parents=True)
+    lines = ["dark noise: a .noise estimate through the transfer matrix", f"dark_uv_rms = {total}"]
+    for name, (value, share) in sources.items():
+        lines += [f"{name}_uv = {value}", f"share_{name}_pct = {share}"]
+    (path / "command.log").write_text("\n".join(lines) + "\n")
+
+
+def test_noise_shares_by_name(tmp_path):
+    write_noise_log(tmp_path, "tt", 200.0, {"a1": (160.0, 64.0), "a3": (120.0, 36.0)})
+    total, sources = noise_shares.read_log(tmp_path / "tt" / "command.log")
+    assert total == 200.0
+    assert sources == {"a1": (160.0, 64.0), "a3": (120.0, 36.0)}
+
+
+def test_noise_shares_orders_by_typical_share(tmp_path):
+    results = {"tt": (200.0, {"a3": (120.0, 36.0), "a1": (160.0, 64.0)}),
+               "ff_hot": (250.0, {"a1": (150.0, 36.0), "a3": (200.0, 64.0)})}
+    text = noise_shares.render(results, "test run")
+    assert text.index("``a1``") < text.index("``a3``")
+    assert "200.0 (64.0 %)" in text
+
+
+def test_noise_shares_refuse_missing_and_garbled_logs(tmp_path):
+    with pytest.raises(noise_shares.SharesError):
+        noise_shares.read_log(tmp_path / "tt" / "command.log")
+    write_noise_log(tmp_path, "tt", "nan-ish", {"a1": (1.0, 100.0)})
+    with pytest.raises(noise_shares.SharesError):
+        noise_shares.read_log(tmp_path / "tt" / "command.log")
