@@ -1,0 +1,2 @@
+class BudgetError(ValueError):
+    pass
