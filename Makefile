@@ -4,7 +4,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/readout_cell.toml
 FRAME_RUN := build/signoff/readout_cell.sim.frame/spec/frame/tt
 
-.PHONY: all netlist frame transfer-plot tint-check ron-check cpu-times crossings mismatch pytest signoff test clean
+.PHONY: all netlist frame transfer-plot tint-check ron-check cpu-times crossings mismatch tint-sweep c1-sweep pytest signoff test clean
 
 all: netlist
 
@@ -58,6 +58,14 @@ crossings: netlist layout
 # frame and settle with 30 mismatch samples at tt, not gating
 mismatch: netlist layout
 	python3 tools/mismatch.py doc/mismatch.rst
+
+# noise budget against the direct estimate over Tint, schematic leaves at tt, not gating
+tint-sweep: netlist
+	signoff sim signoff/noise_sweeps.toml tint_sweep --corner tt --schematic
+
+# noise budget over C1 = C2 with Cint at 1 pF, extracted leaves at tt, not gating
+c1-sweep: netlist layout
+	signoff sim signoff/noise_sweeps.toml c1_sweep --corner tt
 
 pytest:
 	python3 -m pytest -q

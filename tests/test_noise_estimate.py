@@ -1,23 +1,14 @@
 import math
-import os
-import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
+from budget import BudgetError, decks
+from budget.direct import DirectSpectra, deck_spectra, direct_total
+from readout.noise_estimate import NoiseError, combine, integrate_cds, integrate_psd, sampled_ktc
 
-import noise  # noqa: E402
-from readout.noise_estimate import (  # noqa: E402
-    NoiseError,
-    combine,
-    integrate_cds,
-    integrate_psd,
-    sampled_ktc,
-)
-
-CASE = os.path.join(ROOT, "tests", "cases", "noise_spectrum.txt")
+CASE = Path(__file__).resolve().parent / "cases" / "noise_spectrum.txt"
 TINT = 100e-6
 
 
@@ -101,69 +92,32 @@ def test_bad_spectrum_fails(frequency, psd):
         integrate_cds(frequency, psd, TINT)
 
 
-# parser
+# direct estimate
 
-def test_parser_reads_saved_case():
-    frequency, total, devices = noise.read_spectra(CASE, points=3)
-    assert frequency.tolist() == [1e3, 1e4, 1e5]
-    assert total.tolist() == pytest.approx([3e-8, 3e-8, 1.5e-8])
-    assert sorted(devices) == [
-        "m.xa2.xm1.msky130_fd_pr__nfet_01v8_lvt",
-        "m.xs1.xmn.msky130_fd_pr__nfet_01v8_lvt",
-        "r.xa2.xrz.rbody",
-    ]
-    assert devices["r.xa2.xrz.rbody"].tolist() == pytest.approx([1e-8, 1e-8, 5e-9])
+def test_case_splits_into_sources():
+    instances = {"xa2": ("a2", "band"), "xs1": ("ktc_c1", "band")}
+    spectra = deck_spectra("case", decks.read_columns(CASE), instances)
+    frequency = decks.read_columns(CASE)["frequency"]
+    a2 = integrate_psd(frequency, spectra[("a2", "band")])
+    switch = integrate_psd(frequency, spectra[("ktc_c1", "band")])
+    assert a2 / switch == pytest.approx(5 / 4)
 
-
-def test_case_splits_into_sources(monkeypatch):
-    deck = {"instances": {"xa2": ("a2", "band"), "xs1": ("ktc_c1", "band")}}
-    monkeypatch.setitem(noise.DECKS, "case", deck)
-    variances = noise.deck_terms("case", *noise.read_spectra(CASE))
-    assert variances["a2"] / variances["ktc_c1"] == pytest.approx(5 / 4)
-
-    deck["instances"] = {"xa2": ("a2", "band")}
-    with pytest.raises(NoiseError):
-        noise.deck_terms("case", *noise.read_spectra(CASE))
+    with pytest.raises(BudgetError):
+        deck_spectra("case", decks.read_columns(CASE), {"xa2": ("a2", "band")})
 
 
-def test_missing_spectrum_fails(tmp_path):
-    with pytest.raises(NoiseError):
-        noise.read_spectra(tmp_path / "spectrum_sampler.txt")
-
-
-def test_wrong_point_count_fails():
-    with pytest.raises(NoiseError):
-        noise.read_spectra(CASE, points=161)
-
-
-@pytest.mark.parametrize("edit", [
-    lambda lines: lines[:1],
-    lambda lines: [lines[0]] + [line.replace("3.00000000e-08", "nan") for line in lines[1:]],
-    lambda lines: [lines[0]] + [line.replace("3.00000000e-08", "3.0e-08x") for line in lines[1:]],
-    lambda lines: [lines[0]] + [line.rsplit(None, 1)[0] for line in lines[1:]],
-    lambda lines: [lines[0].replace("onoise_spectrum", "total")] + lines[1:],
-    lambda lines: [" ".join(lines[0].split()[:3] + ["onoise_spectrum"])]
-    + [" ".join(line.split()[:3] + [line.split()[-1]]) for line in lines[1:]],
-])
-def test_garbled_spectrum_fails(tmp_path, edit):
-    with open(CASE) as handle:
-        lines = handle.read().splitlines()
-    path = tmp_path / "spectrum.txt"
-    path.write_text("\n".join(edit(lines)) + "\n")
-    with pytest.raises(NoiseError):
-        noise.read_spectra(path)
-
-
-def test_silent_resistor_fails(monkeypatch):
-    deck = {"instances": {"xa2": ("a2", "band"), "xs1": ("ktc_c1", "band")}}
-    monkeypatch.setitem(noise.DECKS, "case", deck)
-    frequency, total, devices = noise.read_spectra(CASE)
-    devices["r.xa2.xrz.rbody"] = np.zeros_like(frequency)
-    # the resistor's share moves to the transistor, so the attribution still adds up
-    transistor = "m.xa2.xm1.msky130_fd_pr__nfet_01v8_lvt"
-    devices[transistor] = np.sqrt(devices[transistor] ** 2 + (total / 3) ** 2)
-    with pytest.raises(NoiseError, match="thermal"):
-        noise.deck_terms("case", frequency, total, devices)
+def test_direct_total_at_two_integration_times():
+    # white noise: the cds weighting averages to 2 whatever the integration time
+    frequency = np.logspace(0, 8, 161)
+    white = np.full(frequency.size, 1e-16)
+    direct = DirectSpectra(frequency=frequency, spectra={("a1", "cds"): white, ("a2", "band"): white},
+                           sr_unsettled=4e-12, tau_integrator=1.2e-6)
+    for tint in (200e-9, 100e-6):
+        total, terms, shares = direct_total(direct, tint)
+        assert terms["a1"] ** 2 / terms["a2"] ** 2 == pytest.approx(2.0, rel=0.01)
+        assert terms["sr_unsettled"] == pytest.approx(2e-6, rel=1e-12, abs=0)
+        assert total**2 == pytest.approx(sum(value**2 for value in terms.values()), rel=1e-12, abs=0)
+        assert shares[0][0] == "a1"
 
 
 def write_loop(path, unity):
@@ -179,14 +133,14 @@ def write_loop(path, unity):
 
 def test_integrating_tau_of_one_pole(tmp_path):
     write_loop(tmp_path / "loop.txt", 1e5)
-    assert noise.integrating_tau(tmp_path / "loop.txt") == pytest.approx(1 / (2 * math.pi * 1e5), rel=0.01)
+    assert decks.integrating_tau(tmp_path / "loop.txt") == pytest.approx(1 / (2 * math.pi * 1e5), rel=0.01)
     write_loop(tmp_path / "loop.txt", 2e5)
-    assert noise.integrating_tau(tmp_path / "loop.txt") == pytest.approx(1 / (2 * math.pi * 2e5), rel=0.01)
+    assert decks.integrating_tau(tmp_path / "loop.txt") == pytest.approx(1 / (2 * math.pi * 2e5), rel=0.01)
 
 
 def test_integrating_tau_without_loop_fails(tmp_path):
-    with pytest.raises(NoiseError):
-        noise.integrating_tau(tmp_path / "loop.txt")
+    with pytest.raises(BudgetError):
+        decks.integrating_tau(tmp_path / "loop.txt")
     (tmp_path / "loop.txt").write_text("frequency v(vref) v(vref)\n1 1 0\n2 1 0\n3 1 0\n")
-    with pytest.raises(NoiseError):
-        noise.integrating_tau(tmp_path / "loop.txt")
+    with pytest.raises(BudgetError):
+        decks.integrating_tau(tmp_path / "loop.txt")

@@ -1,0 +1,58 @@
+a1 integrating with sr open, s4 on into c2
+.include ../../cells/readout_bias.spice
+.option sparse
+
+vdd vdd 0 {vdd}
+von phi_on 0 {vdd}
+voff phi_off 0 0
+
+ibias vdd vbn 100n
+xbias vbn vbs vdd 0 readout_bias
+
+* bias pins of a1 through sources, for its bias gains
+vbn_a1 vbn_a1 vbn dc 0 ac 0
+vbs_a1 vbs_a1 vbs dc 0 ac 0
+
+vref vref 0 dc 1.15 ac 1
+cdet det 0 0.5p
+xa1 vref det vin vbn_a1 vbs_a1 vdd 0 opamp
+xcint0 det vin sky130_fd_pr__cap_mim_m3_1 W=14.9 L=14.9
+xcint1 det vin sky130_fd_pr__cap_mim_m3_1 W=14.9 L=14.9
+xsr det vin phi_off vdd 0 tgate
+
+* Without rhold the open Sr leaks vin away from the dark level by hundreds of mV.
+* It is open and silent in ac and noise.
+rhold vin det 1meg ac=1e15 noisy=0
+
+xs4 vin vh phi_on vdd 0 tgate
+xc2a vh 0 sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
+xc2b vh 0 sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
+xc2c vh 0 sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+print v(det) v(vin) v(vh) @c.xcint0.c1[capacitance] @c.xcint1.c1[capacitance] @c.xc2a.c1[capacitance] @c.xc2b.c1[capacitance] @c.xc2c.c1[capacitance] > a1_integrate_op.txt
+
+noise v(vin) vref dec 20 1 100meg 1
+setplot noise1
+wrdata a1_integrate_noise.txt all
+destroy all
+
+* closed loop, open loop in place and the integrating loop
+ac dec 20 1 100meg
+wrdata a1_integrate_ac.txt v(vref) v(det) v(vin)
+
+* bias gains, one pin at a time
+alter vref ac=0
+alter vbn_a1 ac=1
+ac dec 20 1 100meg
+wrdata a1_integrate_vbn.txt v(vin) v(vbn_a1) v(vbn)
+alter vbn_a1 ac=0
+alter vbs_a1 ac=1
+ac dec 20 1 100meg
+wrdata a1_integrate_vbs.txt v(vin) v(vbs_a1) v(vbs)
+.endc
+.end

@@ -1,0 +1,44 @@
+a3 (opamp_bus) as a follower at vl into the 1 pF column bus
+.include ../../cells/readout_bias.spice
+.option sparse
+
+vdd vdd 0 {vdd}
+
+ibias vdd vbn 100n
+xbias vbn vbs vdd 0 readout_bias
+
+* bias pins of a3 through sources, for its bias gains
+vbn_a3 vbn_a3 vbn dc 0 ac 0
+vbs_a3 vbs_a3 vbs dc 0 ac 0
+
+va3 a3in 0 dc 0.55 ac 1
+xa3 a3in out out vbn_a3 vbs_a3 vdd 0 opamp_bus
+cbus out 0 1p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+print v(a3in) v(out) > a3_bus_op.txt
+
+noise v(out) va3 dec 20 1 100meg 1
+setplot noise1
+wrdata a3_bus_noise.txt all
+destroy all
+
+* closed and open loop, and the input current for a3's share of cp2
+ac dec 20 1 100meg
+wrdata a3_bus_ac.txt v(a3in) v(out) i(va3)
+
+* bias gains, one pin at a time
+alter va3 ac=0
+alter vbn_a3 ac=1
+ac dec 20 1 100meg
+wrdata a3_bus_vbn.txt v(out) v(vbn_a3) v(vbn)
+alter vbn_a3 ac=0
+alter vbs_a3 ac=1
+ac dec 20 1 100meg
+wrdata a3_bus_vbs.txt v(out) v(vbs_a3) v(vbs)
+.endc
+.end

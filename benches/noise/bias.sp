@@ -1,0 +1,34 @@
+readout_bias under the gate loads of the cell's op-amps
+.include ../../cells/readout_bias.spice
+.option sparse
+
+vdd vdd 0 {vdd}
+
+ibias vdd vbn dc 100n ac 1
+xbias vbn vbs vdd 0 readout_bias
+
+* three opamp and one opamp_bus as followers at their dark levels
+vref vref 0 dc 1.15
+vl vl 0 dc 0.55
+xa1 vref a1o a1o vbn vbs vdd 0 opamp
+xa2 vref a2o a2o vbn vbs vdd 0 opamp
+xa4 vref a4o a4o vbn vbs vdd 0 opamp
+xa3 vl out out vbn vbs vdd 0 opamp_bus
+cbus out 0 1p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+print v(vbn) v(vbs) v(a1o) v(a2o) v(a4o) v(out) > bias_op.txt
+
+noise v(vbn) ibias dec 20 1 100meg 1
+setplot noise1
+wrdata bias_vbn_noise.txt all
+destroy all
+noise v(vbs) ibias dec 20 1 100meg 1
+setplot noise1
+wrdata bias_vbs_noise.txt all
+.endc
+.end

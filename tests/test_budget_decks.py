@@ -1,0 +1,255 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from budget import BudgetError, decks, direct
+
+CASES = Path(__file__).resolve().parent / "cases"
+FOLLOWER = CASES / "follower"
+SPECTRUM = CASES / "noise_spectrum.txt"
+
+
+@pytest.fixture
+def follower(tmp_path, monkeypatch):
+    monkeypatch.setattr(decks, "POINTS", 3)
+    folder = tmp_path / "follower"
+    shutil.copytree(FOLLOWER, folder)
+    return folder
+
+
+def edit_file(path, edit):
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(edit(lines)) + "\n")
+
+
+# input-referred density of a follower
+
+def test_follower_density_divides_by_closed_loop_power(follower):
+    opamp = decks.read_opamp(follower, "a2")
+    closed_loop = np.array([0.8, 0.6 - 0.3j, 0.3 - 0.4j])
+    own_output = 3e-8**2 + 4e-8**2
+    assert opamp.frequency.tolist() == [1e3, 1e4, 1e5]
+    assert opamp.density == pytest.approx(own_output / np.abs(closed_loop) ** 2, rel=1e-9, abs=0)
+    assert opamp.density[0] == pytest.approx(2.5e-15 / 0.64, rel=1e-9, abs=0)
+
+
+def test_follower_open_loop_and_bias_gains(follower):
+    opamp = decks.read_opamp(follower, "a2")
+    closed_loop = np.array([0.8, 0.6 - 0.3j, 0.3 - 0.4j])
+    assert opamp.open_loop == pytest.approx(closed_loop / (1 - closed_loop), rel=1e-9)
+    assert opamp.bias_gain["vbn"] == pytest.approx([0.03 + 0.01j] * 3, rel=1e-9)
+    assert opamp.bias_gain["vbs"] == pytest.approx([-0.04, -0.02 + 0.02j, 0.1j], rel=1e-9)
+
+
+def test_noise_run_against_other_source_fails(follower):
+    # an inoise_spectrum that belongs to another input does not match the ac run
+    edit_file(follower / "sample_a2_noise.txt",
+              lambda lines: [lines[0]] + [line.replace("6.7314560089e-08", "3.3657280045e-08") for line in lines[1:]])
+    with pytest.raises(BudgetError, match="disagree"):
+        decks.read_opamp(follower, "a2")
+
+
+# missing and garbled outputs
+
+@pytest.mark.parametrize("name", ["sample_a2_noise.txt", "sample_a2_ac.txt", "sample_a2_vbs.txt"])
+def test_missing_output_fails(follower, name):
+    (follower / name).unlink()
+    with pytest.raises(BudgetError):
+        decks.read_opamp(follower, "a2")
+
+
+@pytest.mark.parametrize("edit", [
+    lambda lines: lines[:1],
+    lambda lines: [lines[0]] + [line.replace("3.0000000000e-08", "nan") for line in lines[1:]],
+    lambda lines: [lines[0]] + [line.replace("3.0000000000e-08", "3.0e-08x", 1) for line in lines[1:]],
+    lambda lines: [lines[0]] + [line.rsplit(None, 1)[0] for line in lines[1:]],
+    lambda lines: [lines[0].replace("onoise_spectrum", "total")] + lines[1:],
+    lambda lines: lines[:2] + lines[3:],
+    lambda lines: [lines[0], lines[2], lines[1], lines[3]],
+])
+def test_garbled_density_file_fails(follower, edit):
+    edit_file(follower / "sample_a2_noise.txt", edit)
+    with pytest.raises(BudgetError):
+        decks.read_opamp(follower, "a2")
+
+
+def test_garbled_ac_file_fails(follower):
+    edit_file(follower / "sample_a2_ac.txt", lambda lines: [lines[0]] + [line + " 1.0" for line in lines[1:]])
+    with pytest.raises(BudgetError):
+        decks.read_opamp(follower, "a2")
+
+
+def test_saved_spectrum_reads_by_device():
+    frequency, total, devices = decks.read_spectra(SPECTRUM, points=3)
+    assert frequency.tolist() == [1e3, 1e4, 1e5]
+    assert total.tolist() == pytest.approx([3e-8, 3e-8, 1.5e-8], rel=1e-9, abs=0)
+    assert sorted(devices) == [
+        "m.xa2.xm1.msky130_fd_pr__nfet_01v8_lvt",
+        "m.xs1.xmn.msky130_fd_pr__nfet_01v8_lvt",
+        "r.xa2.xrz.rbody",
+    ]
+    with pytest.raises(BudgetError):
+        decks.read_spectra(SPECTRUM, points=161)
+
+
+def test_behavioural_stand_in_fails(follower):
+    columns = decks.read_columns(follower / "sample_a2_noise.txt")
+    decks.check_devices("case", columns, ("xa2", "xs1"))
+    with pytest.raises(BudgetError, match="no transistor noise"):
+        decks.check_devices("case", columns, ("xa2", "xa3"))
+
+
+def test_silent_resistor_fails(follower):
+    columns = decks.read_columns(follower / "sample_a2_noise.txt")
+    columns["onoise_r.xa2.x3.x0.rbody_thermal"] = np.zeros(3)
+    with pytest.raises(BudgetError, match="thermal"):
+        decks.check_devices("case", columns, ("xa2",))
+
+
+def test_unattributed_output_fails(follower):
+    columns = decks.read_columns(follower / "sample_a2_noise.txt")
+    columns["onoise_spectrum"] = columns["onoise_spectrum"] * 1.1
+    with pytest.raises(BudgetError, match="miss"):
+        decks.check_devices("case", columns, ("xa2",))
+
+
+# operating points
+
+def test_levels_near_dark_level_pass():
+    decks.check_levels("sample", {"v(v1)": 1.18, "v(v2)": 1.12}, {"v(v1)": 1.15, "v(v2)": 1.15})
+
+
+@pytest.mark.parametrize("values", [{"v(v1)": 1.21, "v(v2)": 1.15}, {"v(v1)": 1.15, "v(v2)": 1.09}, {"v(v1)": 1.15}])
+def test_level_off_or_missing_fails(values):
+    with pytest.raises(BudgetError):
+        decks.check_levels("sample", values, {"v(v1)": 1.15, "v(v2)": 1.15})
+
+
+def test_values_read_and_refused(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text("v(vin) = 1.1504e+00\n@c.xcint0.c1[capacitance] = 4.53e-13\n")
+    assert decks.read_values(path) == {"v(vin)": 1.1504, "@c.xcint0.c1[capacitance]": 4.53e-13}
+    path.write_text("v(vin) = 1.15x\n")
+    with pytest.raises(BudgetError):
+        decks.read_values(path)
+    path.write_text("v(vin) = nan\n")
+    with pytest.raises(BudgetError):
+        decks.read_values(path)
+    with pytest.raises(BudgetError):
+        decks.read_values(tmp_path / "none.txt")
+
+
+def test_feedback_factor_gives_cdet():
+    frequency = np.array([1e2, 1e3, 1e4])
+    vin = np.array([1.5, 1.5, 1.49 - 0.01j])
+    beta = decks.feedback_factor(frequency, vin * (1.0 / 1.5), vin)
+    assert beta == pytest.approx(1 / 1.5)
+    with pytest.raises(BudgetError):
+        decks.feedback_factor(frequency, vin * (1.2 + 0.3j), vin)
+
+
+def write_tgate(path, on_current, off_current):
+    names = [probe for pair in decks.SWITCHES.values() for probe in pair] + ["i(vs2_hold)"]
+    frequency = [1.0, 1e4, 1e8]
+    with open(path, "w") as handle:
+        handle.write("frequency " + " ".join(f"{name} {name}" for name in names) + "\n")
+        for f in frequency:
+            row = [f]
+            for name in names:
+                if name == "i(vs2_hold)":
+                    row += [1e-12, 2 * np.pi * f * 10e-15]
+                else:
+                    row += [on_current if name.endswith("_on)") else off_current, 1e-15 * f]
+            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+
+
+def test_switch_resistances(tmp_path, monkeypatch):
+    monkeypatch.setattr(decks, "POINTS", 3)
+    write_tgate(tmp_path / "tgate_ac.txt", 1e-4, 1e-12)
+    switches, capacitance = decks.read_switches(tmp_path)
+    assert sorted(switches) == ["s1", "s2", "s3", "s4", "sr"]
+    assert switches["s3"].on_resistance == pytest.approx(1e4)
+    assert switches["sr"].off_resistance == pytest.approx(1e12)
+    assert capacitance == pytest.approx(10e-15, rel=1e-9, abs=0)
+
+    write_tgate(tmp_path / "tgate_ac.txt", 1e-4, -1e-12)
+    with pytest.raises(BudgetError):
+        decks.read_switches(tmp_path)
+
+
+# deck preparation
+
+def write_deck(folder, text):
+    deck = folder / "benches" / "noise" / "case.sp"
+    deck.parent.mkdir(parents=True)
+    deck.write_text(text)
+    return deck
+
+
+def test_header_and_netlist_follow_the_title(tmp_path):
+    deck = write_deck(tmp_path, "case deck\n.include ../../cells/readout_bias.spice\n.option sparse\n"
+                                ".control\nwrdata case_noise.txt all\nprint v(x) > case_op.txt\n.endc\n.end\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    lines = decks.prepare_deck(deck, run, tmp_path / "header.spice", tmp_path / "cells.spice").read_text().splitlines()
+    assert lines[0] == "case deck"
+    assert lines[1] == f".include {tmp_path / 'header.spice'}"
+    assert lines[2] == f".include {tmp_path / 'cells.spice'}"
+    assert lines[3] == f".include {tmp_path / 'cells' / 'readout_bias.spice'}"
+    assert lines[4:] == [".option sparse", ".control", "wrdata case_noise.txt all", "print v(x) > case_op.txt",
+                         ".endc", ".end"]
+    assert decks.outputs("\n".join(lines)) == ["case_noise.txt", "case_op.txt"]
+
+
+def test_missing_deck_or_title_fails(tmp_path):
+    with pytest.raises(BudgetError, match="missing deck"):
+        decks.prepare_deck(tmp_path / "none.sp", tmp_path, tmp_path / "h", tmp_path / "n")
+    deck = write_deck(tmp_path, ".include ../../cells/readout_bias.spice\n.end\n")
+    with pytest.raises(BudgetError, match="title"):
+        decks.prepare_deck(deck, tmp_path, tmp_path / "h", tmp_path / "n")
+
+
+def test_stale_output_is_not_read_after_failed_run(tmp_path, monkeypatch):
+    deck = tmp_path / "case.sp"
+    deck.write_text("case\n.control\nwrdata case_noise.txt all\n.endc\n.end\n")
+    (tmp_path / "case_noise.txt").write_text("left from an earlier run\n")
+
+    def silent_ngspice(command, cwd, stdout, stderr):
+        return subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(decks.subprocess, "run", silent_ngspice)
+    with pytest.raises(BudgetError, match="wrote no case_noise.txt"):
+        decks.run_deck(deck)
+    assert not (tmp_path / "case_noise.txt").exists()
+
+
+@pytest.mark.parametrize("line", ["Error: no such plot named noise1", "Could not find include file x.spice"])
+def test_ngspice_error_line_fails(line):
+    with pytest.raises(BudgetError):
+        decks.check_log(f"Circuit: case\n{line}\n", "case.sp")
+
+
+def test_committed_decks_write_what_is_read():
+    written = set()
+    for name in decks.DECKS:
+        text = (decks.DECK_FOLDER / f"{name}.sp").read_text()
+        assert "set num_threads=1" in text
+        assert ".option sparse" in text
+        assert not text.splitlines()[0].startswith(".")
+        written.update(decks.outputs(text))
+    read = {f"{name}_op.txt" for name in decks.LEVELS} | set(decks.INSTANCES) | {"tgate_ac.txt"}
+    for spec in decks.OPAMPS.values():
+        read |= {spec["noise"], spec["ac"]} | {file for file, _ in spec["bias"].values()}
+    assert read <= written
+
+
+def test_committed_direct_decks_write_what_is_read():
+    for name, deck in direct.DECKS.items():
+        text = (decks.DECK_FOLDER / f"{name}.sp").read_text()
+        assert "set num_threads=1" in text
+        assert ".option sparse" in text
+        assert {deck["noise"], f"{name}_op.txt"} <= set(decks.outputs(text))
+    assert "direct_integrator_loop.txt" in decks.outputs((decks.DECK_FOLDER / "direct_integrator.sp").read_text())
