@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from budget import BudgetError  # noqa: E402
 from budget.decks import measure_corner, signoff_environment  # noqa: E402
+from budget.direct import direct_estimate, direct_total  # noqa: E402
 from budget.matrix import evaluate  # noqa: E402
 from budget.sources import save_sources  # noqa: E402
 
@@ -32,6 +33,37 @@ DESCRIPTIONS = {
     "bias": "readout_bias on vbn and vbs, into each op-amp with its sign",
 }
 
+# budget sources against the direct estimate's, summed in power where a row holds several
+COMPARED = (
+    ("a1", ("a1",), ("a1",)),
+    ("a2", ("a2",), ("a2",)),
+    ("a4", ("a4",), ("a4",)),
+    ("a3", ("a3",), ("a3",)),
+    ("s4", ("s4",), ("ktc_c2",)),
+    ("s1_s2", ("s1", "s2"), ("ktc_c1",)),
+    ("s3", ("s3",), ("s3",)),
+    ("bias", ("bias",), ("bias",)),
+    ("sr", ("sr", "sr_reset"), ("sr", "sr_unsettled")),
+)
+
+
+def power_sum(terms, names):
+    return math.sqrt(sum(terms.get(name, 0.0) ** 2 for name in names))
+
+
+def print_comparison(result, direct_rms, direct):
+    """Budget and direct estimate side by side, in uV rms."""
+    print("against the direct estimate of the cell-configuration decks (benches/noise/direct_*.sp)")
+    print(f"  {'source':9s} {'budget':>8s} {'direct':>8s} {'ratio':>6s}")
+    rows = [("total", result.total, direct_rms)]
+    rows += [(label, power_sum(result.terms, ours), power_sum(direct, theirs)) for label, ours, theirs in COMPARED]
+    for label, budget, estimate in rows:
+        ratio = f"{budget / estimate:6.2f}" if estimate > 0 else f"{'':6s}"
+        print(f"  {label:9s} {budget * 1e6:8.2f} {estimate * 1e6:8.2f} {ratio}")
+    print(f"direct_uv_rms = {direct_rms * 1e6:.2f}")
+    for label, _, theirs in COMPARED:
+        print(f"direct_{label}_uv = {power_sum(direct, theirs) * 1e6:.2f}")
+
 
 def main():
     header, netlist, folder, celsius = signoff_environment()
@@ -41,6 +73,7 @@ def main():
     cell = replace(cell, tint=TINT)
     save_sources(folder / "sources.json", opamps, switches, bias, cell)
     result = evaluate(cell, opamps, switches, bias)
+    direct_rms, direct, _ = direct_total(direct_estimate(header, netlist, folder, celsius), TINT)
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (used.ru_utime - start.ru_utime) + (used.ru_stime - start.ru_stime)
@@ -49,7 +82,7 @@ def main():
     print(f"corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}, Tint {TINT * 1e6:g} us, "
           f"leaf .noise from 1 Hz to 100 MHz with a single-pole tail above")
     print(f"Cint {cell.cint * 1e12:.3f} pF, Cdet {cell.cdet * 1e12:.3f} pF, C1 {cell.c1 * 1e12:.3f} pF, "
-          f"C2 {cell.c2 * 1e12:.3f} pF, Cp2 {cell.cp2 * 1e15:.1f} fF")
+          f"C2 {cell.c2 * 1e12:.3f} pF, Cp2 {cell.cp2 * 1e15:.1f} fF, bus {cell.cbus * 1e12:g} pF")
     for name, share in result.shares:
         print(f"  {name:9s} {result.terms[name] * 1e6:8.2f} uV {share:6.2f} %  {DESCRIPTIONS[name]}")
     print(f"dark_uv_rms = {result.total * 1e6:.2f}")
@@ -59,6 +92,7 @@ def main():
     for label, capacitance in (("c1", cell.c1), ("c2", cell.c2)):
         print(f"ktc_{label}_analytic_uv = {math.sqrt(BOLTZMANN * cell.temperature / capacitance) * 1e6:.2f}")
     print(f"tau_a1_integrate_us = {cell.tau_integrator * 1e6:.4g}")
+    print_comparison(result, direct_rms, direct)
     print(f"ngspice cpu time {cpu:.2f} s")
 
 

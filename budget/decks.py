@@ -33,7 +33,7 @@ DECKS = ("a1_integrate", "sample", "a3_bus", "tgate", "bias")
 # held nodes and their dark levels
 LEVELS = {
     "a1_integrate": {"v(det)": VREF, "v(vin)": VREF, "v(vh)": VREF},
-    "sample": {"v(a2o)": VREF, "v(a4o)": VREF, "v(v1)": VREF, "v(v2)": VREF},
+    "sample": {"v(a2o)": VREF, "v(a4o)": VREF},
     "a3_bus": {"v(out)": VL},
     "bias": {"v(a1o)": VREF, "v(a2o)": VREF, "v(a4o)": VREF, "v(out)": VL},
 }
@@ -41,11 +41,13 @@ LEVELS = {
 
 def opamp_runs(prefix, name, nodes):
     """File names and probes of one op-amp's runs: input, inverting input and output
-    nodes, and for each bias pin the two ends of its series source."""
+    nodes, and for each bias pin the two ends of its series source. The zout run drives
+    1 A of ac into the output with every input at ac 0."""
     return {
         "instance": f"x{name}",
         "noise": f"{prefix}_noise.txt",
         "ac": f"{prefix}_ac.txt",
+        "zout": f"{prefix}_zout.txt",
         "nodes": nodes,
         "bias": {pin: (f"{prefix}_{pin}.txt", (f"v({pin}_{name})", f"v({pin})")) for pin in ("vbn", "vbs")},
     }
@@ -61,8 +63,8 @@ OPAMPS = {
 # subcircuit instances that each noise file must show as transistors
 INSTANCES = {
     "a1_integrate_noise.txt": ("xa1", "xsr", "xs4", "xbias"),
-    "sample_a2_noise.txt": ("xa2", "xa4", "xs1", "xs2", "xbias"),
-    "sample_a4_noise.txt": ("xa2", "xa4", "xs1", "xs2", "xbias"),
+    "sample_a2_noise.txt": ("xa2", "xa4", "xbias"),
+    "sample_a4_noise.txt": ("xa2", "xa4", "xbias"),
     "a3_bus_noise.txt": ("xa3", "xbias"),
     "bias_vbn_noise.txt": ("xa1", "xa2", "xa3", "xa4", "xbias"),
     "bias_vbs_noise.txt": ("xa1", "xa2", "xa3", "xa4", "xbias"),
@@ -384,12 +386,21 @@ def read_opamp(folder, name):
     density = input_referred(instance_density(devices, spec["instance"]), closed_loop)
     open_loop = vectors[out] / (vectors[inp] - vectors[inn])
 
+    zout_frequency, zout_vectors = read_ac(folder / spec["zout"], [out], POINTS)
+    same_grid(frequency, zout_frequency, spec["zout"])
+    output_impedance = zout_vectors[out]
+    # a current source wired the wrong way round gives a negative resistance
+    if not output_impedance[0].real > 0:
+        raise BudgetError(f"{name}: output impedance {output_impedance[0]:.4g} Ohm at {frequency[0]:g} Hz "
+                          f"has no positive real part")
+
     bias_gain = {}
     for node, (file, (pin, net)) in spec["bias"].items():
         bias_frequency, bias_vectors = read_ac(folder / file, [out, pin, net], POINTS)
         same_grid(frequency, bias_frequency, file)
         bias_gain[node] = bias_vectors[out] / (bias_vectors[pin] - bias_vectors[net])
-    return OpAmp(frequency=frequency, density=density, open_loop=open_loop, bias_gain=bias_gain)
+    return OpAmp(frequency=frequency, density=density, open_loop=open_loop, bias_gain=bias_gain,
+                 output_impedance=output_impedance)
 
 
 def read_switches(folder):
@@ -456,6 +467,6 @@ def measure_corner(header, netlist, folder, temperature_c):
         cp2=cp2,
         tint=TINT,
         temperature=temperature_c + 273.15,
-        tau_integrator=integrating_tau(folder / "a1_integrate_ac.txt"),
+        tau_integrator=integrating_tau(folder / "a1_integrate_loop.txt"),
     )
     return opamps, switches, bias, cell

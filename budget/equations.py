@@ -33,9 +33,13 @@ def follower(open_loop):
     return open_loop / (1.0 + open_loop)
 
 
-def switch_pole(f, resistance, capacitance):
-    """A switch onto a capacitor, 1 / (1 + j 2 pi f R C)."""
-    return 1.0 / (1.0 + _phase(f, resistance * capacitance))
+def switch_pole(f, impedance, capacitance):
+    """A series impedance onto a capacitor, 1 / (1 + j 2 pi f Z C).
+
+    Z is a switch's resistance, or that plus the closed-loop output impedance of the
+    op-amp that drives it, complex and given at every f.
+    """
+    return 1.0 / (1.0 + _phase(f, np.asarray(impedance) * capacitance))
 
 
 def correlated_double_sample(first, second, f, interval):

@@ -70,6 +70,9 @@ class _Circuit:
             covers_band(opamps[name].frequency, name)
         self.open_loop = {name: transfer_on_grid(opamps[name].frequency, opamps[name].open_loop, self.grid)
                           for name in OPAMP_NAMES}
+        self.output_impedance = {
+            name: transfer_on_grid(opamps[name].frequency, opamps[name].output_impedance, self.grid)
+            for name in OPAMP_NAMES}
         # a held value meets the follower at its lowest measured frequency
         self.held_gain = {name: abs(complex(follower(opamps[name].open_loop[0]))) for name in OPAMP_NAMES}
 
@@ -127,10 +130,16 @@ def integrator(circuit):
 
 
 def samples(circuit, vin):
-    """vin sampled onto C2 as S4 opens and onto C1 as S2 opens, tint later, across C1."""
+    """vin sampled onto C2 as S4 opens and onto C1 as S2 opens, tint later, across C1.
+
+    Each op-amp's open-circuit output reaches its capacitor through its own output
+    impedance in series with the switches, so A2 and A4 share one loop around C1.
+    """
     cell, f, switches = circuit.cell, circuit.f, circuit.switches
-    sample_a = switch_pole(f, switches["s4"].on_resistance, cell.c2) * circuit.held_gain["a4"]
-    pole = switch_pole(f, switches["s1"].on_resistance + switches["s2"].on_resistance, cell.c1)
+    impedance = circuit.output_impedance
+    sample_a = switch_pole(f, impedance["a1"] + switches["s4"].on_resistance, cell.c2) * circuit.held_gain["a4"]
+    loop = impedance["a2"] + impedance["a4"] + switches["s1"].on_resistance + switches["s2"].on_resistance
+    pole = switch_pole(f, loop, cell.c1)
     sample_b = follower(circuit.open_loop["a2"]) * pole
 
     # v2 - v1 is the A4 side less the A2 side, read as S2 opens
@@ -165,16 +174,18 @@ def charge_transfer(circuit, across_c1):
 
 
 def output_buffer(circuit, v2):
-    """A3 drives v2 onto the bus, read read_delay after S2 opened by a reader wider than A3."""
+    """A3 drives v2 onto the bus through its output impedance, read read_delay after S2
+    opened by a reader wider than A3. A held value arrives settled."""
     f = circuit.f
     held = circuit.held_gain["a3"]
-    band = follower(circuit.open_loop["a3"])
+    bus = switch_pole(f, circuit.output_impedance["a3"], circuit.cell.cbus)
+    band = follower(circuit.open_loop["a3"]) * bus
 
     carried = _add(
         _scaled(v2.sampled, held * delay(f, circuit.cell.read_delay)),
         _scaled(v2.continuous, band),
     )
-    entering = _add({"a3": band}, circuit.bias_into("a3"))
+    entering = _add({"a3": band}, _scaled(circuit.bias_into("a3"), bus))
     return Node(continuous=_add(entering, carried), frozen=_scaled(v2.frozen, held))
 
 
@@ -182,6 +193,10 @@ def evaluate(cell, opamps, switches, bias=None):
     """Noise of the readout cell at the column bus by the transfer matrix of Wang, Shi
     and Xu, "modularized noise analysis method" for a ROIC readout cell, section 4,
     taken in amplitude so that correlated paths add with their signs.
+
+    Where section 4.2 neglects the buffers' output resistance, each op-amp here is its
+    unloaded output in series with its closed-loop output impedance (Thevenin), which
+    at a few MHz is far above the switches' on-resistance.
 
     terms and total are in V rms, shares in percent of the total variance from the
     largest down, and stage_outputs the rms of each source at each stage's output.

@@ -49,10 +49,18 @@ def _density(values, frequency, what):
 
 @dataclass(frozen=True, eq=False)
 class OpAmp:
+    """One op-amp unloaded, in its own feedback configuration.
+
+    density is referred to its input, open_loop and bias_gain are taken with nothing
+    on its output, and output_impedance is the closed-loop impedance seen into the
+    output. The budget loads it by equation. None gives zeros, an ideal source.
+    """
+
     frequency: np.ndarray
     density: np.ndarray
     open_loop: np.ndarray
     bias_gain: dict = field(default_factory=dict)
+    output_impedance: np.ndarray = None
 
     def __post_init__(self):
         frequency = _frequency(self.frequency, "op-amp")
@@ -67,14 +75,20 @@ class OpAmp:
             if not isinstance(node, str) or not node:
                 raise BudgetError(f"bias node {node!r} is not a name")
             bias_gain[node] = _spectrum(gain, frequency, f"bias gain from {node}", complex)
+        if self.output_impedance is None:
+            output_impedance = np.zeros(frequency.size, dtype=complex)
+        else:
+            output_impedance = _spectrum(self.output_impedance, frequency, "op-amp output impedance", complex)
         object.__setattr__(self, "frequency", frequency)
         object.__setattr__(self, "density", density)
         object.__setattr__(self, "open_loop", open_loop)
         object.__setattr__(self, "bias_gain", bias_gain)
+        object.__setattr__(self, "output_impedance", output_impedance)
 
     @classmethod
     def from_table(cls, frequency, thermal, flicker, gbw, gain_db):
-        """Op-amp from its noise factors (K1e + K2e / f) and a one-pole open loop."""
+        """Op-amp from its noise factors (K1e + K2e / f) and a one-pole open loop, with no output
+        impedance, as the reference takes its buffers in section 4.2."""
         for name, value in (("thermal", thermal), ("flicker", flicker), ("gbw", gbw), ("gain_db", gain_db)):
             if not is_number(value) or not math.isfinite(value):
                 raise BudgetError(f"op-amp {name} is not a finite number")
@@ -130,13 +144,14 @@ class Cell:
     reset_gap: float = 8e-6
     tau_integrator: float = 1.2e-6
     read_delay: float = 6e-6
+    cbus: float = 1e-12
 
     def __post_init__(self):
         for item in dataclasses.fields(self):
             value = getattr(self, item.name)
             if not is_number(value) or not math.isfinite(value):
                 raise BudgetError(f"cell {item.name} is not a finite number")
-        for name in ("cint", "c1", "c2", "tint", "temperature", "tau_integrator"):
+        for name in ("cint", "c1", "c2", "tint", "temperature", "tau_integrator", "cbus"):
             if getattr(self, name) <= 0:
                 raise BudgetError(f"cell {name} must be positive")
         for name in ("cdet", "cp2", "reset_gap", "read_delay"):
@@ -182,6 +197,7 @@ def save_sources(path, opamps, switches, bias, cell):
                 "density": opamps[name].density.tolist(),
                 "open_loop": _complex_list(opamps[name].open_loop),
                 "bias_gain": {node: _complex_list(gain) for node, gain in opamps[name].bias_gain.items()},
+                "output_impedance": _complex_list(opamps[name].output_impedance),
             }
             for name in OPAMP_NAMES
         },
@@ -239,7 +255,8 @@ def load_sources(path):
 
     opamps = {}
     for name in OPAMP_NAMES:
-        entry = _object(document["opamps"][name], ("frequency", "density", "open_loop", "bias_gain"), name)
+        entry = _object(document["opamps"][name],
+                        ("frequency", "density", "open_loop", "bias_gain", "output_impedance"), name)
         gains = entry["bias_gain"]
         if not isinstance(gains, dict):
             raise BudgetError(f"{name} bias gain is not an object")
@@ -248,6 +265,7 @@ def load_sources(path):
             _numbers(entry["density"], f"{name} density"),
             _complex_numbers(entry["open_loop"], f"{name} open loop"),
             {node: _complex_numbers(gain, f"{name} bias gain {node}") for node, gain in gains.items()},
+            _complex_numbers(entry["output_impedance"], f"{name} output impedance"),
         )
 
     switches = {}

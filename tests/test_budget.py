@@ -56,9 +56,9 @@ IDEAL_GAIN_DB = 200.0
 IDEAL_GBW = 1e12
 
 
-def opamp(thermal=THERMAL, flicker=FLICKER, gbw=GBW, gain_db=GAIN_DB, bias_gain=None):
+def opamp(thermal=THERMAL, flicker=FLICKER, gbw=GBW, gain_db=GAIN_DB, bias_gain=None, output_impedance=None):
     table = OpAmp.from_table(FREQUENCY, thermal, flicker, gbw, gain_db)
-    return OpAmp(table.frequency, table.density, table.open_loop, bias_gain or {})
+    return OpAmp(table.frequency, table.density, table.open_loop, bias_gain or {}, output_impedance)
 
 
 def published():
@@ -73,6 +73,10 @@ def cell(**changes):
 
 def ideal():
     return {name: opamp(0.0, 0.0, IDEAL_GBW, IDEAL_GAIN_DB) for name in OPAMP_NAMES}
+
+
+def resistive(resistance):
+    return np.full(FREQUENCY.size, resistance, dtype=complex)
 
 
 # equations
@@ -187,6 +191,86 @@ def test_output_buffer_noise_over_its_band():
     assert result.terms["a3"] ** 2 == pytest.approx(THERMAL * math.pi / 2 * GBW, rel=1e-3)
 
 
+# output impedance
+
+def test_switch_behind_equal_output_resistance_leaves_half_ktc():
+    c1, c2 = 1.5e-12, 0.7e-12
+    switches = {name: Switch(RON, ROFF) for name in SWITCH_NAMES}
+    opamps = ideal()
+    for name in ("a1", "a2", "a4"):
+        opamps[name] = opamp(0.0, 0.0, IDEAL_GBW, IDEAL_GAIN_DB, output_impedance=resistive(RON))
+    result = evaluate(cell(c1=c1, c2=c2, cp2=0.0), opamps, switches)
+    assert result.terms["s4"] ** 2 == pytest.approx(sampled_variance(c2, KELVIN) / 2, rel=1e-3)
+    assert result.terms["s1"] ** 2 + result.terms["s2"] ** 2 == pytest.approx(sampled_variance(c1, KELVIN) / 2,
+                                                                            rel=1e-3)
+
+
+def test_switch_behind_inductive_output_impedance_leaves_ktc():
+    # a series RLC keeps kT/C whatever L is; a conjugated Z (R - j w L) would leave a tenth of it
+    c2, resistance, resonance = 1.5e-12, 20e3, 1e6
+    inductance = 1 / ((2 * math.pi * resonance) ** 2 * c2)
+    switches = {name: Switch(RON, ROFF) for name in SWITCH_NAMES}
+    switches["s4"] = Switch(resistance, ROFF)
+    opamps = ideal()
+    opamps["a1"] = opamp(0.0, 0.0, IDEAL_GBW, IDEAL_GAIN_DB,
+                         output_impedance=2j * math.pi * FREQUENCY * inductance)
+    result = evaluate(cell(c2=c2, cp2=0.0), opamps, switches)
+    assert result.terms["s4"] ** 2 == pytest.approx(sampled_variance(c2, KELVIN), rel=1e-3)
+
+
+@pytest.mark.parametrize("gbw", [IDEAL_GBW, GBW])
+@pytest.mark.parametrize("name", ["a2", "a3"])
+def test_white_opamp_band_limited_by_its_output_impedance(name, gbw):
+    # closed loop pole of the follower and the Rz C pole: density pi/2 p1 p2 / (p1 + p2)
+    output_resistance, c1, cbus = 100e3, 1.5e-12, 1e-12
+    load = output_resistance + 2 * RON if name == "a2" else output_resistance
+    capacitance = c1 if name == "a2" else cbus
+    opamps = ideal()
+    opamps[name] = opamp(THERMAL, 0.0, gbw, GAIN_DB, output_impedance=resistive(output_resistance))
+    switches = {switch: Switch(RON, ROFF) for switch in SWITCH_NAMES}
+    result = evaluate(cell(c1=c1, cp2=0.0, cbus=cbus), opamps, switches)
+
+    dc_gain = 10 ** (GAIN_DB / 20) / (1 + 10 ** (GAIN_DB / 20))
+    follower_pole = gbw / dc_gain
+    load_pole = 1 / (2 * math.pi * load * capacitance)
+    expected = THERMAL * dc_gain**2 * math.pi / 2 * follower_pole * load_pole / (follower_pole + load_pole)
+    assert result.terms[name] ** 2 == pytest.approx(expected, rel=1e-3)
+    if gbw == IDEAL_GBW:
+        assert result.terms[name] ** 2 == pytest.approx(THERMAL / (4 * load * capacitance), rel=1e-3)
+
+
+# one case as the budget gave it while every op-amp was an ideal source
+IDEAL_SOURCE_TOTAL = 8.648070290242066e-05
+IDEAL_SOURCE_TERMS = {
+    "a1": 1.882042565184132e-05,
+    "a2": 1.217329054162225e-05,
+    "a3": 1.2503404499656793e-05,
+    "a4": 1.217329054162225e-05,
+    "sr": 2.7859815670781337e-05,
+    "sr_reset": 8.134723795907115e-08,
+    "s1": 3.690444972845254e-05,
+    "s2": 3.690444972845254e-05,
+    "s3": 9.447490362113392e-06,
+    "s4": 5.2181493762066255e-05,
+    "bias": 1.8967717100145208e-05,
+}
+
+
+def test_zero_output_impedance_gives_ideal_sources():
+    opamps, switches = published()
+    gains = {"a1": 0.02, "a2": 0.05 * np.exp(-1j * FREQUENCY / 1e6), "a3": -0.03 + 0.01j, "a4": 0.04}
+    for name, gain in gains.items():
+        opamps[name] = opamp(bias_gain={"vbn": np.broadcast_to(gain, FREQUENCY.shape).astype(complex)})
+    bias = Bias(FREQUENCY, {"vbn": 1e-16 + 1e-13 / FREQUENCY})
+    result = evaluate(cell(cbus=3e-12), opamps, switches, bias)
+    assert result.total == pytest.approx(IDEAL_SOURCE_TOTAL, rel=1e-12)
+    assert result.terms == pytest.approx(IDEAL_SOURCE_TERMS, rel=1e-12)
+
+    zeros = {name: OpAmp(item.frequency, item.density, item.open_loop, item.bias_gain, np.zeros(FREQUENCY.size))
+             for name, item in opamps.items()}
+    assert evaluate(cell(), zeros, switches, bias).terms == result.terms
+
+
 # bias
 
 def bias_case(gain_a2, gain_a4):
@@ -271,6 +355,9 @@ def test_missing_or_unknown_name_is_refused(edit):
     lambda: OpAmp(FREQUENCY[::-1], np.full(FREQUENCY.size, THERMAL), np.full(FREQUENCY.size, 1e3 + 0j)),
     lambda: OpAmp(FREQUENCY, np.full(FREQUENCY.size - 1, THERMAL), np.full(FREQUENCY.size, 1e3 + 0j)),
     lambda: OpAmp(FREQUENCY, np.full(FREQUENCY.size, -THERMAL), np.full(FREQUENCY.size, 1e3 + 0j)),
+    lambda: opamp(output_impedance=resistive(RON)[1:]),
+    lambda: opamp(output_impedance=np.full(FREQUENCY.size, complex("nan"))),
+    lambda: cell(cbus=0.0),
 ])
 def test_bad_source_is_refused(build):
     with pytest.raises(BudgetError):
@@ -290,19 +377,23 @@ def test_spectrum_short_of_the_band_is_refused():
 def saved(tmp_path):
     opamps, switches = published()
     gain = 0.05 * np.exp(-1j * FREQUENCY / 1e6)
-    opamps["a3"] = opamp(bias_gain={"vbn": gain})
+    impedance = 600.0 + 2j * math.pi * FREQUENCY * 5e-3
+    opamps["a3"] = opamp(bias_gain={"vbn": gain}, output_impedance=impedance)
     bias = Bias(FREQUENCY, {"vbn": 1e-14 + 1e-12 / FREQUENCY})
     path = tmp_path / "sources.json"
-    save_sources(path, opamps, switches, bias, cell())
-    return path, (opamps, switches, bias, cell())
+    save_sources(path, opamps, switches, bias, cell(cbus=1.2e-12))
+    return path, (opamps, switches, bias, cell(cbus=1.2e-12))
 
 
 def test_sources_round_trip(tmp_path):
     path, original = saved(tmp_path)
     opamps, switches, bias, loaded_cell = load_sources(path)
     assert loaded_cell == original[3]
+    assert loaded_cell.cbus == 1.2e-12
     assert switches == original[1]
     assert np.array_equal(opamps["a3"].bias_gain["vbn"], original[0]["a3"].bias_gain["vbn"])
+    assert np.array_equal(opamps["a3"].output_impedance, original[0]["a3"].output_impedance)
+    assert not np.any(opamps["a2"].output_impedance)
     assert evaluate(loaded_cell, opamps, switches, bias).total == evaluate(*[original[i] for i in (3, 0, 1, 2)]).total
 
 
@@ -320,6 +411,16 @@ def test_load_refuses_garbled_file(tmp_path, garble):
     path, _ = saved(tmp_path)
     path.write_text(garble(path.read_text()))
     with pytest.raises(BudgetError):
+        load_sources(path)
+
+
+def test_load_refuses_output_impedance_of_wrong_length(tmp_path):
+    path, _ = saved(tmp_path)
+    document = json.loads(path.read_text())
+    for part in ("real", "imag"):
+        document["opamps"]["a3"]["output_impedance"][part].pop()
+    path.write_text(json.dumps(document))
+    with pytest.raises(BudgetError, match="output impedance"):
         load_sources(path)
 
 

@@ -44,6 +44,18 @@ def test_follower_open_loop_and_bias_gains(follower):
     assert opamp.bias_gain["vbs"] == pytest.approx([-0.04, -0.02 + 0.02j, 0.1j], rel=1e-9)
 
 
+def test_follower_output_impedance(follower):
+    opamp = decks.read_opamp(follower, "a2")
+    assert opamp.output_impedance == pytest.approx([2.5e3 + 600j, 2.7e3 + 5.8e3j, 25e3 + 48e3j], rel=1e-9)
+
+
+def test_output_impedance_with_negative_resistance_fails(follower):
+    # the test current drawn out of the output instead of driven in
+    edit_file(follower / "sample_a2_zout.txt", lambda lines: [line.replace(" 2.5", "-2.5") for line in lines])
+    with pytest.raises(BudgetError, match="output impedance"):
+        decks.read_opamp(follower, "a2")
+
+
 def test_noise_run_against_other_source_fails(follower):
     # an inoise_spectrum that belongs to another input does not match the ac run
     edit_file(follower / "sample_a2_noise.txt",
@@ -54,7 +66,7 @@ def test_noise_run_against_other_source_fails(follower):
 
 # missing and garbled outputs
 
-@pytest.mark.parametrize("name", ["sample_a2_noise.txt", "sample_a2_ac.txt", "sample_a2_vbs.txt"])
+@pytest.mark.parametrize("name", ["sample_a2_noise.txt", "sample_a2_ac.txt", "sample_a2_zout.txt", "sample_a2_vbs.txt"])
 def test_missing_output_fails(follower, name):
     (follower / name).unlink()
     with pytest.raises(BudgetError):
@@ -240,10 +252,22 @@ def test_committed_decks_write_what_is_read():
         assert ".option sparse" in text
         assert not text.splitlines()[0].startswith(".")
         written.update(decks.outputs(text))
-    read = {f"{name}_op.txt" for name in decks.LEVELS} | set(decks.INSTANCES) | {"tgate_ac.txt"}
+    read = {f"{name}_op.txt" for name in decks.LEVELS} | set(decks.INSTANCES)
+    read |= {"tgate_ac.txt", "a1_integrate_loop.txt"}
     for spec in decks.OPAMPS.values():
-        read |= {spec["noise"], spec["ac"]} | {file for file, _ in spec["bias"].values()}
+        read |= {spec["noise"], spec["ac"], spec["zout"]} | {file for file, _ in spec["bias"].values()}
     assert read <= written
+
+
+def test_committed_follower_outputs_are_unloaded():
+    # S1, S2, C1 and the bus load the followers in the budget's equations
+    for name, outputs in (("sample", {"a2o": "xa2", "a4o": "xa4"}), ("a3_bus", {"out": "xa3"})):
+        text = (decks.DECK_FOLDER / f"{name}.sp").read_text().lower()
+        netlist = [line.split() for line in text.split(".control")[0].splitlines()[1:]]
+        for node, instance in outputs.items():
+            users = sorted(words[0] for words in netlist
+                           if words and not words[0].startswith("*") and node in words[1:])
+            assert users == [f"iz_{instance[1:]}", instance]
 
 
 def test_committed_direct_decks_write_what_is_read():

@@ -1,4 +1,4 @@
-a3 (opamp_bus) as a follower at vl into the 1 pF column bus
+a3 (opamp_bus) as an unloaded follower at vl, with its output impedance
 .include ../../cells/readout_bias.spice
 .option sparse
 
@@ -11,9 +11,10 @@ xbias vbn vbs vdd 0 readout_bias
 vbn_a3 vbn_a3 vbn dc 0 ac 0
 vbs_a3 vbs_a3 vbs dc 0 ac 0
 
+* the 1 pF column bus loads out in the budget's equations, not here
 va3 a3in 0 dc 0.55 ac 1
 xa3 a3in out out vbn_a3 vbs_a3 vdd 0 opamp_bus
-cbus out 0 1p
+iz_a3 0 out dc 0 ac 0
 
 .control
 set num_threads=1
@@ -31,8 +32,14 @@ destroy all
 ac dec 20 1 100meg
 wrdata a3_bus_ac.txt v(a3in) v(out) i(va3)
 
-* bias gains, one pin at a time
+* output impedance, 1 A into out with every input at ac 0
 alter va3 ac=0
+alter iz_a3 ac=1
+ac dec 20 1 100meg
+wrdata a3_bus_zout.txt v(out)
+alter iz_a3 ac=0
+
+* bias gains, one pin at a time
 alter vbn_a3 ac=1
 ac dec 20 1 100meg
 wrdata a3_bus_vbn.txt v(out) v(vbn_a3) v(vbn)

@@ -1,9 +1,8 @@
-a2 and a4 as followers at vref, s1 and s2 on into c1
+a2 and a4 as unloaded followers at vref, with their output impedances
 .include ../../cells/readout_bias.spice
 .option sparse
 
 vdd vdd 0 {vdd}
-von phi_on 0 {vdd}
 
 ibias vdd vbn 100n
 xbias vbn vbs vdd 0 readout_bias
@@ -14,24 +13,27 @@ vbs_a2 vbs_a2 vbs dc 0 ac 0
 vbn_a4 vbn_a4 vbn dc 0 ac 0
 vbs_a4 vbs_a4 vbs dc 0 ac 0
 
+* S1, S2 and C1 load the outputs in the budget's equations, not here
 va2 a2in 0 dc 1.15 ac 1
 xa2 a2in a2o a2o vbn_a2 vbs_a2 vdd 0 opamp
-xs1 a2o v1 phi_on vdd 0 tgate
+iz_a2 0 a2o dc 0 ac 0
 
 va4 a4in 0 dc 1.15 ac 0
 xa4 a4in a4o a4o vbn_a4 vbs_a4 vdd 0 opamp
-xs2 a4o v2 phi_on vdd 0 tgate
+iz_a4 0 a4o dc 0 ac 0
 
-xc1a v2 v1 sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
-xc1b v2 v1 sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
-xc1c v2 v1 sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
+* c1's units on their own, read for their capacitance
+xc1a c1 0 sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
+xc1b c1 0 sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
+xc1c c1 0 sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
+rc1 c1 0 1meg noisy=0
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-print v(a2o) v(a4o) v(v1) v(v2) @c.xc1a.c1[capacitance] @c.xc1b.c1[capacitance] @c.xc1c.c1[capacitance] > sample_op.txt
+print v(a2o) v(a4o) @c.xc1a.c1[capacitance] @c.xc1b.c1[capacitance] @c.xc1c.c1[capacitance] > sample_op.txt
 
 noise v(a2o) va2 dec 20 1 100meg 1
 setplot noise1
@@ -50,6 +52,16 @@ alter va4 ac=1
 ac dec 20 1 100meg
 wrdata sample_a4_ac.txt v(a4in) v(a4o)
 alter va4 ac=0
+
+* output impedances, 1 A into each output with every input at ac 0
+alter iz_a2 ac=1
+ac dec 20 1 100meg
+wrdata sample_a2_zout.txt v(a2o)
+alter iz_a2 ac=0
+alter iz_a4 ac=1
+ac dec 20 1 100meg
+wrdata sample_a4_zout.txt v(a4o)
+alter iz_a4 ac=0
 
 * bias gains, one pin at a time
 alter vbn_a2 ac=1
