@@ -114,6 +114,21 @@ Planted fault hidden by the layout
 
 Once the rows ran on the extracted cell, the planted Miller-capacitor slip in opamp_bus's schematic was no longer caught, because the simulated A3 came from the unchanged layout. The slip is now entered in the layout call as well, so both views agree and LVS passes. A dropped digit (W=3 for W=36) opened the connection from Rz to the narrowed plate in the drawing procedure, so the slip is a misplaced decimal point in the length (L=3.6 for L=36). In a stability run on the extraction of a patched copy of commit 92d4752, pm_output_buffer fell to 10.0 degrees at tt and 5.3 degrees at ff_hot.
 
+Sampling network taken as ideal in the noise budget
+---------------------------------------------------
+
+The first transfer-matrix budget carried each buffer's output onto C1 through a pole of the two switch resistances alone, as if the buffers were ideal sources, and the sample from A1 onto C2 through S4's resistance alone. It gave 336 uV at ff_hot against the 300 uV limit, with A2 and A4 at 163 uV each where the direct estimate gave 105 uV, and S4 at exactly kT/C2 (noise bench on the extracted leaves, run in a working copy of commit 25bb40f). A follower's closed-loop output impedance is about 126 kOhm at 1 MHz against 19.9 kOhm for S1 and S2 in series, so the real sampling network has a much narrower band. Each op-amp is now described unloaded by its input-referred density, open-loop gain, bias gains and closed-loop output impedance, and the budget loads it by equation (Thevenin). The loaded terms then match the circuit (A2 onto C1 85.6 uV against 85.6 uV from the direct sampler deck at tt), and the budget gives 275 uV at ff_hot (noise bench at commit 905401c).
+
+Model parameters from a short frame
+-----------------------------------
+
+The model bench first took the dark offset from frames at Tint 10 us, where S2 and S1 close before S4 opens, so the held reset level is not disturbed as it is at 100 us, and the dark offset read 1.3 mV low (model bench at tt in a working copy of commit 2472f60). Its parameter frames now run at Tint 20 us in 80 us frames, which keeps the phase order of the 100 us frame. The first frame after the operating point also reads about 0.5 mV below a dark frame that follows a dark frame, because v2 starts at 0.90 V, and using it as the dark reference moved Cint by 0.36 percent. The parameter run now starts with a frame that is not read.
+
+Noise fault that moved no figure
+--------------------------------
+
+The first slips tried for the planted noise fault were an input pair at a short length and a slip in the bias filter. A pair length of 0.5 um moved the budget at tt only from 269.5 to 270.1 uV, because the noise is almost all thermal, and L = 0.15 um broke the wiring of the drawn op-amp. Bias-filter slips moved it by 2 uV at most, because the bias reaches A2 and A4 alike and cancels on C1 (noise bench at the corners on patched working copies of commit 25bb40f). The planted fault is a dropped digit in the nulling resistor of the 1x op-amp, which takes the budget to 328 uV at ff_hot (noise bench on a patched copy of commit 905401c).
+
 Departures from the architecture
 --------------------------------
 
