@@ -4,7 +4,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/readout_cell.toml
 FRAME_RUN := build/signoff/readout_cell.sim.frame/spec/frame/tt
 
-.PHONY: all netlist frame transfer-plot tint-check ron-check cpu-times crossings mismatch tint-sweep c1-sweep pytest signoff test clean
+.PHONY: all netlist frame transfer-plot startup tint-check ron-check cpu-times crossings mismatch tint-sweep c1-sweep pytest signoff test clean
 
 all: netlist
 
@@ -30,6 +30,10 @@ frame: netlist layout
 transfer-plot: netlist layout
 	signoff sim $(CONFIG) transfer --corner tt --out build/transfer_plot
 	python3 doc/plot_transfer.py build/transfer_plot/spec/transfer/tt/transfer.dat doc/transfer_tt.png
+
+# dark frames from power-up at every corner, not judged by a row
+startup: netlist layout
+	signoff sim $(CONFIG) startup | tee build/startup.txt
 
 # window against I Tint / Cint at three integration times, recorded in build/
 tint-check: netlist layout
