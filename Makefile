@@ -4,7 +4,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/readout_cell.toml
 FRAME_RUN := build/signoff/readout_cell.sim.frame/spec/frame/tt
 
-.PHONY: all netlist frame transfer-plot startup tint-check ron-check cpu-times crossings mismatch tint-sweep c1-sweep pytest signoff test clean
+.PHONY: all netlist frame transfer-plot startup tint-check ron-check cpu-times crossings mismatch tint-sweep c1-sweep mim-check pytest signoff test clean
 
 all: netlist
 
@@ -70,6 +70,12 @@ tint-sweep: netlist
 # noise budget over C1 = C2 with Cint at 1 pF, extracted leaves at tt, not gating
 c1-sweep: netlist layout
 	signoff sim signoff/noise_sweeps.toml c1_sweep --corner tt
+
+# lone mim units extracted as signoff extracts them, and the frame at tt without their overlap
+MIM_RUN := build/mim_check
+mim-check: netlist layout
+	signoff sim $(CONFIG) frame --corner tt --out $(MIM_RUN)
+	python3 tools/mim_extraction.py $(MIM_RUN) --doc doc/mim_extraction.rst
 
 pytest:
 	python3 -m pytest -q

@@ -87,7 +87,7 @@ The schematic's dark-noise estimate was 301 to 366 uV over the corners, worst at
 2. A3 got its own leaf, opamp_bus, with eight tail units, twelve sink units, Cc of 2.6 pF and Rz of 55 kOhm (gm1 (Rz - 1/gm7) at most 0.26). A3 fell from 193 to 154 uV. Fifteen variants of Rz, Cc, M7 and the mirror stayed between 149 and 167 uV, because M7, the sinks and Rz each leave close to 69 uV on the bus at 85 C.
 3. The 1x op-amp got a third tail unit, Cc of 3 pF, a mirror matched in current density to M7 (W=16 L=2 nf=2 against W=32 L=1.5 nf=8) and Rz of 140 kOhm. A1 fell from 212 to 191 uV and A2 and A4 from 117 to 106 uV. Twenty-one variants of pair, mirror, M7, sink count and Rz stayed between 184 and 203 uV for A1, and the lowest of them cost 3 to 7 mV of systematic offset or the headroom at ss_cold.
 
-On the schematic, in the sign-off run of commit fac15bf, the estimate lay between 216 uV (ss_cold) and 293 uV (ff_hot). On the extracted leaves, in the sign-off run that the README names, it is 216 to 291 uV, so the 300 uV limit is met and the 255 uV target is missed at ff_hot and ff_cap_high (257 uV). A lower figure needs a different output stage (class AB, or a cascoded sink with less gm for its current) or more supply current, and is left to the transfer-matrix budget, which will also weight A1's two samples separately.
+On the schematic, in the sign-off run of commit fac15bf, the estimate lay between 216 uV (ss_cold) and 293 uV (ff_hot). On the extracted leaves, in the sign-off run of commit 7a6db36, the direct estimate gave 216 to 291 uV. The transfer-matrix budget, which takes each of A1's two samples through its own network and lets the bias cancel on C1, gives 204 to 275 uV in the sign-off run of commit 9149465, so the 300 uV limit is met and the 255 uV target is missed at ff_hot. A lower figure needs a different output stage (class AB, or a cascoded sink with less gm for its current) or more supply current.
 
 v2 above the supply at the start of the sample phase
 ----------------------------------------------------

@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The first dark-noise estimate was 301 to 366 uV, mostly thermal noise of the output stages, sink units and bias diode.
      - Serious
      - Sink units on their own filtered gate in strong inversion, A3's own compensation, Cc of 3 pF and a third tail unit in the 1x op-amp, mirror matched to M7. Three attempts are recorded in the design notes.
-     - ``noise`` on the extracted leaves: 216 to 291 uV (ff_hot), each share printed. The 300 uV limit is met and the 255 uV target is missed at ff_hot and ff_cap_high.
+     - ``noise`` through the transfer matrix on the extracted leaves: 204 to 275 uV (ff_hot), each share printed. The 300 uV limit is met and the 255 uV target is missed at ff_hot.
    * - C3
      - With phi_1 and phi_2 rising together, v2 followed v1 up and reached 1.57 V at ss_cold and 1.65 V at ff_hot.
      - Margin
@@ -86,7 +86,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - S4 opened 1 us after Sr while A1's integrating loop settles with tau of 0.9 to 1.5 us, so 40 to 60 percent of Sr's reset noise stayed in the output.
      - Serious
      - phi_r falls at 9 us and phi_4 at 17 us, more than 5 tau at every corner.
-     - ``stability`` prints ``tau_a1_integrate_us`` (S4 still closed): at most 1.53 us (ff_cap_high, 85 C), so the 8 us gap is 5.2 tau. ``noise`` adds the unsettled share of kT/Cint (``sr_unsettled_uv``, 0.4 uV or less). ``frame``: ``dark_after_bright_mv`` -0.62 to -1.02 mV, which misses the 0.5 mV aim through plate-to-plate coupling in the array (design notes).
+     - ``stability`` prints ``tau_a1_integrate_us`` (S4 still closed): at most 1.53 us (ff_cap_high, 85 C), so the 8 us gap is 5.2 tau. ``noise`` adds the unsettled share of kT/Cint through the transfer matrix (``sr_reset_uv``, 0.4 uV or less). ``frame``: ``dark_after_bright_mv`` -0.62 to -1.02 mV, which misses the 0.5 mV aim through plate-to-plate coupling in the array (design notes).
    * - C6
      - A sink sharing the tail's gate in strong inversion would put the tail there too and take 40 to 110 mV of A3's headroom at 0.55 V.
      - Serious
@@ -96,12 +96,12 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The budget as written would count the bias mirror four times as independent and weight A1 with one CDS factor.
      - Serious
      - The bias enters once with a signed transfer, and each sampling instant has its own transfer.
-     - Not built yet: the transfer-matrix budget stands in the pending list.
+     - ``noise`` through the transfer matrix (package ``budget``): the bias enters A2 and A4 with opposite signs on C1, and A1 is the difference of its two samples, each through its own network. Known-answer tests in ``tests/test_budget.py`` cover the cancelling bias, the resistor-driven switch that gives exactly kT/C and the CDS of two samples. ``make tint-sweep`` records the budget against the direct estimate (doc/tint_sweep.rst).
    * - C8
      - The sampling terms were budgeted below kT/C.
      - Margin
      - The budget carries up to 61 uV for each sample.
-     - Not built yet, with the budget. ``noise`` prints ``ktc_c1_analytic_uv`` and ``ktc_c2_analytic_uv`` beside the switch terms.
+     - ``noise``: each op-amp is loaded through its closed-loop output impedance with the switch that it drives, so S4 leaves 27 to 31 uV on C2 and S1 and S2 13 to 15 uV each on C1, below kT/C, with the rest of the sampled noise in the op-amp terms (``s4_uv``, ``s1_uv``, ``s2_uv``).
    * - C9
      - The planted Miller-capacitor fault patched the shared leaf while naming pm_output_buffer, which A3 no longer used.
      - Serious
@@ -116,7 +116,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - vbs settles through its 1 MOhm and 2 pF filter with a time constant of about 7 us, and every bench starts from a settled operating point. In the review's frame run on the extraction of commit bbd593b with vbs at 0 V at start-up, the sinks are off through the first reset, the first dark frame reads 1.570 V instead of 0.562 V at tt, and v2 reaches 1.915 V in the second frame.
      - Note
      - Not fixed. The first frame after power-up is invalid, and the second reads 1.4 mV low.
-     - A power-up bench reading three frames at ss_cold and ff_cap_high is not built yet and stands in the pending list.
+     - ``startup`` (``make startup``, every node at 0 V and vdd ramped over 10 us, four corners): the first dark frame reads 0.35 to 0.88 V high, and the dark output is within 1 mV of its settled value from the second frame on, from the third at ff_hot.
    * - D3
      - The bias copies run their drains 0.8 to 1.3 V away from their diodes, so a sink unit carries 104 to 116 nA over the corners in the review's runs on commit bbd593b (110 nA with 6.4 nA sigma in 30 mismatch samples at tt) against 100 nA, which adds about 0.5 uW.
      - Margin
@@ -126,4 +126,4 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - One filtered vbs feeds all 24 sink units with noise correlated over about 7 us, while the direct estimate runs a separate bias copy in each of its three decks. A model taking Cint from the leaf decks (0.906 pF) would be about 6 percent off the extracted cell (about 0.96 pF).
      - Note
      - For the transfer-matrix budget and the model: the bias is one source with a transfer at each sampling instant, and the model takes Cint from the extracted cell's own transfer.
-     - Not built yet, with the budget and the model in the pending list.
+     - ``noise`` runs the bias block once (``benches/noise/bias.sp``, all four op-amps on its gates) and enters it with a signed transfer into each op-amp (``bias_uv``, 22 to 34 uV). ``model`` takes Cint from a parameter run of the extracted cell (``model_cint_pf``, 0.870 to 1.098 pF) and meets model_agreement with 0.164 percent at worst.
