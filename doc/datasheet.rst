@@ -197,7 +197,7 @@ Transfer and frame
 
 .. image:: transfer_tt.png
 
-The transfer curve is the transfer bench at tt on the extracted cell (11 frames, 0 to 5 nA back to back, run by ``make transfer-plot`` at commit 8245bac). The dark point is the first frame of the run and reads 0.5 mV below the line.
+The transfer curve is the transfer bench at tt on the extracted cell (11 frames, 0 to 5 nA back to back, run by ``make transfer-plot`` at commit 57f5f4d). The dark point is the first frame of the run and reads 0.5 mV below the line.
 
 .. image:: frame_tt.png
 

@@ -92,7 +92,15 @@ On the schematic, in the sign-off run of commit fac15bf, the estimate lay betwee
 v2 above the supply at the start of the sample phase
 ----------------------------------------------------
 
-With phi_1 and phi_2 rising together, S1 lifted v1 from VL to vin while v2 floated, and v2 reached 1.57 V at ss_cold (frame bench on the schematic, first landing). The phases now run phi_3 down, phi_2 up and phi_1 up, 0.5 us apart, so A4 holds v2 when S1 closes. A4 can only sink its 400 nA of sink current, so it pulls v2 back at about 0.3 V/us, and the frame bench still prints v2_peak_v of 1.50 to 1.58 V over the corners on the extracted cell (sign-off run of commit 7a6db36) (the aim was vref plus 0.1 V). A3 leaves its input range for up to 5 us and the bus goes high, but both recover more than 10 us before S3 closes, and no readout row moves. The aim stays open in the review table.
+With phi_1 and phi_2 rising together, S1 lifted v1 from VL to vin while v2 floated, and v2 reached 1.57 V at ss_cold (frame bench on the schematic, first landing). The phases now run phi_3 down, phi_2 up and phi_1 up, 0.5 us apart, so A4 holds v2 when S1 closes. A4 can only sink its 400 nA of sink current, so it pulls v2 back at about 0.3 V/us, and the frame bench still prints v2_peak_v of 1.50 to 1.58 V over the corners on the extracted cell (sign-off run of commit 7a6db36) (the aim was vref plus 0.1 V). A3 leaves its input range for up to 5 us and the bus goes high, but both recover more than 10 us before S3 closes, and no readout row moves.
+
+The peak comes from a dark frame that follows a bright one. When S2 closes, v1 floats up with v2 by vref less the previous output, so the step that S1 then puts on v1 is about the previous signal less the present one (a dark frame after a dark one peaks at 1.195 V at tt). A2 lifts v1 by 0.5 V in about 50 ns, and A4 pulls v2 back at about 0.13 V/us. Three more attempts were made on the extracted netlist of commit 7a64dfb, with devices added to the flat netlist and the frame bench rerun at each corner (runs kept outside the repository):
+
+1. A poly resistor between A2's output and S1 slows the rise of v1. 1.0 MOhm gave 1.361 V at tt, and 2.0 MOhm met the aim at every corner (1.201 to 1.216 V), but the step then no longer settled before S2 opened, so a dark frame after a bright one read up to 12.5 mV high (ff_cap_high) and full scale fell to 0.479 V at tt.
+2. Four more sink units on A4's output gave 1.483 to 1.568 V and 0.8 uW more power, because the peak is set by how fast v1 rises.
+3. Both together (1 MOhm and the extra sink units) gave 1.220 to 1.234 V at the four corners, with full scale 2 percent lower, dark after bright -0.44 to -1.06 mV, INL 0.109 percent at tt, settling unchanged and every phase margin at ss_cold equal or better. Power at tt rose to 9.25 uW. The resistor alone took the budget at ff_hot from 275 to 241 uV, because it narrows the band of A2 and A4 onto C1.
+
+The third attempt needs the resistor drawn, an A4 of its own with its own leaf and layout, and the budget's entries for both, and it is not in the cell. The aim stays open with the drawn cell's 1.50 to 1.58 V.
 
 Full-scale output low once drawn
 --------------------------------

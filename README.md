@@ -29,13 +29,13 @@ The picture is drawn by `make layout-png` from the GDS that `make layout` builds
 
 ## Results
 
-The extracted column is the sign-off: `signoff run signoff/readout_cell.toml` at commit 7a6db36, on the cell extracted flat by Magic (capacitance only) with the op-amp and switch leaves extracted from their own layouts for the noise decks. The schematic column is `signoff sim --schematic` of every bench at the same commit, on the xschem leaves and the hand-written cell netlist, which carries no wiring. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, MIM low), ff_hot (1.98 V, 85 C, MIM low) and ff_cap_high (1.62 V, 85 C, MIM and poly high); rows with temperatures run each corner at -40 C and 85 C. Each figure is the worst over the corners at which its row is judged, with that corner in parentheses.
+The extracted column is the sign-off: `signoff run signoff/readout_cell.toml` at commit 9149465, on the cell extracted flat by Magic (capacitance only), with the op-amp and switch leaves extracted from their own layouts for the noise decks and the model's block runs. It ends in SIGNOFF PASS. The schematic column is `signoff sim --schematic` on the xschem leaves and the hand-written cell netlist, which carries no wiring: the noise and model benches at commit 7a64dfb, every other bench at commit 7a6db36, which holds the same circuit. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, MIM low), ff_hot (1.98 V, 85 C, MIM low) and ff_cap_high (1.62 V, 85 C, MIM and poly high); rows with temperatures run each corner at -40 C and 85 C. Each figure is the worst over the corners at which its row is judged, with that corner in parentheses. The datasheet (doc/datasheet.rst) gives minimum, typical and maximum for every row from the same run.
 
 | Row | Limit | Schematic | Extracted | Status |
 |---|---|---|---|---|
 | Full-scale net output, typical (`readout_typical`) | 0.475 to 0.525 V | 0.542 V (tt) | 0.500 V (tt) | met |
 | Full-scale net output, corners (`readout_corners`) | 0.40 to 0.60 V | 0.479 to 0.617 V (ss_cold) | 0.445 to 0.563 V | met |
-| Dark readout noise (`dark_noise`) | 300 uV | 218 to 295 uV (ff_hot) | 216 to 291 uV (ff_hot) | met, first direct estimate |
+| Dark readout noise, through the transfer matrix (`dark_noise`) | 300 uV | 206 to 280 uV (ff_hot) | 204 to 275 uV (ff_hot) | met |
 | Nonlinearity (`nonlinearity`) | 0.5 % | 0.013 % (ss_cold) | 0.102 % (ff_hot) | met |
 | Dark pedestal, mean and 3 sigma of 30 samples (`dark_pedestal`) | 25 mV | -3.2 to 17.5 mV (tt) | -1.0 to 21.3 mV (tt) | met |
 | CDS settling to 1 mV (`cds_settling`) | 5 us | 3.31 us (ff_cap_high, 85 C) | 3.42 us (ff_cap_high, 85 C) | met |
@@ -46,27 +46,29 @@ The extracted column is the sign-off: `signoff run signoff/readout_cell.toml` at
 | Hold droop over 1 ms at 85 C (`hold_droop`) | 3 mV | 0.76 mV (ss_cold) | 0.33 mV (ff_hot) | met |
 | Supply power, bias included (`supply_power`) | 10 uW | 8.44 uW (tt) | 8.45 uW (tt) | met |
 | Buffer follow error (`buffer_span`) | 2.5 mV | 0.075 mV (ss_cold) | 0.073 mV (ss_cold) | met |
-| Model against transistors (`model_agreement`) | 1 % | not built | not built | pending |
-| Dark noise, stretch | 200 uV | 295 uV | 291 uV | missed, stretch |
+| Model against transistors (`model_agreement`) | 1 % | 0.113 % (tt) | 0.164 % (ff_hot) | met |
+| Dark noise, stretch | 200 uV | 280 uV | 275 uV | missed, stretch |
 | Supply power, stretch | 5 uW | 8.44 uW | 8.45 uW | missed, stretch |
 | Area, stretch | none | | 33951 um2 | reported |
 
-Cint is drawn 9 percent smaller than its 1.0 pF so that the drawn cell, whose MIM units gain about 28 fF of fringe each and whose v2 carries its wiring, reads 0.500 V at tt. The schematic has neither, so its full-scale figures read about 8 percent high and miss readout_typical and, at ss_cold, readout_corners. Only the extracted column is signed off. A review of the drawn cell found that Magic's extraction counts about 20 fF of metal4 to metal3 overlap between the plates of every MIM unit on top of the device model. Without that overlap the frame deck reads 0.521 V at tt (a review run on the extraction of commit bbd593b), so the silicon value is taken to lie between the two readings. The item stands in `signoff/pending` and in the review table as D1.
+Cint is drawn 9 percent smaller than its 1.0 pF so that the drawn cell, whose MIM units gain about 28 fF of fringe each and whose v2 carries its wiring, reads 0.500 V at tt. The schematic has neither, so its full-scale figures read about 8 percent high and miss readout_typical and, at ss_cold, readout_corners. Only the extracted column is signed off. Magic's extraction also counts the metal4 to metal3 overlap between the plates of every MIM unit on top of the device model, 22.3 fF on a lone 0.5 pF unit. `make mim-check` removes it from the extracted cell and reads 0.521 V at tt (doc/mim_extraction.rst), so the silicon value is taken to lie between the two readings. The item stands in `signoff/pending`.
 
-The layout configuration, `signoff run signoff/readout_cell_layout.toml` at the same commit, passes DRC (KLayout deck and Magic full rules, zero errors) and LVS (79 devices, 42 nets), and its drawn_readout row reads 0.500 V at tt, 0.563 V at ss_cold and 0.561 V at ff_hot on the extracted cell. Both planted faults are caught: the Miller capacitor of opamp_bus entered at a tenth of its length fails pm_output_buffer, and one C1 unit wired to C2's node fails LVS. A frame run's cells.spice was read to check that the extracted netlists are the ones simulated (readout_cell, and opamp, opamp_bus and tgate in the noise decks, each marked as extracted by Magic).
+The layout configuration, `signoff run signoff/readout_cell_layout.toml` at the same commit, ends in SIGNOFF PASS: DRC (KLayout deck and Magic full rules, zero errors), LVS, and its drawn_readout row at 0.500 V at tt, 0.563 V at ss_cold and 0.561 V at ff_hot on the extracted cell. The three planted faults are caught: the Miller capacitor of opamp_bus entered at a tenth of its length fails pm_output_buffer, the nulling resistor of the 1x op-amp entered with a dropped digit fails dark_noise (328 uV at ff_hot), and one C1 unit wired to C2's node fails LVS.
 
-The dark-noise figure is a first estimate. It combines .noise runs of the extracted leaves (A1 integrating with CDS weighting, A2 and A4 sampling onto C1, A3 with S3 holding onto the bus) down to 1 Hz, and counts A3 over its whole band. The transfer-matrix budget that will replace it is not built yet, and stands in `signoff/pending`. Its shares in the same sign-off run are:
+The dark noise is a .noise estimate through the transfer matrix, because ngspice has no periodic noise analysis. The package `budget` combines .noise and .ac runs of the extracted leaves (committed decks in `benches/noise/`) by the modularized transfer-matrix method, with each op-amp loaded through its closed-loop output impedance by the switch and capacitor that it drives, A1 carried through each of its two samples, and the bias entered once with a signed transfer into each op-amp. The shares of the sign-off run, in uV rms, are:
 
-| Corner | Total | A1 | A3 | A2 | A4 | Bias | S4 on C2 | S1, S2 on C1 | S3 | Sr unsettled |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 243 | 158 | 131 | 86 | 86 | 37 | 24 | 18 | 7 | 0.1 |
-| ss_cold | 216 | 143 | 114 | 75 | 75 | 31 | 24 | 19 | 8 | 0.0 |
-| ff_hot | 291 | 191 | 151 | 105 | 105 | 49 | 24 | 14 | 6 | 0.2 |
-| ff_cap_high | 257 | 165 | 143 | 89 | 89 | 37 | 24 | 17 | 7 | 0.4 |
+| Corner | Total | A1 | A3 | A2 | A4 | S4 | Bias | S1 | S2 | S3 | Sr reset |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 229 | 139 | 130 | 85 | 85 | 27 | 26 | 14 | 14 | 7 | 0.1 |
+| ss_cold | 204 | 126 | 113 | 74 | 74 | 27 | 22 | 15 | 15 | 9 | 0.0 |
+| ff_hot | 275 | 171 | 150 | 104 | 104 | 31 | 34 | 13 | 13 | 7 | 0.2 |
+| ff_cap_high | 240 | 142 | 142 | 88 | 88 | 27 | 27 | 14 | 14 | 8 | 0.4 |
 
-All figures are in uV rms. The target of 255 uV, which would leave room under the 300 uV limit, is missed at ff_hot and ff_cap_high after three recorded attempts (doc/design_notes.rst).
+The target of 255 uV, which would leave room under the 300 uV limit, is missed at ff_hot after three recorded attempts (doc/design_notes.rst). The direct estimate that the budget replaced gave 216 to 291 uV on the same leaves; `make tint-sweep` records the two against each other from 200 ns to 100 us (doc/tint_sweep.rst).
 
-Other figures from the same two runs, which no row judges:
+The real-number model (`model/readout_cell.sv`) takes Cint, the charge share, the window lead, the buffers' gains and offsets, the dark offset and the droop from block runs at each corner, and the budget's total as its noise. It is compared with the extracted cell at 0, 2.5 and 5 nA; its largest error is 0.164 % of full scale (ff_hot), and its self-checking testbench runs in Icarus under pytest.
+
+Other figures from the same runs, which no row judges:
 
 | Figure | Schematic | Extracted |
 |---|---|---|
@@ -78,21 +80,24 @@ Other figures from the same two runs, which no row judges:
 | A1's integrating time constant with S4 closed (`stability.tau_a1_integrate_us`) | | 0.90 to 1.53 us (ff_cap_high, 85 C) |
 | Loop gain one decade below unity gain, least of every state (`stability.t_decade_min_db`) | | 19.8 dB (ff_cap_high, -40 C) |
 | Gain margin, least of every state (`stability.gain_margin_min_db`) | | 18.9 dB (ff_hot, 85 C) |
+| Window lead of A2 (`model.model_lead_us`) | | 0.60 to 1.04 us (ff_cap_high) |
 
-Runs recorded by make targets at commits 7a6db36 (mismatch, cpu-times) and e39d3c1 (crossings, ron-check, tint-check), which hold the same circuit and layout, on the extracted cell unless the row says otherwise:
+Runs recorded by make targets, on the extracted cell unless the row says otherwise. Commits 7a6db36 and e39d3c1 hold the same circuit and layout as the sign-off commit.
 
 | Target | Figure | Result |
 |---|---|---|
-| `make crossings` | every row's figure at ss with MIM high (1.62 V, -40 C), ff at 1.62 V and 85 C with MIM low, and passives against transistors both ways | none of 54 entries missed; least margin 58.1 deg (A2, ss with passives low), settling at most 3.51 us (ff with passives high), full scale 0.446 to 0.563 V (doc/crossings.rst) |
-| `make crossings` (schematic) | least Vds less Vdsat of pair, mirror and tail over the span | 86 mV at ss_cold, 99 mV at ff_cap_high, against 50 mV aimed for |
-| `make mismatch` (30 samples, tt) | mean and sigma of net_fullscale_v, dark_offset_mv and settle_us | 0.4998 V and 0.17 mV, 11.6 mV and 3.7 mV, 2.93 us and 0.24 us (doc/mismatch.rst) |
-| `make ron-check` | switch on-resistance over 0.5 to 1.2 V, and off-leakage | at most 37.6 kOhm at ss_cold, 10.1 kOhm at tt, 9.5 kOhm at ff_cap_high, 4.4 kOhm at ff_hot; leakage at most 0.98 pA (ff_cap_high) |
-| `make tint-check` (tt) | net output of a 5 nA frame against I Tint / 1 pF | 0.246 at Tint 1 us, 0.894 at 10 us, 1.000 at 100 us |
-| `make cpu-times` (tt) | CPU seconds of each bench | frame 17.7, transfer 39.6, pedestal 176.7 (30 samples), settle 16.2, stability 13.2, hold 54.0, span 22.9, noise 6.5 |
+| `make crossings` (e39d3c1) | every row's figure at ss with MIM high (1.62 V, -40 C), ff at 1.62 V and 85 C with MIM low, and passives against transistors both ways | none of 54 entries missed; least margin 58.1 deg (A2, ss with passives low), settling at most 3.51 us (ff with passives high), full scale 0.446 to 0.563 V (doc/crossings.rst) |
+| `make crossings` (schematic, e39d3c1) | least Vds less Vdsat of pair, mirror and tail over the span | 86 mV at ss_cold, 99 mV at ff_cap_high, against 50 mV aimed for |
+| `make mismatch` (30 samples, tt, 7a6db36) | mean and sigma of net_fullscale_v, dark_offset_mv and settle_us | 0.4998 V and 0.17 mV, 11.6 mV and 3.7 mV, 2.93 us and 0.24 us (doc/mismatch.rst) |
+| `make ron-check` (e39d3c1) | switch on-resistance over 0.5 to 1.2 V, and off-leakage | at most 37.6 kOhm at ss_cold, 10.1 kOhm at tt, 9.5 kOhm at ff_cap_high, 4.4 kOhm at ff_hot; leakage at most 0.98 pA (ff_cap_high) |
+| `make tint-check` (tt, e39d3c1) | net output of a 5 nA frame against I Tint / 1 pF | 0.246 at Tint 1 us, 0.894 at 10 us, 1.000 at 100 us |
+| `make startup` (four corners, 7a64dfb) | dark frames from power-up, every node at 0 V and vdd ramped over 10 us | first frame 0.35 to 0.88 V high; within 1 mV from the second frame, from the third at ff_hot; v2 at most 1.83 V (ff_hot) |
+| `make tint-sweep` (tt, schematic, 61db2aa) | budget against the direct estimate, Tint 200 ns to 100 us | within 6 percent from 3.2 to 100 us (doc/tint_sweep.rst) |
+| `make c1-sweep` (tt, 61db2aa) | budget over C1 = C2 with Cint at 1 pF | 312 uV at 0.25 pF falling to 228 uV at the drawn 1.5 pF (doc/c1_sweep.rst) |
+| `make mim-check` (tt) | MIM plate overlap on a lone unit, and the frame without it | 22.3 fF on a 15.65 um unit, 20.3 fF on a 14.9 um unit; 0.521 V full scale without it (doc/mim_extraction.rst) |
+| `make cpu-times` (tt, 7a6db36) | CPU seconds of each bench | frame 17.7, transfer 39.6, pedestal 176.7 (30 samples), settle 16.2, stability 13.2, hold 54.0, span 22.9, noise 6.5 |
 
-The Tint check shows a window 0.75 to 1.06 us short of the phase edges, because A2 lags the integrator ramp. At 100 us the smaller drawn Cint makes up for that lag and for the charge sharing on v2. The model will take the window from block simulations.
-
-A whole `.ci/run` on a clean clone with an empty HOME took 178 s of wall time at commit 5d7b73f and 204 s at commit d96b82b on 8 cores, both sign-off runs included (runs of 2026-12-23).
+A whole `.ci/run` on a clean clone with an empty HOME took 178 s of wall time at commit 5d7b73f and 204 s at commit d96b82b on 8 cores, both sign-off runs included (runs of 2026-12-23), before the noise budget and the model were added.
 
 ![Dark, dark, full-scale and dark frames at tt](doc/frame_tt.png)
 
@@ -126,19 +131,28 @@ The tests build the netlists and the layout from source, run the measurement tes
 make test
 ```
 
-This needs `signoff`, the project's sign-off tool, installed on the PATH, with ngspice, xschem, Magic, Netgen, KLayout and the SKY130 PDK under `PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything failing is listed in `signoff/pending`, which is the case now for signoff/readout_cell.toml. The drawn cell's configuration, signoff/readout_cell_layout.toml, ends in SIGNOFF PASS.
+This needs `signoff`, the project's sign-off tool, installed on the PATH, with ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog and the SKY130 PDK under `PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off, and both configurations end in it. `signoff/pending` lists the aims that are still missed, each with its best figure; no row of the specification stands there.
+
+The noise budget also runs on its own, from a parameter table or from the sources that a noise run saved:
+
+```
+python3 -m budget --table tests/cases/published_table.toml --cint 1p --c1 1.5p --tint 100u
+```
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `xschem/opamp.sch`, `xschem/opamp_bus.sch`, `xschem/tgate.sch` | the 1x op-amp, the column driver and the transmission gate, netlisted into `build/xschem/` |
-| `cells/readout_cell.spice` | the cell netlist, with the bias block |
+| `cells/readout_cell.spice`, `cells/readout_bias.spice` | the cell netlist and its bias block |
 | `layout/readout_cell.tcl`, `layout/layout.mk` | the Magic script that draws every cell, and its make rules (`make layout`, `make layout-png`) |
-| `benches/` | the ngspice decks, the phase and fixture includes, the figures script `post.py` and the noise bench |
-| `readout/` | measurement and noise-combining code, tested in `tests/` |
-| `tools/` | the crossings and mismatch runners behind `make crossings` and `make mismatch` |
-| `signoff/` | the sign-off configurations (the extracted cell, the drawn cell, the crossings), the locked limits and the pending list |
-| `tests/faults/` | the planted faults, each a patch applied to a copy |
+| `benches/` | the ngspice decks, the phase and fixture includes, the figures script `post.py`, the noise and model benches with their decks in `benches/noise/` and `benches/model/` |
+| `budget/` | the transfer-matrix noise budget, its deck runner and the direct estimate |
+| `model/` | the real-number SystemVerilog model and its self-checking testbench |
+| `readout/` | measurement and model-fitting code |
+| `tools/` | the runners and table generators behind the make targets |
+| `signoff/` | the sign-off configurations (the extracted cell, the drawn cell, the crossings, the noise sweeps), the locked limits and the pending list |
+| `tests/` | the tests of everything the project measures, with their cases; `tests/faults/` holds the planted faults, each a patch applied to a copy |
+| `doc/datasheet.rst` | the datasheet, with its tables generated from the sign-off run |
 | `doc/design_review.rst`, `doc/design_notes.rst` | review faults with their coverage, and design failures with their fixes |
-| `doc/crossings.rst`, `doc/mismatch.rst` | tables written by `make crossings` and `make mismatch`, each naming its run |
+| `doc/crossings.rst`, `doc/mismatch.rst`, `doc/tint_sweep.rst`, `doc/c1_sweep.rst`, `doc/mim_extraction.rst` | tables written by make targets, each naming its run |
