@@ -94,8 +94,8 @@ Runs recorded by make targets, on the extracted cell unless the row says otherwi
 | `make startup` (four corners, 7a64dfb) | dark frames from power-up, every node at 0 V and vdd ramped over 10 us | first frame 0.35 to 0.88 V high; within 1 mV from the second frame, from the third at ff_hot; v2 at most 1.83 V (ff_hot) |
 | `make tint-sweep` (tt, schematic, 61db2aa) | budget against the direct estimate, Tint 200 ns to 100 us | within 6 percent from 3.2 to 100 us (doc/tint_sweep.rst) |
 | `make c1-sweep` (tt, 61db2aa) | budget over C1 = C2 with Cint at 1 pF | 312 uV at 0.25 pF falling to 228 uV at the drawn 1.5 pF (doc/c1_sweep.rst) |
-| `make mim-check` (tt) | MIM plate overlap on a lone unit, and the frame without it | 22.3 fF on a 15.65 um unit, 20.3 fF on a 14.9 um unit; 0.521 V full scale without it (doc/mim_extraction.rst) |
-| `make cpu-times` (tt, 7a6db36) | CPU seconds of each bench | frame 17.7, transfer 39.6, pedestal 176.7 (30 samples), settle 16.2, stability 13.2, hold 54.0, span 22.9, noise 6.5 |
+| `make mim-check` (tt, ab9bcb0) | MIM plate overlap on a lone unit, and the frame without it | 22.3 fF on a 15.65 um unit, 20.3 fF on a 14.9 um unit; 0.521 V full scale without it (doc/mim_extraction.rst) |
+| `make cpu-times` (tt, ab9bcb0) | CPU seconds of each bench, user and system, with other runs sharing the machine | frame 28.7, transfer 56.3, pedestal 192.0 (30 samples), settle 21.5, stability 18.9, hold 69.2, span 32.0, startup 31.7, noise 23.1 (with the direct decks), model 52.8 (with its own noise run) |
 
 A whole `.ci/run` on a clean clone with an empty HOME took 178 s of wall time at commit 5d7b73f and 204 s at commit d96b82b on 8 cores, both sign-off runs included (runs of 2026-12-23), before the noise budget and the model were added.
 
