@@ -110,12 +110,14 @@ The first extracted cell gave 0.444 V of full-scale output at tt, below the 0.47
 Charge sharing on the drawn v2
 ------------------------------
 
-In the first drawn cell the C1 units were joined by long metal4 lines in the array's column gaps, beside det and over the vss dummies, and cp2_share from the settle bench was 3.7 percent on the extraction against 0.9 on the schematic (runs at tt on the working tree after commit fac15bf). The dark pedestal row then failed (mean plus 3 sigma 34.2 mV against 25 mV). The C1 plates now meet on one metal4 spine with metal4 lines beside it and a metal3 plane under it, all on out, which A3 drives as a follower of v2, so that capacitance is bootstrapped. The spine runs straight to S2 and A3's input, and the dummies beside C1 sit on out. cp2_share fell to 1.36 percent at tt and the pedestal to 21.3 mV (sign-off run on the extracted cell, commit 7a6db36). What is left (about 13 fF) is inside A3's pair and between neighbouring plates of the array.
+In the first drawn cell the C1 units were joined by long metal4 lines in the array's column gaps, beside det and over the vss dummies, and cp2_share from the settle bench was 3.7 percent on the extraction against 0.9 on the schematic (runs at tt on the working tree after commit fac15bf). The dark pedestal row then failed (mean plus 3 sigma 34.2 mV against 25 mV). The C1 plates now meet on one metal4 spine with metal4 lines beside it and a metal3 plane under it, all on out, which A3 drives as a follower of v2, so that capacitance is bootstrapped. The spine runs straight to S2 and A3's input, and the dummies beside C1 sit on out. cp2_share fell to 1.36 percent at tt and the pedestal to 21.3 mV (sign-off run on the extracted cell, commit 7a6db36). What is left (about 11 fF once the row-gap shields of the next entry were added) is inside A3's pair and between neighbouring plates of the array.
 
 Dark frame after a bright one
 -----------------------------
 
-The first drawn cell read a dark frame after a full-scale one 3.3 mV low (frame bench at tt on the extraction of the working tree after commit fac15bf). When S2 closes, v2 steps from the previous frame's output to the reset level, and 6.6 fF from v2 to det put a charge proportional to that step onto Cint in the middle of the next integration. The det line now runs outside the array, away from v2. A residue of -0.6 to -1.0 mV over the corners remains (sign-off run on the extracted cell, commit 7a6db36), from plate-to-plate coupling of neighbouring C1, C2 and Cint units, against an aim of 0.5 mV.
+The first drawn cell read a dark frame after a full-scale one 3.3 mV low (frame bench at tt on the extraction of the working tree after commit fac15bf). When S2 closes, v2 steps from the previous frame's output to the reset level, and 6.6 fF from v2 to det put a charge proportional to that step onto Cint in the middle of the next integration. The det line now runs outside the array, away from v2. A residue of -0.6 to -1.0 mV over the corners remained (sign-off run on the extracted cell, commit 7a6db36), against an aim of 0.5 mV.
+
+The residue came from the row gaps of the array, where C1 plates face C2 and Cint plates across 1.7 um and the centre dummy on out faces a C2 plate. The extracted netlist at ff_hot held 1.25 fF from v2 to vh, 0.86 fF from out to vh and 0.45 fF from v2 to det. Removing them one at a time from the netlist moved the figure from -1.01 mV to -0.54, -0.66 and -0.72 mV, and to +0.12 mV with all removed (frame deck at ff_hot, run by hand on the extraction of commit 7a64dfb). A metal4 shield now lies in each of those four gaps, tied to v1 beside C1 and to vss under C2. Coupling to v1 does no harm, because v1 starts every frame at VL and ends it at vin. Tying the shields to the other unit of each gap instead (vss under C2, vin under Cint) met the aim as well but added 2.8 fF to v2 (frame and settle benches in a working copy of commit 7a64dfb).
 
 Planted fault hidden by the layout
 ----------------------------------

@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The dark pedestal budget did not close (28 to 32 mV against 25 mV), from unbootstrapped gate-to-bulk capacitance of A3 on v2 and 2.3 mV offsets.
      - Serious
      - Input pairs in an isolated p-well tied to the tail, v2 on C1's top plate with its shield driven from out, Cp2 held under 15 fF, input pairs of 40 um² or more.
-     - ``pedestal`` (``dark_mv``, 30 mismatch samples): -1.0 to 21.3 mV on the extracted cell. ``settle`` prints ``cp2_share``: 1.25 to 1.54 percent extracted against 0.86 to 1.05 on the schematic. The drawn v2 carries 7.6 fF of wiring that A3 does not bootstrap (13.0 fF with A3's tail), read from the extracted netlist of the sign-off run.
+     - ``pedestal`` (``dark_mv``, 30 mismatch samples): -1.9 to 20.5 mV on the extracted cell. ``settle`` prints ``cp2_share``: 1.14 to 1.41 percent extracted against 0.86 to 1.05 on the schematic. The drawn v2 carries 5.7 fF of wiring that A3 does not bootstrap (11.1 fF with A3's tail), read from the extracted netlist of the sign-off run.
    * - R4
      - The charge on v2 is fixed when S2 opens, behind A2's lag, so a Tint taken to the fall of phi_1 reads about 1 percent low and goes negative at 200 ns.
      - Serious
@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - With the shared 180 kOhm nulling resistor at three times the 1x bias, gm1 (Rz - 1/gm7) of A3 was about 1.3, and its loop gain stayed near 0 dB from 0.4 MHz to the output pole (8.3 dB one decade below unity gain at ss_cold, -40 C).
      - Serious
      - A3 is its own leaf, opamp_bus, with Cc of 2.6 pF and Rz of 55 kOhm for its currents, which keeps gm1 (Rz - 1/gm7) at or below 0.26.
-     - ``stability`` prints ``t_decade_STATE_db`` and ``gain_margin_STATE_db`` for every state: the loop gain one decade below unity is 19.8 dB or more in every state and corner, the gain margin 18.9 dB or more, and A3's margin 69.0 degrees or more.
+     - ``stability`` prints ``t_decade_STATE_db`` and ``gain_margin_STATE_db`` for every state: the loop gain one decade below unity is 19.8 dB or more in every state and corner, the gain margin 18.6 dB or more, and A3's margin 69.0 degrees or more.
    * - C2
      - The first dark-noise estimate was 301 to 366 uV, mostly thermal noise of the output stages, sink units and bias diode.
      - Serious
@@ -86,7 +86,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - S4 opened 1 us after Sr while A1's integrating loop settles with tau of 0.9 to 1.5 us, so 40 to 60 percent of Sr's reset noise stayed in the output.
      - Serious
      - phi_r falls at 9 us and phi_4 at 17 us, more than 5 tau at every corner.
-     - ``stability`` prints ``tau_a1_integrate_us`` (S4 still closed): at most 1.53 us (ff_cap_high, 85 C), so the 8 us gap is 5.2 tau. ``noise`` adds the unsettled share of kT/Cint through the transfer matrix (``sr_reset_uv``, 0.4 uV or less). ``frame``: ``dark_after_bright_mv`` -0.62 to -1.02 mV, which misses the 0.5 mV aim through plate-to-plate coupling in the array (design notes).
+     - ``stability`` prints ``tau_a1_integrate_us`` (S4 still closed): at most 1.53 us (ff_cap_high, 85 C), so the 8 us gap is 5.2 tau. ``noise`` adds the unsettled share of kT/Cint through the transfer matrix (``sr_reset_uv``, 0.4 uV or less). ``frame``: ``dark_after_bright_mv`` -0.09 to 0.03 mV against an aim of 0.5 mV. Metal4 shields in the row gaps of the capacitor array, tied to v1 beside C1 and to vss under C2, keep the step of v2 and out at S2 off det and the floating vh.
    * - C6
      - A sink sharing the tail's gate in strong inversion would put the tail there too and take 40 to 110 mV of A3's headroom at 0.55 V.
      - Serious
@@ -126,4 +126,4 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - One filtered vbs feeds all 24 sink units with noise correlated over about 7 us, while the direct estimate runs a separate bias copy in each of its three decks. A model taking Cint from the leaf decks (0.906 pF) would be about 6 percent off the extracted cell (about 0.96 pF).
      - Note
      - For the transfer-matrix budget and the model: the bias is one source with a transfer at each sampling instant, and the model takes Cint from the extracted cell's own transfer.
-     - ``noise`` runs the bias block once (``benches/noise/bias.sp``, all four op-amps on its gates) and enters it with a signed transfer into each op-amp (``bias_uv``, 22 to 34 uV). ``model`` takes Cint from a parameter run of the extracted cell (``model_cint_pf``, 0.870 to 1.098 pF) and meets model_agreement with 0.164 percent at worst.
+     - ``noise`` runs the bias block once (``benches/noise/bias.sp``, all four op-amps on its gates) and enters it with a signed transfer into each op-amp (``bias_uv``, 22 to 34 uV). ``model`` takes Cint from a parameter run of the extracted cell (``model_cint_pf``, 0.874 to 1.101 pF) and meets model_agreement with 0.337 percent at worst.

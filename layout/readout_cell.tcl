@@ -682,6 +682,7 @@ proc draw_array {x0 y0} {
     set plate_h 7.63
     set capm_l -8.555
     set strip_r 8.735
+    set strip_h 7.965
 
     # magic reads a via4 over the top plate contact as a break in that contact, so
     # the top plate is reached by a via4 just outside its edge. the bottom plate is
@@ -874,6 +875,33 @@ proc draw_array {x0 y0} {
         via4 [expr {($xa + $xb) / 2.0}] $y
     }
     rect m3 [expr {$x0 + $mx}] [expr {$y0 - $my + 1.0}] [expr {$x0 + [lindex $colx 3] + $capm_l - 1.35}] [expr {$y0 + $my - 1.0}]
+
+    # row-gap shields
+    # v2 and out step by the previous frame's output when s2 closes, and across a
+    # 1.7 um row gap that step reaches det and the floating vh. each gap where c1 or
+    # the dummy on out faces c2 or cint gets a metal4 line on one unit's strip: v1
+    # beside c1, since v1 ends every frame at vin, and vss under c2.
+    set gap_shields {1 2 up  3 2 down  3 1 up  2 2 up}
+    foreach {ci ri tie} $gap_shields {
+        set x [expr {$x0 + [lindex $colx $ci]}]
+        set ylo [expr {$y0 + [lindex $rowy $ri]}]
+        set yhi [expr {$y0 + [lindex $rowy [expr {$ri + 1}]]}]
+        set dlo $inset($ci,$ri)
+        set dhi $inset($ci,[expr {$ri + 1}])
+        set ya [expr {$ylo + $plate_h - $dlo + 0.45}]
+        set yb [expr {$yhi - $plate_h + $dhi - 0.45}]
+        rect m4 [expr {$x + $capm_l - 0.05}] $ya [expr {$x + $plate_r + 0.55}] $yb
+        if {$tie eq "up"} {
+            set d $dhi
+            set yc [expr {$yb - 0.5}]
+            set yd [expr {$yhi - $strip_h + $d + 0.1}]
+        } else {
+            set d $dlo
+            set yc [expr {$ylo + $strip_h - $d - 0.1}]
+            set yd [expr {$ya + 0.5}]
+        }
+        rect m4 [expr {$x + $plate_r + 0.45}] $yc [expr {$x + $strip_r - $d}] $yd
+    }
 
     foreach {net where x up down} $lines {
         set ys [dict get $reach $net,$where]
