@@ -101,7 +101,7 @@ Tint runs from the fall of phi_4 to the fall of phi_2. The charge on v2 is fixed
 
 phi_3 never overlaps phi_1 or phi_2. phi_3 falls first, then phi_2 rises, then phi_1, 0.5 us apart, so that A4 holds v2 before S1 moves v1. For a shorter Tint the sample phases move with the end of Tint and start no earlier than 1 us into the frame. A2 lags the integrator ramp, so the effective window is 0.6 to 1.0 us shorter than Tint (model bench, ``model_lead_us``).
 
-After power-up the first frame is invalid, because the filtered sink gate vbs starts from 0 V and settles with a time constant of about 7 us. The power-up bench (``make startup``, every node at 0 V and vdd ramped over 10 us, not judged by a row) reads the first dark frame 0.35 to 0.88 V high over the corners. Every later frame is within 1 mV of the settled dark level from the second frame on, and from the third at ff_hot. v2 reaches 1.83 V during power-up at ff_hot (1.98 V supply).
+After power-up the first frame is invalid, because the filtered sink gate vbs starts from 0 V and settles with a time constant of about 7 us. The power-up bench (``make startup``, every node at 0 V and vdd ramped over 10 us, not judged by a row) reads the first dark frame 0.35 to 0.87 V high over the corners, and every later frame within 1 mV of the settled dark level. v2 reaches 1.83 V during power-up at ff_hot (1.98 V supply).
 
 Electrical characteristics
 --------------------------
@@ -112,7 +112,7 @@ Every row is judged at the four corners of the specification: tt (1.8 V, 27 C), 
 
 The dark noise is a .noise estimate through the transfer matrix, because ngspice has no periodic noise analysis and its devices are silent in transient. The pedestal is the mean and 3 sigma of 30 fixed-seed mismatch samples at tt. The area is the bounding box of the drawn cell. The 200 uV dark-noise and 5 uW power stretch rows are missed.
 
-The extracted Cint includes about 20 fF of metal4 to metal3 overlap per MIM unit that Magic counts on top of the device model. Without it the full-scale output reads about 4 percent higher (0.521 V at tt in a review run), still inside both readout rows.
+The extracted Cint includes about 20 fF of metal4 to metal3 overlap per MIM unit that Magic counts on top of the device model. Without it the full-scale output reads about 4 percent higher (``make mim-check``, doc/mim_extraction.rst), still inside both readout rows.
 
 Noise budget
 ------------
@@ -155,62 +155,62 @@ The model bench takes every parameter from block runs at the corner: the buffers
      - ff_hot
      - ff_cap_high
    * - Cint from the cell's transfer (pF)
-     - 0.980
-     - 0.870
-     - 0.872
-     - 1.098
+     - 0.984
+     - 0.874
+     - 0.875
+     - 1.101
    * - C1 (pF)
-     - 1.569
-     - 1.389
-     - 1.389
-     - 1.761
+     - 1.574
+     - 1.393
+     - 1.393
+     - 1.766
    * - Cp2 / (C1 + Cp2) (%)
-     - 1.35
-     - 1.54
-     - 1.54
-     - 1.25
+     - 1.23
+     - 1.40
+     - 1.40
+     - 1.14
    * - window lead (us)
      - 0.78
      - 0.60
      - 0.81
      - 1.04
    * - dark offset (mV)
+     - 12.6
+     - 13.8
+     - 14.8
      - 12.4
-     - 13.6
-     - 14.5
-     - 12.2
    * - noise sigma (uV)
      - 229.1
      - 203.5
      - 275.0
      - 240.5
    * - transfer error (% of full scale)
-     - 0.106
-     - 0.091
-     - 0.164
-     - 0.080
+     - 0.226
+     - 0.253
+     - 0.337
+     - 0.174
 
-The model leaves out the coupling of C2 to vin and v1 in the array (about 14 fF and 5 fF), which is why Cint from the transfer is 1.3 to 1.7 percent above Cint from the ramp of vin, and it does not model the effect of one frame on the next.
+The model reads 0.5 mV low at every point and its gain is 0.1 to 0.25 percent low. Both grew when the row-gap shields were added to the array (the largest error was 0.164 percent before), and the cause has not been found. The model also leaves out the coupling of C2 to vin and v1 in the array, which is why Cint from the transfer is above Cint from the ramp of vin, and it does not model the effect of one frame on the next.
 
 Transfer and frame
 ------------------
 
 .. image:: transfer_tt.png
 
-The transfer curve is the transfer bench at tt on the extracted cell (11 frames, 0 to 5 nA back to back, run by ``make transfer-plot`` at commit 57f5f4d). The dark point is the first frame of the run and reads 0.5 mV below the line.
+The transfer curve is the transfer bench at tt on the extracted cell (11 frames, 0 to 5 nA back to back, run by ``make transfer-plot`` at commit f912476).
 
 .. image:: frame_tt.png
 
-Dark, dark, full-scale and dark frames at tt on the extracted cell (``make frame`` at commit 7a6db36, which holds the same circuit and layout).
+Dark, dark, full-scale and dark frames at tt on the extracted cell (``make frame`` at commit f912476).
 
 Layout
 ------
 
 .. image:: layout.png
 
-The cell is drawn in Magic from one Tcl script with the PDK's device generators. The leaves (opamp, opamp_bus, tgate and the bias block) are cells of their own, and the top cell places them around the MIM array. C1, C2 and Cint share a 5 x 5 array of units in common centroid with a ring of dummies. v2 runs on one metal4 spine from C1's top plates to S2 and A3's input, shielded by lines and a plane driven from out, so its wiring adds about 8 fF that A3 does not bootstrap. Each input pair is a common-centroid quad in its own isolated p-well, and the Miller capacitors are cap_mim_m3_2 over their op-amps. The layout configuration passes DRC and LVS.
+The cell is drawn in Magic from one Tcl script with the PDK's device generators. The leaves (opamp, opamp_bus, tgate and the bias block) are cells of their own, and the top cell places them around the MIM array. C1, C2 and Cint share a 5 x 5 array of units in common centroid with a ring of dummies. v2 runs on one metal4 spine from C1's top plates to S2 and A3's input, shielded by lines and a plane driven from out, so its wiring adds about 6 fF that A3 does not bootstrap. Metal4 shields in the row gaps of the array, tied to v1 beside C1 and to vss under C2, keep the step of v2 at the start of each sample phase off det and C2's plate, so a dark frame after a full-scale one reads within 0.1 mV of one after a dark frame. Each input pair is a common-centroid quad in its own isolated p-well, and the Miller capacitors are cap_mim_m3_2 over their op-amps. The layout configuration passes DRC and LVS.
 
 Open items
 ----------
 
-The items that stay open are listed in ``signoff/pending`` with their best figures: the 255 uV noise target at ff_hot, the recovery of a dark frame after a bright one (-0.6 to -1.0 mV against an aim of 0.5 mV), the peak of v2 at the start of the sample phase (1.50 to 1.58 V against vref plus 0.1 V), and the MIM overlap counted twice by the extraction.
+The items that stay open are listed in ``signoff/pending`` with their best figures: the 255 uV noise target at ff_hot, the peak of v2 at the start of the sample phase after a bright frame (1.51 to 1.58 V against vref plus 0.1 V), and the MIM overlap counted twice by the extraction. Every row of the specification is met.

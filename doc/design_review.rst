@@ -116,7 +116,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - vbs settles through its 1 MOhm and 2 pF filter with a time constant of about 7 us, and every bench starts from a settled operating point. In the review's frame run on the extraction of commit bbd593b with vbs at 0 V at start-up, the sinks are off through the first reset, the first dark frame reads 1.570 V instead of 0.562 V at tt, and v2 reaches 1.915 V in the second frame.
      - Note
      - Not fixed. The first frame after power-up is invalid, and the second reads 1.4 mV low.
-     - ``startup`` (``make startup``, every node at 0 V and vdd ramped over 10 us, four corners): the first dark frame reads 0.35 to 0.88 V high, and the dark output is within 1 mV of its settled value from the second frame on, from the third at ff_hot.
+     - ``startup`` (``make startup``, every node at 0 V and vdd ramped over 10 us, four corners): the first dark frame reads 0.35 to 0.87 V high, and the dark output is within 1 mV of its settled value from the second frame on at every corner.
    * - D3
      - The bias copies run their drains 0.8 to 1.3 V away from their diodes, so a sink unit carries 104 to 116 nA over the corners in the review's runs on commit bbd593b (110 nA with 6.4 nA sigma in 30 mismatch samples at tt) against 100 nA, which adds about 0.5 uW.
      - Margin

@@ -21,7 +21,7 @@ A pixel readout cell for a snapshot infrared focal-plane array, on the SKY130 PD
 
 A1, A2 and A4 are one two-stage Miller op-amp (leaf opamp) biased in weak inversion, with the nfet_01v8_lvt input pair in an isolated p-well tied to its tail. A3 drives the bus from its own leaf (opamp_bus) with the same topology at about three times the current and its own Cc and nulling resistor. Every tail is a weak-inversion unit on the ibias gate (vb), and every sink is a strong-inversion unit on a second gate (vbs), which the bias block copies from ibias and filters through about 1 MOhm and 2 pF. The CDS works by charge transfer: A4 holds the reset level that C2 sampled, A2 follows the integrator, and C1 is charged between them. S3 then pulls the A2 side of C1 to VL, so the far plate moves to VL plus the net signal and A3 drives it onto the bus. Because C1 holds the result while A1 and C2 start the next frame, the cell integrates while it is read.
 
-The cell is drawn in Magic from one Tcl script (layout/readout_cell.tcl) and is 138.5 x 245.1 um (33951 um2). C1, C2 and Cint share one array of MIM units in common centroid with a ring of dummies. v2 runs on one metal4 spine from C1's top plates to S2 and A3's input, with shields driven from out, so its wiring adds about 8 fF that A3 does not bootstrap (extracted netlist of the sign-off run at commit 7a6db36).
+The cell is drawn in Magic from one Tcl script (layout/readout_cell.tcl) and is 138.5 x 245.1 um (33951 um2). C1, C2 and Cint share one array of MIM units in common centroid with a ring of dummies. v2 runs on one metal4 spine from C1's top plates to S2 and A3's input, with shields driven from out, so its wiring adds about 6 fF that A3 does not bootstrap (extracted netlist of the sign-off layout at tt). Metal4 shields in the row gaps of the array, tied to v1 beside C1 and to vss under C2, keep the step of v2 at the start of each sample phase off det and C2's plate.
 
 ![Layout of the readout cell](doc/layout.png)
 
@@ -29,31 +29,31 @@ The picture is drawn by `make layout-png` from the GDS that `make layout` builds
 
 ## Results
 
-The extracted column is the sign-off: `signoff run signoff/readout_cell.toml` at commit 9149465, on the cell extracted flat by Magic (capacitance only), with the op-amp and switch leaves extracted from their own layouts for the noise decks and the model's block runs. It ends in SIGNOFF PASS. The schematic column is `signoff sim --schematic` on the xschem leaves and the hand-written cell netlist, which carries no wiring: the noise and model benches at commit 7a64dfb, every other bench at commit 7a6db36, which holds the same circuit. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, MIM low), ff_hot (1.98 V, 85 C, MIM low) and ff_cap_high (1.62 V, 85 C, MIM and poly high); rows with temperatures run each corner at -40 C and 85 C. Each figure is the worst over the corners at which its row is judged, with that corner in parentheses. The datasheet (doc/datasheet.rst) gives minimum, typical and maximum for every row from the same run.
+The extracted column is the sign-off: `signoff run signoff/readout_cell.toml` at commit f912476, on the cell extracted flat by Magic (capacitance only), with the op-amp and switch leaves extracted from their own layouts for the noise decks and the model's block runs. It ends in SIGNOFF PASS. The schematic column is `signoff sim --schematic` on the xschem leaves and the hand-written cell netlist, which carries no wiring: the noise and model benches at commit 7a64dfb, every other bench at commit 7a6db36, which holds the same circuit. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, MIM low), ff_hot (1.98 V, 85 C, MIM low) and ff_cap_high (1.62 V, 85 C, MIM and poly high); rows with temperatures run each corner at -40 C and 85 C. Each figure is the worst over the corners at which its row is judged, with that corner in parentheses. The datasheet (doc/datasheet.rst) gives minimum, typical and maximum for every row from the same run.
 
 | Row | Limit | Schematic | Extracted | Status |
 |---|---|---|---|---|
-| Full-scale net output, typical (`readout_typical`) | 0.475 to 0.525 V | 0.542 V (tt) | 0.500 V (tt) | met |
-| Full-scale net output, corners (`readout_corners`) | 0.40 to 0.60 V | 0.479 to 0.617 V (ss_cold) | 0.445 to 0.563 V | met |
+| Full-scale net output, typical (`readout_typical`) | 0.475 to 0.525 V | 0.542 V (tt) | 0.499 V (tt) | met |
+| Full-scale net output, corners (`readout_corners`) | 0.40 to 0.60 V | 0.479 to 0.617 V (ss_cold) | 0.445 to 0.562 V | met |
 | Dark readout noise, through the transfer matrix (`dark_noise`) | 300 uV | 206 to 280 uV (ff_hot) | 204 to 275 uV (ff_hot) | met |
-| Nonlinearity (`nonlinearity`) | 0.5 % | 0.013 % (ss_cold) | 0.102 % (ff_hot) | met |
-| Dark pedestal, mean and 3 sigma of 30 samples (`dark_pedestal`) | 25 mV | -3.2 to 17.5 mV (tt) | -1.0 to 21.3 mV (tt) | met |
+| Nonlinearity (`nonlinearity`) | 0.5 % | 0.013 % (ss_cold) | 0.021 % (ff_hot) | met |
+| Dark pedestal, mean and 3 sigma of 30 samples (`dark_pedestal`) | 25 mV | -3.2 to 17.5 mV (tt) | -1.9 to 20.5 mV (tt) | met |
 | CDS settling to 1 mV (`cds_settling`) | 5 us | 3.31 us (ff_cap_high, 85 C) | 3.42 us (ff_cap_high, 85 C) | met |
 | Phase margin A1, reset and integration (`pm_integrator`) | 55 deg | 67.9 deg (ff_hot, -40 C) | 66.2 deg (ff_hot, -40 C) | met |
-| Phase margin A2 (`pm_signal_buffer`) | 55 deg | 63.2 deg (ff_hot, -40 C) | 62.0 deg (ff_hot, -40 C) | met |
+| Phase margin A2 (`pm_signal_buffer`) | 55 deg | 63.2 deg (ff_hot, -40 C) | 61.9 deg (ff_hot, -40 C) | met |
 | Phase margin A3 on the bus (`pm_output_buffer`) | 55 deg | 69.9 deg (ff_hot, 85 C) | 69.0 deg (ff_hot, 85 C) | met |
-| Phase margin A4 (`pm_reset_buffer`) | 55 deg | 63.1 deg (ff_hot, -40 C) | 62.3 deg (ff_hot, -40 C) | met |
-| Hold droop over 1 ms at 85 C (`hold_droop`) | 3 mV | 0.76 mV (ss_cold) | 0.33 mV (ff_hot) | met |
+| Phase margin A4 (`pm_reset_buffer`) | 55 deg | 63.1 deg (ff_hot, -40 C) | 62.2 deg (ff_hot, -40 C) | met |
+| Hold droop over 1 ms at 85 C (`hold_droop`) | 3 mV | 0.76 mV (ss_cold) | 0.50 mV (ss_cold) | met |
 | Supply power, bias included (`supply_power`) | 10 uW | 8.44 uW (tt) | 8.45 uW (tt) | met |
 | Buffer follow error (`buffer_span`) | 2.5 mV | 0.075 mV (ss_cold) | 0.073 mV (ss_cold) | met |
-| Model against transistors (`model_agreement`) | 1 % | 0.113 % (tt) | 0.164 % (ff_hot) | met |
+| Model against transistors (`model_agreement`) | 1 % | 0.113 % (tt) | 0.337 % (ff_hot) | met |
 | Dark noise, stretch | 200 uV | 280 uV | 275 uV | missed, stretch |
 | Supply power, stretch | 5 uW | 8.44 uW | 8.45 uW | missed, stretch |
 | Area, stretch | none | | 33951 um2 | reported |
 
-Cint is drawn 9 percent smaller than its 1.0 pF so that the drawn cell, whose MIM units gain about 28 fF of fringe each and whose v2 carries its wiring, reads 0.500 V at tt. The schematic has neither, so its full-scale figures read about 8 percent high and miss readout_typical and, at ss_cold, readout_corners. Only the extracted column is signed off. Magic's extraction also counts the metal4 to metal3 overlap between the plates of every MIM unit on top of the device model, 22.3 fF on a lone 0.5 pF unit. `make mim-check` removes it from the extracted cell and reads 0.521 V at tt (doc/mim_extraction.rst), so the silicon value is taken to lie between the two readings. The item stands in `signoff/pending`.
+Cint is drawn 9 percent smaller than its 1.0 pF so that the drawn cell, whose MIM units gain about 28 fF of fringe each and whose v2 carries its wiring, reads 0.499 V at tt. The schematic has neither, so its full-scale figures read about 8 percent high and miss readout_typical and, at ss_cold, readout_corners. Only the extracted column is signed off. Magic's extraction also counts the metal4 to metal3 overlap between the plates of every MIM unit on top of the device model, 22.3 fF on a lone 0.5 pF unit. `make mim-check` removes it from the extracted cell and reads 0.520 V at tt (doc/mim_extraction.rst), so the silicon value is taken to lie between the two readings. The item stands in `signoff/pending`.
 
-The layout configuration, `signoff run signoff/readout_cell_layout.toml` at the same commit, ends in SIGNOFF PASS: DRC (KLayout deck and Magic full rules, zero errors), LVS, and its drawn_readout row at 0.500 V at tt, 0.563 V at ss_cold and 0.561 V at ff_hot on the extracted cell. The three planted faults are caught: the Miller capacitor of opamp_bus entered at a tenth of its length fails pm_output_buffer, the nulling resistor of the 1x op-amp entered with a dropped digit fails dark_noise (328 uV at ff_hot), and one C1 unit wired to C2's node fails LVS.
+The layout configuration, `signoff run signoff/readout_cell_layout.toml` at the same commit, ends in SIGNOFF PASS: DRC (KLayout deck and Magic full rules, zero errors), LVS, and its drawn_readout row at 0.499 V at tt, 0.562 V at ss_cold and 0.560 V at ff_hot on the extracted cell. The three planted faults are caught: the Miller capacitor of opamp_bus entered at a tenth of its length fails pm_output_buffer, the nulling resistor of the 1x op-amp entered with a dropped digit fails dark_noise (328 uV at ff_hot), and one C1 unit wired to C2's node fails LVS.
 
 The dark noise is a .noise estimate through the transfer matrix, because ngspice has no periodic noise analysis. The package `budget` combines .noise and .ac runs of the extracted leaves (committed decks in `benches/noise/`) by the modularized transfer-matrix method, with each op-amp loaded through its closed-loop output impedance by the switch and capacitor that it drives, A1 carried through each of its two samples, and the bias entered once with a signed transfer into each op-amp. The shares of the sign-off run, in uV rms, are:
 
@@ -66,20 +66,20 @@ The dark noise is a .noise estimate through the transfer matrix, because ngspice
 
 The target of 255 uV, which would leave room under the 300 uV limit, is missed at ff_hot after three recorded attempts (doc/design_notes.rst). The direct estimate that the budget replaced gave 216 to 291 uV on the same leaves; `make tint-sweep` records the two against each other from 200 ns to 100 us (doc/tint_sweep.rst).
 
-The real-number model (`model/readout_cell.sv`) takes Cint, the charge share, the window lead, the buffers' gains and offsets, the dark offset and the droop from block runs at each corner, and the budget's total as its noise. It is compared with the extracted cell at 0, 2.5 and 5 nA; its largest error is 0.164 % of full scale (ff_hot), and its self-checking testbench runs in Icarus under pytest.
+The real-number model (`model/readout_cell.sv`) takes Cint, the charge share, the window lead, the buffers' gains and offsets, the dark offset and the droop from block runs at each corner, and the budget's total as its noise. It is compared with the extracted cell at 0, 2.5 and 5 nA; its largest error is 0.337 % of full scale (ff_hot, at 5 nA), and its self-checking testbench runs in Icarus under pytest.
 
 Other figures from the same runs, which no row judges:
 
 | Figure | Schematic | Extracted |
 |---|---|---|
-| Dark offset above VL (`frame.dark_offset_mv`) | 6.6 to 7.9 mV | 12.1 to 14.4 mV |
-| Dark frame after a full-scale frame, against one after a dark frame (`frame.dark_after_bright_mv`) | 0.12 to 0.19 mV | -0.62 to -1.02 mV |
-| Peak of v2 over a run (`frame.v2_peak_v`) | 1.56 to 1.69 V | 1.50 to 1.58 V |
-| Charge sharing on v2, Cp2 / (C1 + Cp2) (`settle.cp2_share`) | 0.86 to 1.05 % | 1.25 to 1.54 % |
-| Wiring capacitance on v2 that A3 does not bootstrap (from the tt run's extracted netlist) | none | 7.6 fF, 13.0 fF with A3's tail |
+| Dark offset above VL (`frame.dark_offset_mv`) | 6.6 to 7.9 mV | 12.3 to 14.7 mV |
+| Dark frame after a full-scale frame, against one after a dark frame (`frame.dark_after_bright_mv`) | 0.12 to 0.19 mV | -0.09 to 0.03 mV |
+| Peak of v2 over a run (`frame.v2_peak_v`) | 1.56 to 1.69 V | 1.51 to 1.58 V |
+| Charge sharing on v2, Cp2 / (C1 + Cp2) (`settle.cp2_share`) | 0.86 to 1.05 % | 1.14 to 1.41 % |
+| Wiring capacitance on v2 that A3 does not bootstrap (extracted netlist of the same layout at tt) | none | 5.7 fF, 11.1 fF with A3's tail |
 | A1's integrating time constant with S4 closed (`stability.tau_a1_integrate_us`) | | 0.90 to 1.53 us (ff_cap_high, 85 C) |
 | Loop gain one decade below unity gain, least of every state (`stability.t_decade_min_db`) | | 19.8 dB (ff_cap_high, -40 C) |
-| Gain margin, least of every state (`stability.gain_margin_min_db`) | | 18.9 dB (ff_hot, 85 C) |
+| Gain margin, least of every state (`stability.gain_margin_min_db`) | | 18.6 dB (ff_hot, 85 C) |
 | Window lead of A2 (`model.model_lead_us`) | | 0.60 to 1.04 us (ff_cap_high) |
 
 Runs recorded by make targets, on the extracted cell unless the row says otherwise. Commits 7a6db36 and e39d3c1 hold the same circuit and layout as the sign-off commit.
@@ -91,10 +91,10 @@ Runs recorded by make targets, on the extracted cell unless the row says otherwi
 | `make mismatch` (30 samples, tt, 7a6db36) | mean and sigma of net_fullscale_v, dark_offset_mv and settle_us | 0.4998 V and 0.17 mV, 11.6 mV and 3.7 mV, 2.93 us and 0.24 us (doc/mismatch.rst) |
 | `make ron-check` (e39d3c1) | switch on-resistance over 0.5 to 1.2 V, and off-leakage | at most 37.6 kOhm at ss_cold, 10.1 kOhm at tt, 9.5 kOhm at ff_cap_high, 4.4 kOhm at ff_hot; leakage at most 0.98 pA (ff_cap_high) |
 | `make tint-check` (tt, e39d3c1) | net output of a 5 nA frame against I Tint / 1 pF | 0.246 at Tint 1 us, 0.894 at 10 us, 1.000 at 100 us |
-| `make startup` (four corners, 7a64dfb) | dark frames from power-up, every node at 0 V and vdd ramped over 10 us | first frame 0.35 to 0.88 V high; within 1 mV from the second frame, from the third at ff_hot; v2 at most 1.83 V (ff_hot) |
+| `make startup` (four corners, f912476) | dark frames from power-up, every node at 0 V and vdd ramped over 10 us | first frame 0.35 to 0.87 V high; within 1 mV from the second frame at every corner; v2 at most 1.83 V (ff_hot) |
 | `make tint-sweep` (tt, schematic, 61db2aa) | budget against the direct estimate, Tint 200 ns to 100 us | within 6 percent from 3.2 to 100 us (doc/tint_sweep.rst) |
 | `make c1-sweep` (tt, 61db2aa) | budget over C1 = C2 with Cint at 1 pF | 312 uV at 0.25 pF falling to 228 uV at the drawn 1.5 pF (doc/c1_sweep.rst) |
-| `make mim-check` (tt, ab9bcb0) | MIM plate overlap on a lone unit, and the frame without it | 22.3 fF on a 15.65 um unit, 20.3 fF on a 14.9 um unit; 0.521 V full scale without it (doc/mim_extraction.rst) |
+| `make mim-check` (tt, f912476) | MIM plate overlap on a lone unit, and the frame without it | 22.3 fF on a 15.65 um unit, 20.3 fF on a 14.9 um unit; 0.520 V full scale without it (doc/mim_extraction.rst) |
 | `make cpu-times` (tt, ab9bcb0) | CPU seconds of each bench, user and system, with other runs sharing the machine | frame 28.7, transfer 56.3, pedestal 192.0 (30 samples), settle 21.5, stability 18.9, hold 69.2, span 32.0, startup 31.7, noise 23.1 (with the direct decks), model 52.8 (with its own noise run) |
 
 A whole `.ci/run` on a clean clone with an empty HOME took 178 s of wall time at commit 5d7b73f and 204 s at commit d96b82b on 8 cores, both sign-off runs included (runs of 2026-12-23), before the noise budget and the model were added.
