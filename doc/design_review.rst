@@ -111,7 +111,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Magic extracts about 20 fF of metal4 to metal3 overlap between the plates of every 0.5 pF MIM unit on top of the device model, because the MIM layer lies in a plane of its own. Cint was sized against that count, so with the overlap removed from det to vin (40.6 fF) and v1 to v2 (66.9 fF) the frame deck reads 0.521 V at tt, 0.590 V at ss_cold and 0.463 V at ff_cap_high, against 0.500, 0.563 and 0.445 V on the sign-off extraction. Every Miller capacitor reads 3.5 to 4 percent high as well.
      - Margin
      - Not fixed. Both readings are inside readout_typical and readout_corners, and the silicon value is taken to lie between them. Centring Cint on the silicon reading (15.2 um units) would put the sign-off reading 3 mV inside the 0.475 V limit.
-     - A frame run by the review on the extraction of commit bbd593b with the overlap removed. A lone-unit extraction kept as a test case is not built yet and stands in the pending list.
+     - A frame run by the review on the extraction of commit bbd593b with the overlap removed, and ``make mim-check``, which extracts a lone unit as the sign-off does (22.3 fF of overlap on a 15.65 um unit) and reads 0.520 V at tt with the overlap removed from the extracted cell (doc/mim_extraction.rst). The item stands in the pending list as a tool row.
    * - D2
      - vbs settles through its 1 MOhm and 2 pF filter with a time constant of about 7 us, and every bench starts from a settled operating point. In the review's frame run on the extraction of commit bbd593b with vbs at 0 V at start-up, the sinks are off through the first reset, the first dark frame reads 1.570 V instead of 0.562 V at tt, and v2 reaches 1.915 V in the second frame.
      - Note
