@@ -82,15 +82,15 @@ Other figures from the same runs, which no row judges:
 | Gain margin, least of every state (`stability.gain_margin_min_db`) | | 18.6 dB (ff_hot, 85 C) |
 | Window lead of A2 (`model.model_lead_us`) | | 0.60 to 1.04 us (ff_cap_high) |
 
-Runs recorded by make targets, on the extracted cell unless the row says otherwise. Commits 7a6db36 and e39d3c1 hold the same circuit and layout as the sign-off commit.
+Runs recorded by make targets, on the extracted cell unless the row says otherwise. Commits 9168740 and ab9bcb0 hold the same circuit as the sign-off commit, and 9168740 the same layout.
 
 | Target | Figure | Result |
 |---|---|---|
-| `make crossings` (e39d3c1) | every row's figure at ss with MIM high (1.62 V, -40 C), ff at 1.62 V and 85 C with MIM low, and passives against transistors both ways | none of 54 entries missed; least margin 58.1 deg (A2, ss with passives low), settling at most 3.51 us (ff with passives high), full scale 0.446 to 0.563 V (doc/crossings.rst) |
-| `make crossings` (schematic, e39d3c1) | least Vds less Vdsat of pair, mirror and tail over the span | 86 mV at ss_cold, 99 mV at ff_cap_high, against 50 mV aimed for |
-| `make mismatch` (30 samples, tt, 7a6db36) | mean and sigma of net_fullscale_v, dark_offset_mv and settle_us | 0.4998 V and 0.17 mV, 11.6 mV and 3.7 mV, 2.93 us and 0.24 us (doc/mismatch.rst) |
-| `make ron-check` (e39d3c1) | switch on-resistance over 0.5 to 1.2 V, and off-leakage | at most 37.6 kOhm at ss_cold, 10.1 kOhm at tt, 9.5 kOhm at ff_cap_high, 4.4 kOhm at ff_hot; leakage at most 0.98 pA (ff_cap_high) |
-| `make tint-check` (tt, e39d3c1) | net output of a 5 nA frame against I Tint / 1 pF | 0.246 at Tint 1 us, 0.894 at 10 us, 1.000 at 100 us |
+| `make crossings` (9168740) | every row's figure at ss with MIM high (1.62 V, -40 C), ff at 1.62 V and 85 C with MIM low, and passives against transistors both ways | none of 54 entries missed; least margin 58.0 deg (A2, ss with passives low), settling at most 3.51 us (ff with passives high), full scale 0.445 to 0.562 V (doc/crossings.rst) |
+| `make crossings` (schematic, 9168740) | least Vds less Vdsat of pair, mirror and tail over the span | 86 mV at ss_cold, 99 mV at ff_cap_high, against 50 mV aimed for |
+| `make mismatch` (30 samples, tt, 9168740) | mean and sigma of net_fullscale_v, dark_offset_mv and settle_us | 0.4991 V and 0.16 mV, 11.8 mV and 3.7 mV, 2.93 us and 0.24 us (doc/mismatch.rst) |
+| `make ron-check` (9168740) | switch on-resistance over 0.5 to 1.2 V, and off-leakage | at most 37.6 kOhm at ss_cold, 10.1 kOhm at tt, 9.5 kOhm at ff_cap_high, 4.4 kOhm at ff_hot; leakage at most 0.98 pA (ff_cap_high) |
+| `make tint-check` (tt, 9168740) | net output of a 5 nA frame against I Tint / 1 pF | 0.255 at Tint 1 us, 0.894 at 10 us, 0.998 at 100 us |
 | `make startup` (four corners, f912476) | dark frames from power-up, every node at 0 V and vdd ramped over 10 us | first frame 0.35 to 0.87 V high; within 1 mV from the second frame at every corner; v2 at most 1.83 V (ff_hot) |
 | `make tint-sweep` (tt, schematic, 61db2aa) | budget against the direct estimate, Tint 200 ns to 100 us | within 6 percent from 3.2 to 100 us (doc/tint_sweep.rst) |
 | `make c1-sweep` (tt, 61db2aa) | budget over C1 = C2 with Cint at 1 pF | 312 uV at 0.25 pF falling to 228 uV at the drawn 1.5 pF (doc/c1_sweep.rst) |
