@@ -39,7 +39,7 @@ SPAN = (0.55, 1.15)
 PHASES = ("phi_r", "phi_1", "phi_2", "phi_3", "phi_4")
 POINTS = 3
 
-# the lead is read over the ramp's last microseconds, once A2 has settled from S1 closing
+# the window lead is read over the ramp's last microseconds, once A2 has settled from S1 closing
 LEAD_WINDOW = (3e-6, 0.3e-6)
 CINT_WINDOW = 10e-6
 

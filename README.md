@@ -97,7 +97,7 @@ Runs recorded by make targets, on the extracted cell unless the row says otherwi
 | `make mim-check` (tt, f912476) | MIM plate overlap on a lone unit, and the frame without it | 22.3 fF on a 15.65 um unit, 20.3 fF on a 14.9 um unit; 0.520 V full scale without it (doc/mim_extraction.rst) |
 | `make cpu-times` (tt, ab9bcb0) | CPU seconds of each bench, user and system, with other runs sharing the machine | frame 28.7, transfer 56.3, pedestal 192.0 (30 samples), settle 21.5, stability 18.9, hold 69.2, span 32.0, startup 31.7, noise 23.1 (with the direct decks), model 52.8 (with its own noise run) |
 
-A whole `.ci/run` on a clean clone with an empty HOME took 178 s of wall time at commit 5d7b73f and 204 s at commit d96b82b on 8 cores, both sign-off runs included (runs of 2026-12-23), before the noise budget and the model were added.
+A whole `.ci/run` on a clean clone with an empty HOME took 230 s of wall time at commit eb69fa8 on 8 cores, with 247 tests and both sign-off runs, each ending in SIGNOFF PASS (run of 2026-12-23).
 
 ![Dark, dark, full-scale and dark frames at tt](doc/frame_tt.png)
 
