@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 from budget import BudgetError, decks
-from budget.direct import DirectSpectra, deck_spectra, direct_total
-from readout.noise_estimate import NoiseError, combine, integrate_cds, integrate_psd, sampled_ktc
+from budget.direct import DirectSpectra, combine, deck_spectra, direct_total, integrate_cds, integrate_psd
+from budget.equations import sampled_variance
 
 CASE = Path(__file__).resolve().parent / "cases" / "noise_spectrum.txt"
 TINT = 100e-6
@@ -19,7 +19,7 @@ def log_grid(low, high, per_decade=20):
 # known answers
 
 def test_ktc_of_one_picofarad_at_300_kelvin():
-    assert math.sqrt(sampled_ktc(1e-12, 300.0)) == pytest.approx(64.36e-6, rel=1e-3)
+    assert math.sqrt(sampled_variance(1e-12, 300.0)) == pytest.approx(64.36e-6, rel=1e-3)
 
 
 def test_single_pole_integrates_to_noise_bandwidth():
@@ -71,7 +71,7 @@ def test_shares_in_either_order(terms):
 
 @pytest.mark.parametrize("terms", [{}, {"a1": float("nan")}, {"a1": 0.0}, {"a1": -1e-6}])
 def test_combine_rejects_bad_terms(terms):
-    with pytest.raises(NoiseError):
+    with pytest.raises(BudgetError):
         combine(terms)
 
 
@@ -86,9 +86,9 @@ def test_combine_rejects_bad_terms(terms):
     ([1e3, 1e4, 1e5], [1e-14, 1e-14]),
 ])
 def test_bad_spectrum_fails(frequency, psd):
-    with pytest.raises(NoiseError):
+    with pytest.raises(BudgetError):
         integrate_psd(frequency, psd)
-    with pytest.raises(NoiseError):
+    with pytest.raises(BudgetError):
         integrate_cds(frequency, psd, TINT)
 
 
