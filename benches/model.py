@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import os
-import re
 import resource
 import shutil
 import subprocess
@@ -12,6 +11,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from budget import BudgetError  # noqa: E402
+from budget.decks import prepare_deck, run_deck  # noqa: E402
 from readout.measure import MeasurementError, read_wrdata, value_at, vector  # noqa: E402
 from readout.model_fit import (  # noqa: E402
     current_steps,
@@ -70,21 +71,6 @@ def environment():
     return header, netlist, folder
 
 
-def write_deck(name, folder, header, netlist):
-    """The committed deck with the corner's models and netlists after its title line."""
-    source = DECKS / f"{name}.sp"
-    lines = source.read_text().splitlines()
-    text = [lines[0], f".include {header}", f".include {netlist}"]
-    for line in lines[1:]:
-        words = line.split()
-        if len(words) == 2 and words[0].lower() == ".include" and not os.path.isabs(words[1]):
-            line = f".include {(source.parent / words[1]).resolve()}"
-        text.append(line)
-    path = folder / source.name
-    path.write_text("\n".join(text) + "\n")
-    return path
-
-
 def run(command, folder, log, env=None):
     with open(log, "w") as stream:
         result = subprocess.run(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT, env=env)
@@ -95,16 +81,7 @@ def run(command, folder, log, env=None):
 
 
 def simulate(name, folder, header, netlist, outputs):
-    deck = write_deck(name, folder, header, netlist)
-
-    # a failed run must not leave an earlier result behind
-    for output in outputs:
-        (folder / output).unlink(missing_ok=True)
-
-    text = run(["ngspice", "-b", deck.name], folder, folder / f"{name}.log")
-    for line in text.splitlines():
-        if re.search(r"\berror\b", line, re.IGNORECASE) or "could not find" in line:
-            raise BenchError(f"ngspice reported '{line.strip()}' on {deck.name}")
+    run_deck(prepare_deck(DECKS / f"{name}.sp", folder, header, netlist))
     return [read_wrdata(folder / output) for output in outputs]
 
 
@@ -275,6 +252,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, MeasurementError, OSError) as error:
+    except (BenchError, BudgetError, MeasurementError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

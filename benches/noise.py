@@ -13,11 +13,11 @@ sys.path.insert(0, str(ROOT))
 from budget import BudgetError  # noqa: E402
 from budget.decks import measure_corner, signoff_environment  # noqa: E402
 from budget.direct import direct_estimate, direct_total  # noqa: E402
+from budget.equations import sampled_variance  # noqa: E402
 from budget.matrix import evaluate  # noqa: E402
 from budget.sources import save_sources  # noqa: E402
 
 TINT = 100e-6
-BOLTZMANN = 1.380649e-23
 
 DESCRIPTIONS = {
     "a1": "A1 integrating, each of its two samples through its own transfer",
@@ -90,7 +90,7 @@ def main():
         print(f"{name}_uv = {result.terms[name] * 1e6:.2f}")
         print(f"share_{name}_pct = {share:.2f}")
     for label, capacitance in (("c1", cell.c1), ("c2", cell.c2)):
-        print(f"ktc_{label}_analytic_uv = {math.sqrt(BOLTZMANN * cell.temperature / capacitance) * 1e6:.2f}")
+        print(f"ktc_{label}_analytic_uv = {math.sqrt(sampled_variance(capacitance, cell.temperature)) * 1e6:.2f}")
     print(f"tau_a1_integrate_us = {cell.tau_integrator * 1e6:.4g}")
     print_comparison(result, direct_rms, direct)
     print(f"ngspice cpu time {cpu:.2f} s")

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from budget.decks import prepare_deck
 from readout.measure import MeasurementError
 from readout.model_fit import (
     Follower,
@@ -194,7 +195,7 @@ def test_current_steps_at_the_middle_of_each_ramp():
 
 
 def test_deck_gets_models_netlist_and_absolute_includes(tmp_path):
-    path = bench.write_deck("transfer", tmp_path, Path("/corner/header.spice"), Path("/corner/cells.spice"))
+    path = prepare_deck(bench.DECKS / "transfer.sp", tmp_path, Path("/corner/header.spice"), Path("/corner/cells.spice"))
     lines = path.read_text().splitlines()
     assert lines[0].startswith("model transfer")
     assert lines[1:3] == [".include /corner/header.spice", ".include /corner/cells.spice"]
