@@ -1,7 +1,7 @@
 Readout cell datasheet
 ======================
 
-The readout cell converts a detector current of 0 to 5 nA into a held voltage on a 1 pF column bus, for one pixel of a snapshot infrared focal-plane array on the SKY130 PDK. A capacitive transimpedance amplifier (A1 with Cint and the reset switch Sr) integrates the current for Tint, and a charge-transfer correlated double sampler subtracts the reset level. Full scale is 5 nA for 100 us, a net output of 0.5 V above VL. All four op-amps are two-stage Miller op-amps biased in weak inversion, and every switch is a transmission gate with its own inverter. The cell draws 8.45 uW at 1.8 V and 27 C, and occupies 138.5 x 245.1 um (33951 um2).
+The readout cell converts a detector current of 0 to 5 nA into a held voltage on a 1 pF column bus, for one pixel of a snapshot infrared focal-plane array on the SKY130 PDK. A capacitive transimpedance amplifier (A1 with Cint and the reset switch Sr) integrates the current for Tint, and a charge-transfer correlated double sampler subtracts the reset level. Full scale is 5 nA for 100 us, a net output of 0.5 V above VL. All four op-amps are two-stage Miller op-amps biased in weak inversion, and every switch is a transmission gate with its own inverter. The extracted cell draws 8.45 uW at 1.8 V and 27 C and occupies 138.5 x 245.1 um (33951 um2), both from the sign-off run of commit f912476.
 
 Operation
 ---------
@@ -99,9 +99,9 @@ Tint runs from the fall of phi_4 to the fall of phi_2. The charge on v2 is fixed
      - 117.5 us
      -
 
-phi_3 never overlaps phi_1 or phi_2. phi_3 falls first, then phi_2 rises, then phi_1, 0.5 us apart, so that A4 holds v2 before S1 moves v1. For a shorter Tint the sample phases move with the end of Tint and start no earlier than 1 us into the frame. A2 lags the integrator ramp, so the effective window is 0.6 to 1.0 us shorter than Tint (model bench, ``model_lead_us``).
+phi_3 never overlaps phi_1 or phi_2. phi_3 falls first, then phi_2 rises, then phi_1, 0.5 us apart, so that A4 holds v2 before S1 moves v1. For a shorter Tint the sample phases move with the end of Tint and start no earlier than 1 us into the frame. A2 lags the integrator ramp, so the effective window is 0.6 to 1.0 us shorter than Tint (model bench on the extracted cell, ``model_lead_us``, sign-off run of commit f912476).
 
-After power-up the first frame is invalid, because the filtered sink gate vbs starts from 0 V and settles with a time constant of about 7 us. The power-up bench (``make startup``, every node at 0 V and vdd ramped over 10 us, not judged by a row) reads the first dark frame 0.35 to 0.87 V high over the corners, and every later frame within 1 mV of the settled dark level. v2 reaches 1.83 V during power-up at ff_hot (1.98 V supply).
+After power-up the first frame is invalid, because the filtered sink gate vbs starts from 0 V and settles with a time constant of about 7 us. The power-up bench on the extracted cell (``make startup`` at commit f912476, every node at 0 V and vdd ramped over 10 us, not judged by a row) reads the first dark frame 0.35 to 0.87 V high over the corners, and every later frame within 1 mV of the settled dark level. v2 reaches 1.83 V during power-up at ff_hot (1.98 V supply).
 
 Electrical characteristics
 --------------------------
@@ -112,7 +112,7 @@ Every row is judged at the four corners of the specification: tt (1.8 V, 27 C), 
 
 The dark noise is a .noise estimate through the transfer matrix, because ngspice has no periodic noise analysis and its devices are silent in transient. The pedestal is the mean and 3 sigma of 30 fixed-seed mismatch samples at tt. The area is the bounding box of the drawn cell. The 200 uV dark-noise and 5 uW power stretch rows are missed.
 
-The extracted Cint includes about 20 fF of metal4 to metal3 overlap per MIM unit that Magic counts on top of the device model. Without it the full-scale output reads about 4 percent higher (``make mim-check``, doc/mim_extraction.rst), still inside both readout rows.
+The extracted Cint includes the metal4 to metal3 overlap between the plates of each MIM unit, which Magic counts on top of the device model (20.3 fF on each of Cint's two units, measured on a lone unit). Without it the full-scale output reads about 4 percent higher (0.520 V at tt, ``make mim-check`` at commit f912476, doc/mim_extraction.rst), still inside both readout rows.
 
 Noise budget
 ------------
@@ -129,7 +129,7 @@ The budget also runs from a parameter table, with each op-amp given by its therm
 
     python3 -m budget --table tests/cases/published_table.toml --cint 1p --c1 1.5p --tint 100u
 
-The table in ``tests/cases`` holds the parameters of the reference (its Table 2), for which the budget gives 84.4 uV at these values.
+The table in ``tests/cases`` holds the parameters of the reference (its Table 2), for which this command gives 84.4 uV.
 
 With Cint fixed at 1 pF and the three capacitors within 4 pF, C1 = C2 can be at most 1.5 pF, and the noise falls monotonically towards that point, which the cell uses (``make c1-sweep``, doc/c1_sweep.rst).
 
@@ -144,7 +144,7 @@ Model
 
 ``model/readout_cell.sv`` is a real-number SystemVerilog model with the cell's ports and phases, run in Icarus Verilog (``iverilog -g2012``). It integrates the detector current on Cint, samples vin onto C2 as phi_4 falls, lets A2 lag vin by the window lead, fixes C1's charge as phi_2 falls, and moves v2 by the charge share C1 / (C1 + Cp2) as phi_3 rises. Each buffer applies its own gain and offset, the held value droops at a fixed rate, and a seeded Gaussian sample with the budget's total as its sigma is added once a frame. ``model/readout_cell_tb.sv`` checks it against known answers under pytest.
 
-The model bench takes every parameter from block runs at the corner: the buffers' gains and offsets from DC sweeps of the extracted leaves, and Cint, the charge share, the window lead, the dark offset and the droop from a parameter run of the extracted cell at Tint 20 us, which is not the transient that it is compared with. It then runs the model and the extracted cell on 0, 2.5 and 5 nA at Tint 100 us. Parameters of the sign-off run:
+The model bench takes every parameter from block runs at the corner: the buffers' gains and offsets from DC sweeps of each buffer in place in the extracted cell, and Cint, the charge share, the window lead, the dark offset and the droop from a parameter run of the extracted cell at Tint 20 us, which is not the transient that it is compared with. It then runs the model and the extracted cell on 0, 2.5 and 5 nA at Tint 100 us. Parameters of the sign-off run of commit f912476, on the extracted cell:
 
 .. list-table::
    :header-rows: 1
@@ -190,7 +190,7 @@ The model bench takes every parameter from block runs at the corner: the buffers
      - 0.337
      - 0.174
 
-The model reads 0.5 mV low at every point and its gain is 0.1 to 0.25 percent low. Both grew when the row-gap shields were added to the array (the largest error was 0.164 percent before), and the cause has not been found. The model also leaves out the coupling of C2 to vin and v1 in the array, which is why Cint from the transfer is above Cint from the ramp of vin, and it does not model the effect of one frame on the next.
+The model reads 0.5 mV low at every point and its gain is 0.1 to 0.25 percent low. Both grew when the row-gap shields were added to the array (the largest error was 0.164 percent in the sign-off run of commit 9149465), and the cause has not been found. The model also leaves out the coupling of C2 to vin and v1 in the array, which is why Cint from the transfer is above Cint from the ramp of vin, and it does not model the effect of one frame on the next.
 
 Transfer and frame
 ------------------
@@ -208,7 +208,7 @@ Layout
 
 .. image:: layout.png
 
-The cell is drawn in Magic from one Tcl script with the PDK's device generators. The leaves (opamp, opamp_bus, tgate and the bias block) are cells of their own, and the top cell places them around the MIM array. C1, C2 and Cint share a 5 x 5 array of units in common centroid with a ring of dummies. v2 runs on one metal4 spine from C1's top plates to S2 and A3's input, shielded by lines and a plane driven from out, so its wiring adds about 6 fF that A3 does not bootstrap. Metal4 shields in the row gaps of the array, tied to v1 beside C1 and to vss under C2, keep the step of v2 at the start of each sample phase off det and C2's plate, so a dark frame after a full-scale one reads within 0.1 mV of one after a dark frame. Each input pair is a common-centroid quad in its own isolated p-well, and the Miller capacitors are cap_mim_m3_2 over their op-amps. The layout configuration passes DRC and LVS.
+The cell is drawn in Magic from one Tcl script with the PDK's device generators. The leaves (opamp, opamp_bus, tgate and the bias block) are cells of their own, and the top cell places them around the MIM array. C1, C2 and Cint share a 5 x 5 array of units in common centroid with a ring of dummies. v2 runs on one metal4 spine from C1's top plates to S2 and A3's input, shielded by lines and a plane driven from out, so its wiring adds about 6 fF that A3 does not bootstrap (extracted netlist of this layout at tt). Metal4 shields in the row gaps of the array, tied to v1 beside C1 and to vss under C2, keep the step of v2 at the start of each sample phase off det and C2's plate, so a dark frame after a full-scale one reads within 0.1 mV of one after a dark frame (frame bench on the extracted cell, sign-off run of commit f912476). Each input pair is a common-centroid quad in its own isolated p-well, and the Miller capacitors are cap_mim_m3_2 over their op-amps. The layout configuration passes DRC and LVS.
 
 Open items
 ----------
