@@ -1,6 +1,6 @@
 # handoff-readout-cell
 
-A pixel readout cell for a snapshot infrared focal-plane array, on the SKY130 PDK. A capacitive transimpedance amplifier (CTIA) integrates a detector current of 0 to 5 nA on Cint (about 0.96 pF as drawn, fringe included), and a charge-transfer correlated double sampler (CDS) subtracts the reset level and drives the net integration voltage onto a 1 pF column bus. Full scale is 0.5 V above VL (0.55 V) at Tint = 100 us. The cell runs from 1.62 to 1.98 V over -40 to 85 C.
+A pixel readout cell for a snapshot infrared focal-plane array, on the SKY130 PDK. A capacitive transimpedance amplifier (CTIA) integrates a detector current of 0 to 5 nA on Cint (0.98 pF at tt as drawn and extracted, fringe included, from the model bench's parameter run in the sign-off of commit f912476), and a charge-transfer correlated double sampler (CDS) subtracts the reset level and drives the net integration voltage onto a 1 pF column bus. Full scale is 0.5 V above VL (0.55 V) at Tint = 100 us. The cell runs from 1.62 to 1.98 V over -40 to 85 C.
 
 ```
                  Sr (phi_r)
@@ -64,9 +64,9 @@ The dark noise is a .noise estimate through the transfer matrix, because ngspice
 | ff_hot | 275 | 171 | 150 | 104 | 104 | 31 | 34 | 13 | 13 | 7 | 0.2 |
 | ff_cap_high | 240 | 142 | 142 | 88 | 88 | 27 | 27 | 14 | 14 | 8 | 0.4 |
 
-The target of 255 uV, which would leave room under the 300 uV limit, is missed at ff_hot after three recorded attempts (doc/design_notes.rst). The direct estimate that the budget replaced gave 216 to 291 uV on the same leaves; `make tint-sweep` records the two against each other from 200 ns to 100 us (doc/tint_sweep.rst).
+The target of 255 uV, which would leave room under the 300 uV limit, is missed at ff_hot after three recorded attempts (doc/design_notes.rst). The direct estimate that the budget replaced gives 216 to 291 uV on the same extracted leaves in the same run (`direct_uv_rms`), and `make tint-sweep` records the two against each other from 200 ns to 100 us (doc/tint_sweep.rst).
 
-The real-number model (`model/readout_cell.sv`) takes Cint, the charge share, the window lead, the buffers' gains and offsets, the dark offset and the droop from block runs at each corner, and the budget's total as its noise. It is compared with the extracted cell at 0, 2.5 and 5 nA; its largest error is 0.337 % of full scale (ff_hot, at 5 nA), and its self-checking testbench runs in Icarus under pytest.
+The real-number model (`model/readout_cell.sv`) takes Cint, the charge share, the window lead, the buffers' gains and offsets, the dark offset and the droop from block runs at each corner, and the budget's total as its noise. It is compared with the extracted cell at 0, 2.5 and 5 nA; its largest error in the sign-off run is 0.337 % of full scale (ff_hot, at 5 nA), and its self-checking testbench runs in Icarus under pytest.
 
 Other figures from the same runs, which no row judges:
 
