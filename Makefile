@@ -8,11 +8,14 @@ FRAME_RUN := build/signoff/readout_cell.sim.frame/spec/frame/tt
 
 all: netlist
 
-netlist: $(NETLISTS) build/readout_cell.spice
+netlist: $(NETLISTS) build/pixel.spice build/readout_cell.spice
 
-# the whole cell in one file, for the layout's lvs
-build/readout_cell.spice: cells/readout_bias.spice cells/readout_cell.spice $(NETLISTS)
-	cat $(NETLISTS) cells/readout_bias.spice cells/readout_cell.spice >$@
+# the pixel and the whole cell each in one file, for the layout's lvs
+build/pixel.spice: cells/pixel.spice $(NETLISTS)
+	cat $(NETLISTS) cells/pixel.spice >$@
+
+build/readout_cell.spice: cells/readout_bias.spice cells/pixel.spice cells/readout_cell.spice $(NETLISTS)
+	cat $(NETLISTS) cells/readout_bias.spice cells/pixel.spice cells/readout_cell.spice >$@
 
 # xschem exits 1 without a netlist when HOME has no .xschem
 build/xschem/%.spice: xschem/%.sch xschem/%.sym

@@ -11,6 +11,9 @@ rvref vref_drive vref 1k
 vvl vl_drive 0 0.55
 rvl vl_drive vl 1k
 
-* detector shunt and column bus
-cdet det 0 0.5p
+* detector shunt on the detector common, which sits at the reference level
+cdet det detcom 0.5p
+vdetcom detcom 0 1.15
+
+* column bus
 cbus out 0 1p

@@ -1,19 +1,20 @@
-frame: dark, dark, full-scale and dark frames at tint 100 us
-.param tint=100u tframe=120u tread=120u
+frame: dark, dark, full-scale, dark, 10 nA, dark, 50 nA and dark frames at tint 100 us
+.param tint=100u tframe=124u tread=124u
 .include ../cells/readout_bias.spice
+.include ../cells/pixel.spice
 .include ../cells/readout_cell.spice
 .include fixture.spice
 .include phases.spice
 
-* detector, 5 nA in the third frame only
-idet 0 det pwl(0 0 240u 0 240.01u 5n 360u 5n 360.01u 0)
+* detector: full scale in the third frame, overloads of twice and ten times it later
+idet 0 det pwl(0 0 248u 0 248.01u 5n 372u 5n 372.01u 0 496u 0 496.01u 10n 620u 10n 620.01u 0 744u 0 744.01u 50n 868u 50n 868.01u 0)
 
 .control
 set num_threads=1
-save out vl phi_2 phi_3 phi_4 vdd i(vdd) xcell.vin xcell.v2
-tran 50n 486u 0 50n
+save out vl phi_2 phi_3 phi_4 vdd i(vdd) xcell.xpixel.vin xcell.xpixel.v2
+tran 50n 1000u 0 50n
 set wr_singlescale
 set wr_vecnames
-wrdata frame.dat v(out) v(vl) v(phi_2) v(phi_3) v(phi_4) v(vdd) i(vdd) v(xcell.vin) v(xcell.v2)
+wrdata frame.dat v(out) v(vl) v(phi_2) v(phi_3) v(phi_4) v(vdd) i(vdd) v(xcell.xpixel.vin) v(xcell.xpixel.v2)
 .endc
 .end

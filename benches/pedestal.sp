@@ -1,6 +1,7 @@
 pedestal: one dark frame at tint 10 us
 .param tint=10u tframe=40u tread=40u
 .include ../cells/readout_bias.spice
+.include ../cells/pixel.spice
 .include ../cells/readout_cell.spice
 .include fixture.spice
 .include phases.spice

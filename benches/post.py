@@ -51,8 +51,8 @@ def read_frames(folder, bench, count):
 
 
 def frame(folder):
-    time, vectors, reads = read_frames(folder, "frame", 4)
-    dark_first, dark, bright, dark_after = reads
+    time, vectors, reads = read_frames(folder, "frame", 8)
+    dark_first, dark, bright, dark_after, _, dark_after_double, _, dark_after_tenfold = reads
     vl = float(vector(vectors, "v(vl)").mean())
 
     # one whole frame after start-up, between falls of phi_4
@@ -66,11 +66,19 @@ def frame(folder):
 
     return {
         "net_fullscale_v": bright - dark,
-        "v2_peak_v": float(vector(vectors, "v(xcell.v2)").max()),
+        "v2_peak_v": float(vector(vectors, "v(xcell.xpixel.v2)").max()),
         "dark_offset_mv": 1e3 * (dark - vl),
         "dark_after_bright_mv": 1e3 * (dark_after - dark),
+        "dark_after_overload_mv": 1e3 * largest_change(dark, [dark_after_double, dark_after_tenfold]),
         "power_uw": 1e6 * power_w,
     }
+
+
+def largest_change(reference, values):
+    """The signed change from reference of whichever value lies farthest from it."""
+    if not values:
+        raise MeasurementError("no values to compare")
+    return max((value - reference for value in values), key=abs)
 
 
 def transfer(folder):
@@ -109,8 +117,8 @@ def settle(folder):
         times.append(settling_time(time[window], out[window], close, final, SETTLE_BAND))
 
     # charge sharing on v2 at the dark transfer, across the S3 edge
-    v1 = vector(vectors, "v(xcell.v1)")
-    v2 = vector(vectors, "v(xcell.v2)")
+    v1 = vector(vectors, "v(xcell.xpixel.v1)")
+    v2 = vector(vectors, "v(xcell.xpixel.v2)")
     before, after = closes[0] - 0.2e-6, closes[0] + 4e-6
     step1 = value_at(time, v1, after) - value_at(time, v1, before)
     step2 = value_at(time, v2, after) - value_at(time, v2, before)
@@ -142,7 +150,7 @@ def startup(folder):
         "startup_first_valid_frame": first_valid,
         "startup_first_frame_error_mv": 1e3 * (reads[0] - final),
         "startup_dark_offset_mv": 1e3 * (final - vl),
-        "startup_v2_peak_v": float(vector(vectors, "v(xcell.v2)").max()),
+        "startup_v2_peak_v": float(vector(vectors, "v(xcell.xpixel.v2)").max()),
     }
 
 
@@ -169,8 +177,8 @@ def tint(folder):
 
 
 SPAN = (0.55, 1.15)
-BUFFERS = {"a2": ("v(xcell.vin)", "v(xcell.a2o)"), "a4": ("v(xcell.vh)", "v(xcell.a4o)"),
-           "a3": ("v(xcell.v2)", "v(out)")}
+BUFFERS = {"a2": ("v(xcell.xpixel.vin)", "v(xcell.xpixel.a2o)"), "a4": ("v(xcell.xpixel.vh)", "v(xcell.xpixel.a4o)"),
+           "a3": ("v(xcell.xpixel.v2)", "v(out)")}
 
 
 def span(folder):
@@ -194,7 +202,7 @@ MODELS = {"xm1": "nfet_01v8_lvt", "xm2": "nfet_01v8_lvt", "xm3": "pfet_01v8_lvt"
 
 
 def device_vector(vectors, amplifier, device, quantity):
-    return vector(vectors, f"@m.xcell.x{amplifier}.{device}.msky130_fd_pr__{MODELS[device]}[{quantity}]")
+    return vector(vectors, f"@m.xcell.xpixel.x{amplifier}.{device}.msky130_fd_pr__{MODELS[device]}[{quantity}]")
 
 
 def headroom(folder):
@@ -248,9 +256,9 @@ STABILITY_STATES = {
 }
 LOOP_NODES = {
     "a1": ("v(vref)", "v(det)"),
-    "a2": ("v(xcell.vin)", "v(xcell.a2o)"),
-    "a3": ("v(xcell.v2)", "v(out)"),
-    "a4": ("v(xcell.vh)", "v(xcell.a4o)"),
+    "a2": ("v(xcell.xpixel.vin)", "v(xcell.xpixel.a2o)"),
+    "a3": ("v(xcell.xpixel.v2)", "v(xcell.xpixel.a3o)"),
+    "a4": ("v(xcell.xpixel.vh)", "v(xcell.xpixel.a4o)"),
 }
 
 

@@ -1,6 +1,7 @@
 settle: a dark frame and a frame near full scale at tint 10 us
 .param tint=10u tframe=40u tread=40u
 .include ../cells/readout_bias.spice
+.include ../cells/pixel.spice
 .include ../cells/readout_cell.spice
 .include fixture.spice
 .include phases.spice
@@ -10,10 +11,10 @@ idet 0 det pwl(0 0 40u 0 40.01u 45n)
 
 .control
 set num_threads=1
-save out phi_3 vdd xcell.v1 xcell.v2
+save out phi_3 vdd xcell.xpixel.v1 xcell.xpixel.v2
 tran 20n 80u 0 20n
 set wr_singlescale
 set wr_vecnames
-wrdata settle.dat v(out) v(phi_3) v(vdd) v(xcell.v1) v(xcell.v2)
+wrdata settle.dat v(out) v(phi_3) v(vdd) v(xcell.xpixel.v1) v(xcell.xpixel.v2)
 .endc
 .end

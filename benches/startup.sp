@@ -1,6 +1,7 @@
 startup: dark frames from power-up, every node at 0 V and vdd ramped over 10 us
-.param tint=100u tframe=120u tread=120u
+.param tint=100u tframe=124u tread=124u
 .include ../cells/readout_bias.spice
+.include ../cells/pixel.spice
 .include ../cells/readout_cell.spice
 .include phases.spice
 
@@ -15,15 +16,16 @@ vvl vl_drive 0 0.55
 rvl vl_drive vl 1k
 
 * dark detector, its shunt and the column bus
-cdet det 0 0.5p
+cdet det detcom 0.5p
+vdetcom detcom 0 1.15
 cbus out 0 1p
 
 .control
 set num_threads=1
-save out vl phi_3 vdd xcell.v2
-tran 50n 606u 0 50n uic
+save out vl phi_3 vdd xcell.xpixel.v2
+tran 50n 630u 0 50n uic
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat v(out) v(vl) v(phi_3) v(vdd) v(xcell.v2)
+wrdata startup.dat v(out) v(vl) v(phi_3) v(vdd) v(xcell.xpixel.v2)
 .endc
 .end

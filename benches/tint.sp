@@ -1,6 +1,7 @@
 tint: a dark and a bright frame against I Tint / Cint
-.param tint=100u tframe={tint + 20u} tread={tint + 20u}
+.param tint=100u tframe={tint + 24u} tread={tint + 24u}
 .include ../cells/readout_bias.spice
+.include ../cells/pixel.spice
 .include ../cells/readout_cell.spice
 .include fixture.spice
 .include phases.spice

@@ -50,7 +50,7 @@ def frame_case(folder, reads, current=2e-6, v2_peak=1.2):
     write_wrdata(os.path.join(folder, "frame.dat"), time, {
         "v(out)": out, "v(vl)": np.full_like(time, 0.55), "v(phi_3)": phi_3, "v(phi_4)": phi_4,
         "v(vdd)": np.full_like(time, VDD), "i(vdd)": np.full_like(time, -current),
-        "v(xcell.v2)": np.where(np.abs(time - 300e-6) < 1e-7, v2_peak, 0.9),
+        "v(xcell.xpixel.v2)": np.where(np.abs(time - 300e-6) < 1e-7, v2_peak, 0.9),
     })
 
 
@@ -169,7 +169,7 @@ def settle_case(folder, tau_dark, tau_bright, v1_step=-0.6, v2_step=-0.597):
     v1 = np.where(time < closes[0], 1.15, 1.15 + v1_step)
     v2 = np.where(time < closes[0], 1.15, 1.15 + v2_step)
     write_wrdata(os.path.join(folder, "settle.dat"), time, {
-        "v(out)": out, "v(phi_3)": phi_3, "v(vdd)": np.full_like(time, VDD), "v(xcell.v1)": v1, "v(xcell.v2)": v2,
+        "v(out)": out, "v(phi_3)": phi_3, "v(vdd)": np.full_like(time, VDD), "v(xcell.xpixel.v1)": v1, "v(xcell.xpixel.v2)": v2,
     })
 
 
@@ -255,10 +255,10 @@ def headroom_case(folder, tails):
         for device, model in post.MODELS.items():
             sign = -1 if model.startswith("pfet") else 1
             vds = np.full_like(level, 0.5) if device != "xm5" else tail + (level - 0.55)
-            vectors[f"@m.xcell.x{amplifier}.{device}.msky130_fd_pr__{model}[vds]"] = sign * vds
-            vectors[f"@m.xcell.x{amplifier}.{device}.msky130_fd_pr__{model}[vdsat]"] = sign * np.full_like(level, 0.05)
-        vectors[f"@m.xcell.x{amplifier}.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]"] = np.full_like(level, 3e-6)
-        vectors[f"@m.xcell.x{amplifier}.xm1.msky130_fd_pr__nfet_01v8_lvt[id]"] = np.full_like(level, 1e-7)
+            vectors[f"@m.xcell.xpixel.x{amplifier}.{device}.msky130_fd_pr__{model}[vds]"] = sign * vds
+            vectors[f"@m.xcell.xpixel.x{amplifier}.{device}.msky130_fd_pr__{model}[vdsat]"] = sign * np.full_like(level, 0.05)
+        vectors[f"@m.xcell.xpixel.x{amplifier}.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]"] = np.full_like(level, 3e-6)
+        vectors[f"@m.xcell.xpixel.x{amplifier}.xm1.msky130_fd_pr__nfet_01v8_lvt[id]"] = np.full_like(level, 1e-7)
         write_wrdata(os.path.join(folder, f"headroom_x{amplifier}.dat"), level, vectors)
 
 
@@ -303,7 +303,7 @@ def startup_case(folder, reads):
         out[time >= 114e-6 + index * period + 1e-6] = value
     write_wrdata(os.path.join(folder, "startup.dat"), time, {
         "v(out)": out, "v(vl)": np.full_like(time, 0.55), "v(phi_3)": phi_3,
-        "v(vdd)": np.full_like(time, VDD), "v(xcell.v2)": np.full_like(time, 0.9),
+        "v(vdd)": np.full_like(time, VDD), "v(xcell.xpixel.v2)": np.full_like(time, 0.9),
     })
 
 

@@ -258,6 +258,27 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
+C {sky130_fd_pr/nfet_01v8.sym} 1040 -80 0 0 {name=M13
+W=0.5
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1060 -130 1060 -110 {lab=out}
+N 940 -130 1060 -130 {lab=out}
+N 1020 -80 1000 -80 {lab=vbs}
+C {devices/lab_pin.sym} 1000 -80 0 0 {name=l60 sig_type=std_logic lab=vbs}
+N 1060 -50 1060 -20 {lab=vss}
+C {devices/lab_pin.sym} 1060 -20 0 1 {name=l61 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1060 -80 0 1 {name=l62 sig_type=std_logic lab=vss}
 N 940 -130 940 -110 {lab=out}
 N 820 -130 940 -130 {lab=out}
 N 900 -80 880 -80 {lab=vbs}
@@ -289,7 +310,7 @@ carries about 20 percent more than its share in the models} 40 20 0 0 0.25 0.25 
 T {m7: w/l 8/3 that of the mirror at 8/3 its current, so its vsg matches the load diode
 wide for gm/id near 17 at 85 C, since the sink noise at the output falls as gm7 rises
 and the output pole then leaves 60 degrees of margin with the 3 pF c1} 640 -460 0 0 0.25 0.25 {}
-T {m8 to m11: four sink units on their own gate, 400 nA at 1x
+T {m8 to m11, m13: five sink units on their own gate, 500 nA at 1x
 strong inversion (gm/id near 10) for less noise current than the tail units
 three units leave the buffers near 50 degrees at ff_hot} 560 20 0 0 0.25 0.25 {}
 T {r1: about 140 kohm at tt, close to 1/gm of m7, so gm1 (rz - 1/gm7) stays

@@ -11,6 +11,9 @@ C {devices/ipin.sym} 40 -80 0 0 {name=p4 lab=vb}
 C {devices/ipin.sym} 40 160 0 0 {name=p7 lab=vbs}
 C {devices/iopin.sym} 40 -480 0 1 {name=p5 lab=vdd}
 C {devices/iopin.sym} 40 -20 0 1 {name=p6 lab=vss}
+C {devices/iopin.sym} 40 260 0 1 {name=p8 lab=tail}
+C {devices/iopin.sym} 40 300 0 1 {name=p9 lab=tail_drain}
+C {devices/iopin.sym} 40 340 0 1 {name=p10 lab=sink_drain}
 N 40 -480 120 -480 {lab=vdd}
 N 120 -480 280 -480 {lab=vdd}
 N 280 -480 1140 -480 {lab=vdd}
@@ -92,7 +95,6 @@ N 120 -220 120 -180 {lab=tail}
 N 120 -180 200 -180 {lab=tail}
 N 200 -180 280 -180 {lab=tail}
 N 280 -180 280 -220 {lab=tail}
-N 200 -180 200 -140 {lab=tail}
 C {devices/lab_pin.sym} 120 -250 0 1 {name=l4 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 280 -250 0 0 {name=l5 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 380 -320 0 1 {name=l6 sig_type=std_logic lab=stage1}
@@ -254,7 +256,8 @@ N 1040 -140 1040 -110 {lab=tail}
 N 1040 -50 1040 -20 {lab=vss}
 N 920 -140 1040 -140 {lab=tail}
 N 920 -20 1040 -20 {lab=vss}
-C {devices/lab_pin.sym} 200 -140 0 1 {name=l22 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 200 -140 0 1 {name=l22 sig_type=std_logic lab=tail_drain}
+C {devices/lab_pin.sym} 200 -180 0 1 {name=l56 sig_type=std_logic lab=tail}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 -400 0 0 {name=M7
 W=16
 L=1.5
@@ -408,7 +411,7 @@ N 1860 -140 1860 -110 {lab=out}
 N 1860 -50 1860 -20 {lab=vss}
 N 1740 -140 1860 -140 {lab=out}
 N 1740 -20 1860 -20 {lab=vss}
-C {devices/lab_pin.sym} 1860 -140 0 1 {name=l38 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 1860 -140 0 1 {name=l38 sig_type=std_logic lab=sink_drain}
 C {devices/lab_pin.sym} 1860 -20 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 160 0 0 {name=M14
 W=0.5
@@ -528,9 +531,8 @@ N 1860 100 1860 130 {lab=out}
 N 1860 190 1860 220 {lab=vss}
 N 1740 100 1860 100 {lab=out}
 N 1740 220 1860 220 {lab=vss}
-C {devices/lab_pin.sym} 1860 100 0 1 {name=l52 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 1860 100 0 1 {name=l52 sig_type=std_logic lab=sink_drain}
 C {devices/lab_pin.sym} 1860 220 0 1 {name=l53 sig_type=std_logic lab=vss}
-N 1260 -150 1260 -140 {lab=out}
 N 40 160 100 160 {lab=vbs}
 C {devices/lab_pin.sym} 100 160 0 1 {name=l54 sig_type=std_logic lab=vbs}
 N 1040 -20 1100 -20 {lab=vss}
@@ -553,3 +555,5 @@ gm1 (r1 - 1/gm7) stays between -0.04 and 0.24, so the loop gain has no shelf nea
 T {c1: 2.6 pF, unity gain at 0.46 to 0.86 MHz
 m7, the sinks and r1 each leave about kT/C of the bus on out,
 so a larger c1 lowers only the pair and mirror share of the noise} 440 -220 0 0 0.25 0.25 {}
+T {tail_drain and sink_drain come out as ports so that the pixel can turn A3 off
+with switches in its drains, which leaves the charge on vb and vbs unchanged} 40 400 0 0 0.25 0.25 {}

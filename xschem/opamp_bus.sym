@@ -27,6 +27,9 @@ B 5 -22.5 77.5 -17.5 82.5 {name=vb dir=in}
 B 5 17.5 77.5 22.5 82.5 {name=vbs dir=in}
 B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
 B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
+B 5 37.5 77.5 42.5 82.5 {name=tail dir=inout}
+B 5 57.5 77.5 62.5 82.5 {name=tail_drain dir=inout}
+B 5 77.5 77.5 82.5 82.5 {name=sink_drain dir=inout}
 T {@symname} -30 -8 0 0 0.25 0.25 {}
 T {@name} 20 -50 0 0 0.2 0.2 {}
 T {inp} -76 -56 0 0 0.15 0.15 {}

@@ -12,21 +12,21 @@ vphi_3 phi_3 0 {vdd * (1 - plates)}
 idet 0 det 0
 
 * ac current into v2, with its dc level through 10 gohm
-iv2 0 xcell.v2 dc 0 ac 1
+iv2 0 xcell.xpixel.v2 dc 0 ac 1
 vv2_level v2_level 0 0.8
-rv2_level v2_level xcell.v2 10g
+rv2_level v2_level xcell.xpixel.v2 10g
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vref xcell.vin xcell.a2o xcell.vh xcell.a4o xcell.v2 out
+save vref xcell.xpixel.vin xcell.xpixel.a2o xcell.xpixel.vh xcell.xpixel.a4o xcell.xpixel.v2 out
 dc vvref 0.55 1.15 0.05
-wrdata buffers.dat v(vref) v(xcell.vin) v(xcell.a2o) v(xcell.vh) v(xcell.a4o) v(xcell.v2) v(out)
+wrdata buffers.dat v(vref) v(xcell.xpixel.vin) v(xcell.xpixel.a2o) v(xcell.xpixel.vh) v(xcell.xpixel.a4o) v(xcell.xpixel.v2) v(out)
 
 alterparam plates=0
 reset
 ac lin 3 1k 3k
-wrdata plate.dat v(xcell.v2)
+wrdata plate.dat v(xcell.xpixel.v2)
 .endc
 .end

@@ -1,5 +1,5 @@
 model transfer: 0, 2.5 and 5 nA frames back to back at tint 100 us
-.param tint=100u tframe=120u tread=120u
+.param tint=100u tframe=124u tread=124u
 .include ../fixture.spice
 .include ../phases.spice
 
