@@ -62,7 +62,7 @@ cpu-times: netlist layout
 crossings: netlist layout
 	python3 tools/crossings.py doc/crossings.rst
 
-# frame and settle with 30 mismatch samples at tt, not gating
+# pedestal and sink margins with 100 mismatch samples at every corner, not gating
 mismatch: netlist layout
 	python3 tools/mismatch.py doc/mismatch.rst
 

@@ -1,4 +1,4 @@
-pedestal: one dark frame at tint 10 us
+pedestal: one dark frame at tint 10 us, then one at tint 100 us
 .param tint=10u tframe=40u tread=40u
 .include ../cells/readout_bias.spice
 .include ../cells/pixel.spice
@@ -10,10 +10,18 @@ idet 0 det 0
 
 .control
 set num_threads=1
-save out vl phi_3 vdd
-tran 20n 35u 0 20n
 set wr_singlescale
 set wr_vecnames
+save out vl phi_3 vdd
+tran 20n 39u 0 20n
 wrdata pedestal.dat v(out) v(vl) v(phi_3) v(vdd)
+
+* the same sample at the full integration time, where vh floats through the S1 and S2 steps
+alterparam tint=100u
+alterparam tframe=124u
+alterparam tread=124u
+reset
+tran 50n 129u 0 50n
+wrdata pedestal_100us.dat v(out) v(vl) v(phi_3) v(vdd)
 .endc
 .end

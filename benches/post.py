@@ -66,12 +66,24 @@ def frame(folder):
 
     return {
         "net_fullscale_v": bright - dark,
-        "v2_peak_v": float(vector(vectors, "v(xcell.xpixel.v2)").max()),
+        "v2_peak_v": normal_v2_peak(time, vectors),
         "dark_offset_mv": 1e3 * (dark - vl),
         "dark_after_bright_mv": 1e3 * (dark_after - dark),
         "dark_after_overload_mv": 1e3 * largest_change(dark, [dark_after_double, dark_after_tenfold]),
         "power_uw": 1e6 * power_w,
     }
+
+
+def normal_v2_peak(time, vectors):
+    """Peak of v2 before the first overloaded frame is sampled, at the fifth fall of phi_3.
+
+    An overloaded frame reads v2 above its range by design, so only the frames within
+    full scale count.
+    """
+    falls = phase_edges(time, vectors, "phi_3", False)
+    if len(falls) < 5:
+        raise MeasurementError(f"phi_3 falls {len(falls)} times, the overloaded frame is never sampled")
+    return float(vector(vectors, "v(xcell.xpixel.v2)")[time < falls[4]].max())
 
 
 def largest_change(reference, values):
@@ -94,9 +106,12 @@ def transfer(folder):
 
 
 def pedestal(folder):
-    _, vectors, reads = read_frames(folder, "pedestal", 1)
-    vl = float(vector(vectors, "v(vl)").mean())
-    return {"dark_mv": 1e3 * (reads[0] - vl)}
+    figures = {}
+    for bench, figure in (("pedestal", "dark_mv"), ("pedestal_100us", "pedestal_100us_mv")):
+        _, vectors, reads = read_frames(folder, bench, 1)
+        vl = float(vector(vectors, "v(vl)").mean())
+        figures[figure] = 1e3 * (reads[0] - vl)
+    return figures
 
 
 def settle(folder):
@@ -193,6 +208,48 @@ def span(folder):
         figures[f"follow_error_{buffer}_mv"] = 1e3 * deviation
         figures[f"slope_{buffer}"] = slope
     figures["follow_error_mv"] = max(figures[f"follow_error_{buffer}_mv"] for buffer in BUFFERS)
+    figures.update(sink_margins(read_operating_point(os.path.join(folder, "sink.dat"))))
+    return figures
+
+
+def read_operating_point(path):
+    """Named values of a one-point wrdata file (an op written with wr_vecnames)."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"no data file {path}: {error}") from error
+    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
+        raise MeasurementError(f"{path} is not one header and one row of equal length")
+    try:
+        values = [float(value) for value in lines[1]]
+    except ValueError as error:
+        raise MeasurementError(f"{path}: unreadable number: {error}") from error
+    if not all(math.isfinite(value) for value in values):
+        raise MeasurementError(f"{path}: nan or inf in the data")
+    return dict(zip(lines[0], values))
+
+
+SINK_AMPLIFIERS = ("a1", "a2", "a3", "a4")
+
+
+def sink_margins(point):
+    """Sink current less tail current of each replica op-amp, in nA.
+
+    The output source takes the sink alone (its second stage is off), and the ground
+    source takes sink and tail, so the margin is twice the first less the second.
+    """
+    figures = {}
+    for amplifier in SINK_AMPLIFIERS:
+        names = (f"i(vforce_{amplifier})", f"i(vground_{amplifier})")
+        missing = [name for name in names if name not in point]
+        if missing:
+            raise MeasurementError(f"no {', '.join(missing)} in the operating point")
+        sink, total = -point[names[0]], point[names[1]]
+        if sink <= 0 or total <= sink:
+            raise MeasurementError(f"{amplifier}: sink {sink:g} A and ground {total:g} A are not a sink and a tail")
+        figures[f"sink_margin_{amplifier}_na"] = 1e9 * (2 * sink - total)
+    figures["sink_margin_min_na"] = min(figures[f"sink_margin_{amplifier}_na"] for amplifier in SINK_AMPLIFIERS)
     return figures
 
 

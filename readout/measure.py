@@ -153,3 +153,32 @@ def gain_margin(frequency, loop):
             share = (-180 - phase[index - 1]) / (phase[index] - phase[index - 1])
             return float(-(decibels[index - 1] + share * (decibels[index] - decibels[index - 1])))
     return float(-decibels[last])
+
+
+def level_change(time, values, start, stop):
+    """Change of values from start to stop."""
+    return value_at(time, values, stop) - value_at(time, values, start)
+
+
+def rejection_db(step, change):
+    """Rejection in dB of a disturbance step that moves an output by change."""
+    if not (math.isfinite(step) and math.isfinite(change)):
+        raise MeasurementError(f"step {step:g} or change {change:g} is not a number")
+    if step == 0:
+        raise MeasurementError("the disturbance did not step")
+    if change == 0:
+        raise MeasurementError("the output did not move at all, so the rejection has no bound")
+    return 20 * math.log10(abs(step / change))
+
+
+def excursion(time, values, reference, stop):
+    """Largest fall below and largest rise above the value at reference, up to stop.
+
+    Both are zero or positive, in the units of values.
+    """
+    if not time[0] <= reference < stop <= time[-1]:
+        raise MeasurementError(f"window {reference:g} to {stop:g} lies outside the run")
+    inside = (time > reference) & (time < stop)
+    start = value_at(time, values, reference)
+    samples = np.concatenate(([start], values[inside], [value_at(time, values, stop)]))
+    return float(start - samples.min()), float(samples.max() - start)

@@ -40,46 +40,60 @@ def pulse_train(time, highs, width):
 
 
 def frame_case(folder, reads, current=2e-6, v2_peak=1.2):
-    time = np.arange(0, 482e-6 + 1e-12, 50e-9)
-    period = 120e-6
-    phi_3 = VDD - pulse_train(time, [97.5e-6 + k * period for k in range(4)], 16.5e-6)
-    phi_4 = pulse_train(time, [k * period for k in range(5)], 13e-6)
+    period = 124e-6
+    time = np.arange(0, 7 * period + 126e-6 + 1e-12, 50e-9)
+    phi_3 = VDD - pulse_train(time, [101.5e-6 + k * period for k in range(8)], 16.5e-6)
+    phi_4 = pulse_train(time, [k * period for k in range(9)], 21e-6)
     out = np.full_like(time, 1.15)
     for index, value in enumerate(reads):
-        out[time >= 114e-6 + index * period + 1e-6] = value
+        out[time >= 118e-6 + index * period + 1e-6] = value
     write_wrdata(os.path.join(folder, "frame.dat"), time, {
         "v(out)": out, "v(vl)": np.full_like(time, 0.55), "v(phi_3)": phi_3, "v(phi_4)": phi_4,
         "v(vdd)": np.full_like(time, VDD), "i(vdd)": np.full_like(time, -current),
-        "v(xcell.xpixel.v2)": np.where(np.abs(time - 300e-6) < 1e-7, v2_peak, 0.9),
+        "v(xcell.xpixel.v2)": np.where(np.abs(time - 300e-6) < 1e-7, v2_peak,
+                                       np.where(np.abs(time - 4 * period - 110e-6) < 1e-7, 1.7, 0.9)),
     })
 
 
 def test_frame_figures(tmp_path):
-    frame_case(tmp_path, [0.56, 0.552, 1.048, 0.557])
+    frame_case(tmp_path, [0.56, 0.552, 1.048, 0.557, 1.1, 0.5535, 1.1, 0.5523])
     figures = post.frame(tmp_path)
     assert figures["net_fullscale_v"] == pytest.approx(0.496)
     assert figures["dark_offset_mv"] == pytest.approx(2.0)
     assert figures["dark_after_bright_mv"] == pytest.approx(5.0)
+    assert figures["dark_after_overload_mv"] == pytest.approx(1.5)
     assert figures["power_uw"] == pytest.approx(3.6)
     assert figures["v2_peak_v"] == pytest.approx(1.2)
 
 
 def test_frame_sign_of_recovery(tmp_path):
-    frame_case(tmp_path, [0.56, 0.557, 1.048, 0.552])
+    frame_case(tmp_path, [0.56, 0.557, 1.048, 0.552, 1.1, 0.557, 1.1, 0.557])
     assert post.frame(tmp_path)["dark_after_bright_mv"] == pytest.approx(-5.0)
 
 
+@pytest.mark.parametrize("double, tenfold", [(0.5535, 0.5510), (0.5510, 0.5535)])
+def test_frame_takes_larger_overload_change(tmp_path, double, tenfold):
+    frame_case(tmp_path, [0.56, 0.552, 1.048, 0.552, 1.1, double, 1.1, tenfold])
+    assert post.frame(tmp_path)["dark_after_overload_mv"] == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("double, tenfold", [(0.5490, 0.5530), (0.5530, 0.5490)])
+def test_frame_overload_change_keeps_its_sign(tmp_path, double, tenfold):
+    frame_case(tmp_path, [0.56, 0.552, 1.048, 0.552, 1.1, double, 1.1, tenfold])
+    assert post.frame(tmp_path)["dark_after_overload_mv"] == pytest.approx(-3.0)
+
+
 def test_frame_with_reversed_supply_current_fails(tmp_path):
-    frame_case(tmp_path, [0.56, 0.552, 1.048, 0.557], current=-2e-6)
+    frame_case(tmp_path, [0.56, 0.552, 1.048, 0.557, 1.1, 0.552, 1.1, 0.552], current=-2e-6)
     with pytest.raises(MeasurementError):
         post.frame(tmp_path)
 
 
 def test_frame_with_missing_frame_fails(tmp_path):
-    frame_case(tmp_path, [0.56, 0.552, 1.048, 0.557])
+    frame_case(tmp_path, [0.56, 0.552, 1.048, 0.557, 1.1, 0.552, 1.1, 0.552])
     path = tmp_path / "frame.dat"
     lines = path.read_text().splitlines()
-    path.write_text("\n".join(lines[:7000]) + "\n")
+    path.write_text("\n".join(lines[:17000]) + "\n")
     with pytest.raises(MeasurementError):
         post.frame(tmp_path)
 
@@ -209,17 +223,46 @@ def test_hold_takes_larger_droop(tmp_path, dark, bright):
     assert figures["droop_bright_mv"] == pytest.approx(1e3 * bright, rel=1e-3)
 
 
-def test_pedestal_of_one_frame(tmp_path):
-    time = np.arange(0, 31e-6 + 1e-12, 20e-9)
-    phi_3 = VDD - pulse_train(time, [7.5e-6], 16.5e-6)
-    out = np.where(time < 25e-6, 1.15, 0.5435)
-    write_wrdata(os.path.join(tmp_path, "pedestal.dat"), time, {
+def pedestal_case(folder, name, read, period):
+    time = np.arange(0, period + 6e-6 + 1e-12, 20e-9)
+    close = period - 8e-6
+    phi_3 = VDD - pulse_train(time, [close - 16.5e-6], 16.5e-6)
+    out = np.where(time < close + 1e-6, 1.15, read)
+    write_wrdata(os.path.join(folder, f"{name}.dat"), time, {
         "v(out)": out, "v(vl)": np.full_like(time, 0.55), "v(phi_3)": phi_3, "v(vdd)": np.full_like(time, VDD),
     })
-    assert post.pedestal(tmp_path)["dark_mv"] == pytest.approx(-6.5)
 
 
-def span_case(folder, bows, low=0.55):
+def test_pedestal_of_each_frame(tmp_path):
+    pedestal_case(tmp_path, "pedestal", 0.5435, 40e-6)
+    pedestal_case(tmp_path, "pedestal_100us", 0.5620, 124e-6)
+    figures = post.pedestal(tmp_path)
+    assert figures["dark_mv"] == pytest.approx(-6.5)
+    assert figures["pedestal_100us_mv"] == pytest.approx(12.0)
+
+
+def test_pedestal_without_the_long_frame_fails(tmp_path):
+    pedestal_case(tmp_path, "pedestal", 0.5435, 40e-6)
+    with pytest.raises(MeasurementError):
+        post.pedestal(tmp_path)
+
+
+def write_sink(folder, currents):
+    names = []
+    values = []
+    for amplifier, (sink, tail) in currents.items():
+        names += [f"i(vforce_{amplifier})", f"i(vground_{amplifier})"]
+        values += [-sink, sink + tail]
+    with open(os.path.join(folder, "sink.dat"), "w") as handle:
+        handle.write(" ".join(["ibias"] + names) + "\n")
+        handle.write(" ".join(f"{value:.6e}" for value in [0.5] + values) + "\n")
+
+
+SINKS = {"a1": (500e-9, 300e-9), "a2": (500e-9, 300e-9), "a3": (1.2e-6, 800e-9), "a4": (500e-9, 300e-9)}
+
+
+def span_case(folder, bows, low=0.55, sinks=SINKS):
+    write_sink(folder, sinks)
     level = np.arange(0.55, 1.2001, 0.01)
     inputs = np.clip(level, low, None)
     vectors = {"v(vref)": level}
@@ -239,6 +282,32 @@ def test_span_takes_worst_buffer(tmp_path, a2, a3):
     worst = np.max(np.abs(residual))
     assert figures["follow_error_mv"] == pytest.approx(1e3 * 0.04 * worst, rel=0.02)
     assert figures["follow_error_a2_mv"] == pytest.approx(1e3 * a2 * worst, rel=0.02)
+
+
+@pytest.mark.parametrize("a2, a4", [((500e-9, 450e-9), (500e-9, 420e-9)), ((500e-9, 420e-9), (500e-9, 450e-9))])
+def test_sink_margin_takes_the_least(tmp_path, a2, a4):
+    span_case(tmp_path, {"a2": 0.0, "a4": 0.0, "a3": 0.0}, sinks={**SINKS, "a2": a2, "a4": a4})
+    figures = post.span(tmp_path)
+    assert figures["sink_margin_a1_na"] == pytest.approx(200.0)
+    assert figures["sink_margin_a3_na"] == pytest.approx(400.0)
+    assert figures["sink_margin_min_na"] == pytest.approx(50.0)
+
+
+def test_sink_margin_goes_negative_when_the_tail_wins(tmp_path):
+    span_case(tmp_path, {"a2": 0.0, "a4": 0.0, "a3": 0.0}, sinks={**SINKS, "a4": (300e-9, 306e-9)})
+    assert post.span(tmp_path)["sink_margin_a4_na"] == pytest.approx(-6.0)
+
+
+def test_sink_margin_without_a_replica_fails(tmp_path):
+    span_case(tmp_path, {"a2": 0.0, "a4": 0.0, "a3": 0.0}, sinks={name: SINKS[name] for name in ("a1", "a2", "a3")})
+    with pytest.raises(MeasurementError):
+        post.span(tmp_path)
+
+
+def test_sink_margin_with_a_reversed_source_fails(tmp_path):
+    span_case(tmp_path, {"a2": 0.0, "a4": 0.0, "a3": 0.0}, sinks={**SINKS, "a1": (-500e-9, 300e-9)})
+    with pytest.raises(MeasurementError):
+        post.span(tmp_path)
 
 
 def test_span_short_of_the_low_end_fails(tmp_path):

@@ -42,7 +42,7 @@ def write_samples(folder, values, name="settle_us"):
 def test_mismatch_mean_and_sigma(tmp_path):
     values = [4.0, 4.2] * 15
     write_samples(tmp_path, values)
-    found = mismatch.sample_figures(tmp_path, ("settle_us",))["settle_us"]
+    found = mismatch.sample_figures(tmp_path, ("settle_us",), samples=30)["settle_us"]
     assert sorted(found) == sorted(values)
     mean, sigma, least, largest = mismatch.statistics(found)
     assert mean == pytest.approx(4.1)
@@ -53,15 +53,31 @@ def test_mismatch_mean_and_sigma(tmp_path):
 def test_mismatch_missing_sample_fails(tmp_path):
     write_samples(tmp_path, [1.0] * 29)
     with pytest.raises(mismatch.MismatchError):
-        mismatch.sample_figures(tmp_path, ("settle_us",))
+        mismatch.sample_figures(tmp_path, ("settle_us",), samples=30)
 
 
 def test_mismatch_garbled_figure_fails(tmp_path):
     write_samples(tmp_path, ["nan"] + [1.0] * 29)
     with pytest.raises(mismatch.MismatchError):
-        mismatch.sample_figures(tmp_path, ("settle_us",))
+        mismatch.sample_figures(tmp_path, ("settle_us",), samples=30)
     with pytest.raises(mismatch.MismatchError):
-        mismatch.sample_figures(tmp_path, ("dark_offset_mv",))
+        mismatch.sample_figures(tmp_path, ("dark_offset_mv",), samples=30)
+
+
+def test_mismatch_reads_its_own_corner(tmp_path):
+    write_samples(tmp_path, [1.0, 3.0])
+    for index, value in enumerate([10.0, 30.0], start=1):
+        run = tmp_path / f"ss_cold_sample_{index}"
+        run.mkdir()
+        (run / "post.log").write_text(f"settle_us = {value}\n")
+    assert mismatch.sample_figures(tmp_path, ("settle_us",), "ss_cold", 2)["settle_us"] == [10.0, 30.0]
+    assert mismatch.sample_figures(tmp_path, ("settle_us",), "tt", 2)["settle_us"] == [1.0, 3.0]
+
+
+@pytest.mark.parametrize("mean, sigmas, expected", [(10.0, 3, 16.0), (-10.0, 3, -16.0), (200.0, -4, 192.0),
+                                                    (-5.0, -4, -13.0)])
+def test_mismatch_bound_moves_away_from_zero_for_a_pedestal(mean, sigmas, expected):
+    assert mismatch.bound(mean, 2.0, sigmas) == pytest.approx(expected)
 
 
 def test_crossing_figures_from_post_logs(tmp_path):
