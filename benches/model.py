@@ -88,10 +88,10 @@ def simulate(name, folder, header, netlist, outputs):
 def buffers(folder, header, netlist, vref, vl):
     """Each buffer's line in place, and the capacitance on v2 with v1 held."""
     (_, sweep), (frequency, plate) = simulate("buffers", folder, header, netlist, ["buffers.dat", "plate.dat"])
-    a2 = follower(vector(sweep, "v(xcell.vin)"), vector(sweep, "v(xcell.a2o)"), SPAN, vref)
-    a4 = follower(vector(sweep, "v(xcell.vh)"), vector(sweep, "v(xcell.a4o)"), SPAN, vref)
-    a3 = follower(vector(sweep, "v(xcell.v2)"), vector(sweep, "v(out)"), SPAN, vl)
-    total = node_capacitance(frequency.real, vector(plate, "v(xcell.v2)"))
+    a2 = follower(vector(sweep, "v(xcell.xpixel.vin)"), vector(sweep, "v(xcell.xpixel.a2o)"), SPAN, vref)
+    a4 = follower(vector(sweep, "v(xcell.xpixel.vh)"), vector(sweep, "v(xcell.xpixel.a4o)"), SPAN, vref)
+    a3 = follower(vector(sweep, "v(xcell.xpixel.v2)"), vector(sweep, "v(out)"), SPAN, vl)
+    total = node_capacitance(frequency.real, vector(plate, "v(xcell.xpixel.v2)"))
     return a2, a4, a3, total
 
 
@@ -102,7 +102,7 @@ def fit(folder, header, netlist):
     vref = float(np.mean(vector(data, "v(vref)")))
     vl = float(np.mean(vector(data, "v(vl)")))
     out = vector(data, "v(out)")
-    vin = vector(data, "v(xcell.vin)")
+    vin = vector(data, "v(xcell.xpixel.vin)")
 
     # dark frame after a dark frame, its charge share and its hold
     transfers = edges(time, vector(data, "v(phi_3)"), supply, True)
@@ -110,7 +110,7 @@ def fit(folder, header, netlist):
         raise MeasurementError(f"expected 3 transfers in the parameter run, found {len(transfers)}")
     dark_edge, bright_edge = transfers[1], transfers[2]
     dark = value_at(time, out, dark_edge + READ_DELAY) - vl
-    ratio = share(time, vector(data, "v(xcell.v1)"), vector(data, "v(xcell.v2)"), dark_edge)
+    ratio = share(time, vector(data, "v(xcell.xpixel.v1)"), vector(data, "v(xcell.xpixel.v2)"), dark_edge)
     resets = edges(time, vector(data, "v(phi_r)"), supply, True)
     hold_end = first_after(resets, dark_edge, "rise of phi_r") - HOLD_END
     droop = fitted_slope(time, out, dark_edge + HOLD_START, hold_end)
@@ -125,8 +125,8 @@ def fit(folder, header, netlist):
         raise MeasurementError(f"the bright frame carries {amps:g} A")
 
     a2, a4, a3, plate = buffers(folder, header, netlist, vref, vl)
-    lead = window_lead(time, vin, vector(data, "v(xcell.vh)"), vector(data, "v(xcell.v1)"),
-                       vector(data, "v(xcell.v2)"), a2, a4,
+    lead = window_lead(time, vin, vector(data, "v(xcell.xpixel.vh)"), vector(data, "v(xcell.xpixel.v1)"),
+                       vector(data, "v(xcell.xpixel.v2)"), a2, a4,
                        window_end - LEAD_WINDOW[0], window_end - LEAD_WINDOW[1])
     cint = transfer_cint(amps, dark, bright, window_end - sample_end, sample_end - reset_end, lead,
                          a2, a4, a3, ratio)

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from budget import BudgetError  # noqa: E402
 from budget.decks import measure_corner, signoff_environment  # noqa: E402
 from budget.direct import direct_estimate, direct_total  # noqa: E402
-from budget.equations import sampled_variance  # noqa: E402
+from budget.equations import sampled_variance, switch_density  # noqa: E402
 from budget.matrix import evaluate  # noqa: E402
 from budget.sources import save_sources  # noqa: E402
 
@@ -21,16 +21,18 @@ TINT = 100e-6
 
 DESCRIPTIONS = {
     "a1": "A1 integrating, each of its two samples through its own transfer",
-    "a2": "A2 following vin through S1 onto C1",
+    "a2": "A2 following vin through R1 and S1 onto C1",
     "a4": "A4 holding the reset level through S2 onto C1",
-    "a3": "A3 (opamp_bus) on the 1 pF bus, reader wider than A3",
+    "a3": "A3 (opamp_bus) through the row switch on the 1 pF bus, reader wider than A3",
     "sr": "Sr open during integration",
     "sr_reset": "kT/Cint that A1 has not settled when S4 opens",
     "s1": "S1 on while C1 samples",
     "s2": "S2 on while C1 samples",
     "s3": "S3 on, through C1 onto v2",
     "s4": "S4 on while C2 samples",
-    "bias": "readout_bias on vbn and vbs, into each op-amp with its sign",
+    "r1": "R1, the 1 MOhm before S1, while C1 samples",
+    "row": "row switch on, A3's output onto the bus",
+    "bias": "readout_bias on vbn, vbs and vb_bus, into each op-amp with its sign",
 }
 
 # budget sources against the direct estimate's, summed in power where a row holds several
@@ -42,6 +44,8 @@ COMPARED = (
     ("s4", ("s4",), ("ktc_c2",)),
     ("s1_s2", ("s1", "s2"), ("ktc_c1",)),
     ("s3", ("s3",), ("s3",)),
+    ("r1", ("r1",), ("r1",)),
+    ("row", ("row",), ("row",)),
     ("bias", ("bias",), ("bias",)),
     ("sr", ("sr", "sr_reset"), ("sr", "sr_unsettled")),
 )
@@ -69,10 +73,10 @@ def main():
     header, netlist, folder, celsius = signoff_environment()
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    opamps, switches, bias, cell = measure_corner(header, netlist, folder, celsius)
+    opamps, switches, resistors, bias, cell = measure_corner(header, netlist, folder, celsius)
     cell = replace(cell, tint=TINT)
-    save_sources(folder / "sources.json", opamps, switches, bias, cell)
-    result = evaluate(cell, opamps, switches, bias)
+    save_sources(folder / "sources.json", opamps, switches, resistors, bias, cell)
+    result = evaluate(cell, opamps, switches, resistors, bias)
     direct_rms, direct, _ = direct_total(direct_estimate(header, netlist, folder, celsius), TINT)
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -92,6 +96,10 @@ def main():
     for label, capacitance in (("c1", cell.c1), ("c2", cell.c2)):
         print(f"ktc_{label}_analytic_uv = {math.sqrt(sampled_variance(capacitance, cell.temperature)) * 1e6:.2f}")
     print(f"tau_a1_integrate_us = {cell.tau_integrator * 1e6:.4g}")
+    r1 = resistors["r1"]
+    print(f"r1_kohm = {r1.resistance * 1e-3:.2f}")
+    print(f"r1_thermal_ratio = {r1.density / switch_density(r1.resistance, cell.temperature):.4f}")
+    print(f"row_kohm = {switches['row'].on_resistance * 1e-3:.3f}")
     print_comparison(result, direct_rms, direct)
     print(f"ngspice cpu time {cpu:.2f} s")
 

@@ -8,15 +8,26 @@ import numpy as np
 
 from budget import BudgetError
 from budget.integrate import F_HIGH, F_LOW
+from budget.equations import switch_density
 from budget.matrix import evaluate
-from budget.sources import OPAMP_NAMES, SWITCH_NAMES, Cell, OpAmp, Switch, is_number, load_sources
+from budget.sources import (
+    OPAMP_NAMES,
+    RESISTOR_NAMES,
+    SWITCH_NAMES,
+    Cell,
+    OpAmp,
+    Resistor,
+    Switch,
+    is_number,
+    load_sources,
+)
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumk])?", re.IGNORECASE)
 
 OPAMP_FIELDS = ("thermal", "flicker", "gbw", "gain_db")
 SWITCH_FIELDS = ("on_resistance", "off_resistance")
-TABLE_KEYS = ("opamp", "switch", "cdet", "cp2")
+TABLE_KEYS = ("opamp", "switch", "resistor", "cdet", "cp2")
 TABLE_POINTS_PER_DECADE = 100
 CELSIUS = 273.15
 
@@ -53,7 +64,7 @@ def _per_name(section, names, fields, what):
 
 
 def read_table(path):
-    """Op-amps, switches, cdet and cp2 from a parameter table."""
+    """Op-amps, switches, resistances, cdet and cp2 from a parameter table."""
     try:
         with open(path, "rb") as handle:
             table = tomllib.load(handle)
@@ -70,7 +81,11 @@ def read_table(path):
               for name, values in _per_name(table["opamp"], OPAMP_NAMES, OPAMP_FIELDS, "opamp").items()}
     switches = {name: Switch(*values)
                 for name, values in _per_name(table["switch"], SWITCH_NAMES, SWITCH_FIELDS, "switch").items()}
-    return opamps, switches, spice_number(table["cdet"], "cdet"), spice_number(table["cp2"], "cp2")
+    resistances = table["resistor"]
+    if not isinstance(resistances, dict) or set(resistances) != set(RESISTOR_NAMES):
+        raise BudgetError(f"[resistor] must hold exactly {', '.join(RESISTOR_NAMES)}")
+    resistances = {name: spice_number(resistances[name], f"resistor {name}") for name in RESISTOR_NAMES}
+    return opamps, switches, resistances, spice_number(table["cdet"], "cdet"), spice_number(table["cp2"], "cp2")
 
 
 def _arguments(argv):
@@ -100,22 +115,26 @@ def _setup(arguments):
         changes["temperature"] = spice_number(arguments.temp, "temp") + CELSIUS
 
     if arguments.sources is not None:
-        opamps, switches, bias, cell = load_sources(arguments.sources)
-        return dataclasses.replace(cell, **changes), opamps, switches, bias
+        opamps, switches, resistors, bias, cell = load_sources(arguments.sources)
+        return dataclasses.replace(cell, **changes), opamps, switches, resistors, bias
 
     missing = [f"--{name}" for name in ("cint", "c1", "tint") if name not in changes]
     if missing:
         raise BudgetError(f"a table needs {', '.join(missing)}")
-    opamps, switches, cdet, cp2 = read_table(arguments.table)
+    opamps, switches, resistances, cdet, cp2 = read_table(arguments.table)
     changes.setdefault("temperature", 27 + CELSIUS)
-    return Cell(cdet=cdet, cp2=cp2, **changes), opamps, switches, None
+
+    # a table gives resistances, whose noise is taken as thermal at the cell's temperature
+    resistors = {name: Resistor(value, switch_density(value, changes["temperature"]))
+                 for name, value in resistances.items()}
+    return Cell(cdet=cdet, cp2=cp2, **changes), opamps, switches, resistors, None
 
 
 def main(argv=None):
     arguments = _arguments(argv)
     try:
-        cell, opamps, switches, bias = _setup(arguments)
-        result = evaluate(cell, opamps, switches, bias)
+        cell, opamps, switches, resistors, bias = _setup(arguments)
+        result = evaluate(cell, opamps, switches, resistors, bias)
     except BudgetError as error:
         print(f"budget: {error}", file=sys.stderr)
         return 1

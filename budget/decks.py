@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 
 from budget import BudgetError
-from budget.sources import Bias, Cell, OpAmp, Switch
+from budget.equations import switch_density
+from budget.sources import Bias, Cell, OpAmp, Resistor, Switch
 from readout.measure import MeasurementError, phase_margin, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,7 +29,7 @@ TRANSFER_TOLERANCE = 1e-3
 BETA_FREQUENCY = 1e3
 CAPACITANCE_FREQUENCY = 1e4
 
-DECKS = ("a1_integrate", "sample", "a3_bus", "tgate", "bias")
+DECKS = ("a1_integrate", "sample", "a3_bus", "tgate", "bias", "series_resistor")
 
 # held nodes and their dark levels
 LEVELS = {
@@ -36,10 +37,14 @@ LEVELS = {
     "sample": {"v(a2o)": VREF, "v(a4o)": VREF},
     "a3_bus": {"v(out)": VL},
     "bias": {"v(a1o)": VREF, "v(a2o)": VREF, "v(a4o)": VREF, "v(out)": VL},
+    "series_resistor": {"v(s1a)": VREF},
 }
 
 
-def opamp_runs(prefix, name, nodes):
+BIAS_NODES = ("vbn", "vbs", "vb_bus")
+
+
+def opamp_runs(prefix, name, nodes, pins=("vbn", "vbs")):
     """File names and probes of one op-amp's runs: input, inverting input and output
     nodes, and for each bias pin the two ends of its series source. The zout run drives
     1 A of ac into the output with every input at ac 0."""
@@ -49,15 +54,16 @@ def opamp_runs(prefix, name, nodes):
         "ac": f"{prefix}_ac.txt",
         "zout": f"{prefix}_zout.txt",
         "nodes": nodes,
-        "bias": {pin: (f"{prefix}_{pin}.txt", (f"v({pin}_{name})", f"v({pin})")) for pin in ("vbn", "vbs")},
+        "bias": {pin: (f"{prefix}_{pin}.txt", (f"v({pin}_{name})", f"v({pin})")) for pin in pins},
     }
 
 
+# A3's tail gate is the bias block's own vb_bus branch
 OPAMPS = {
     "a1": opamp_runs("a1_integrate", "a1", ("v(vref)", "v(det)", "v(vin)")),
     "a2": opamp_runs("sample_a2", "a2", ("v(a2in)", "v(a2o)", "v(a2o)")),
     "a4": opamp_runs("sample_a4", "a4", ("v(a4in)", "v(a4o)", "v(a4o)")),
-    "a3": opamp_runs("a3_bus", "a3", ("v(a3in)", "v(out)", "v(out)")),
+    "a3": opamp_runs("a3_bus", "a3", ("v(a3in)", "v(out)", "v(out)"), ("vb_bus", "vbs")),
 }
 
 # subcircuit instances that each noise file must show as transistors
@@ -68,10 +74,17 @@ INSTANCES = {
     "a3_bus_noise.txt": ("xa3", "xbias"),
     "bias_vbn_noise.txt": ("xa1", "xa2", "xa3", "xa4", "xbias"),
     "bias_vbs_noise.txt": ("xa1", "xa2", "xa3", "xa4", "xbias"),
+    "bias_vb_bus_noise.txt": ("xa1", "xa2", "xa3", "xa4", "xbias"),
 }
 
 # current in the a side source of each switch in the tgate deck, on and off
-SWITCHES = {name: (f"i(v{name}_on)", f"i(v{name}_off)") for name in ("sr", "s1", "s2", "s3", "s4")}
+SWITCHES = {name: (f"i(v{name}_on)", f"i(v{name}_off)") for name in ("sr", "s1", "s2", "s3", "s4", "row")}
+
+# the series resistor's segments, its probe node, and where it is read
+RESISTOR_SEGMENTS = ("xr1a", "xr1b", "xr1c", "xr1d")
+RESISTOR_NODE = "v(s1a)"
+RESISTOR_FREQUENCY = 1e3
+RESISTOR_TOLERANCE = 0.02
 
 CAPACITORS = {
     "cint": ("@c.xcint0.c1[capacitance]", "@c.xcint1.c1[capacitance]"),
@@ -419,10 +432,40 @@ def read_switches(folder):
     return switches, capacitance_at(frequency, vectors["i(vs2_hold)"], CAPACITANCE_FREQUENCY)
 
 
+def read_resistor(folder, temperature):
+    """Series resistor before S1 from its own .noise and .ac runs, 1 A of ac into one end.
+
+    The density must be the thermal noise 4 k T R of the resistance that the ac run
+    shows, flat up to RESISTOR_FREQUENCY, or the poly model has lost its noise.
+    """
+    name = "series_resistor_noise.txt"
+    columns = read_columns(folder / name, POINTS)
+    devices = check_devices(name, columns, ())
+    for segment in RESISTOR_SEGMENTS:
+        if not any(device.startswith(f"r.{segment}.") for device in devices):
+            raise BudgetError(f"{name}: {segment} shows no resistor noise")
+    frequency = columns["frequency"]
+
+    ac_frequency, vectors = read_ac(folder / "series_resistor_ac.txt", [RESISTOR_NODE], POINTS)
+    same_grid(frequency, ac_frequency, "series_resistor_ac.txt")
+    index = int(np.argmin(np.abs(np.log(frequency / RESISTOR_FREQUENCY))))
+    resistance = float(vectors[RESISTOR_NODE][index].real)
+    if not resistance > 0:
+        raise BudgetError(f"series resistor reads {resistance:.4g} Ohm at {frequency[index]:g} Hz")
+
+    density = columns["onoise_spectrum"][: index + 1] ** 2
+    thermal = switch_density(resistance, temperature)
+    ratio = density / thermal
+    if np.max(np.abs(ratio - 1)) > RESISTOR_TOLERANCE:
+        raise BudgetError(f"series resistor of {resistance / 1e3:.1f} kOhm shows {np.min(ratio):.3g} to "
+                          f"{np.max(ratio):.3g} times 4 k T R up to {frequency[index]:g} Hz")
+    return Resistor(resistance=resistance, density=float(density[-1]))
+
+
 def read_bias(folder):
     density = {}
     frequency = None
-    for node in ("vbn", "vbs"):
+    for node in BIAS_NODES:
         file = f"bias_{node}_noise.txt"
         columns = read_columns(folder / file, POINTS)
         devices = check_devices(file, columns, INSTANCES[file])
@@ -436,7 +479,7 @@ def read_bias(folder):
 
 
 def measure_corner(header, netlist, folder, temperature_c):
-    """Run every budget deck at one corner and return (opamps, switches, bias, cell)."""
+    """Run every budget deck at one corner and return (opamps, switches, resistors, bias, cell)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for name in DECKS:
@@ -450,6 +493,7 @@ def measure_corner(header, netlist, folder, temperature_c):
 
     opamps = {name: read_opamp(folder, name) for name in OPAMPS}
     switches, s2_open = read_switches(folder)
+    resistors = {"r1": read_resistor(folder, temperature_c + 273.15)}
     bias = read_bias(folder)
 
     # cp2 is A3's input as a follower plus the open S2 on v2; the drawn v2 wiring is not in the leaves
@@ -469,4 +513,4 @@ def measure_corner(header, netlist, folder, temperature_c):
         temperature=temperature_c + 273.15,
         tau_integrator=integrating_tau(folder / "a1_integrate_loop.txt"),
     )
-    return opamps, switches, bias, cell
+    return opamps, switches, resistors, bias, cell

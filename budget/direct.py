@@ -134,7 +134,7 @@ def combine(terms):
     return math.sqrt(total_power), shares
 
 
-# phi_r falls at 9 us and phi_4 at 17 us
+# phi_r falls at 13 us and phi_4 at 21 us
 RESET_GAP = 8e-6
 
 # Each deck's output spectrum is split by instance into sources. A source weighted
@@ -142,10 +142,12 @@ RESET_GAP = 8e-6
 # whole band once.
 #
 # A1's spectrum on vh stands in for both of its samples, although the second one
-# reaches C1 through A2, whose band is a little narrower. The switch terms are the
+# reaches C1 through A2, R1 and S1, whose band is far narrower, so this estimate
+# of A1 runs about a quarter above the budget's. The switch terms are the
 # switches' own share in the sampling loop, which is less than kT/C where the
 # buffer's output resistance is comparable with the switch's. The hold run counts
-# A3 and S3 over the whole band, so the column reader is taken to be wider than A3.
+# A3, S3 and the row switch over the whole band, so the column reader is taken to be
+# wider than A3.
 DECKS = {
     "direct_integrator": {
         "noise": "direct_integrator_noise.txt",
@@ -160,13 +162,18 @@ DECKS = {
             "xa4": ("a4", "band"),
             "xs1": ("ktc_c1", "band"),
             "xs2": ("ktc_c1", "band"),
+            "xr1a": ("r1", "band"),
+            "xr1b": ("r1", "band"),
+            "xr1c": ("r1", "band"),
+            "xr1d": ("r1", "band"),
             "xbias": ("bias", "band"),
         },
     },
     "direct_hold": {
         "noise": "direct_hold_noise.txt",
-        "levels": {"v(v2)": VL, "v(out)": VL},
-        "instances": {"xa3": ("a3", "band"), "xs3": ("s3", "band"), "xbias": ("bias", "band")},
+        "levels": {"v(v2)": VL, "v(col)": VL},
+        "instances": {"xa3": ("a3", "band"), "xs3": ("s3", "band"), "xrow": ("row", "band"),
+                      "xbias": ("bias", "band")},
     },
 }
 
@@ -181,9 +188,17 @@ class DirectSpectra:
     tau_integrator: float  # s
 
 
+# sources made of poly resistors, which show resistor noise and no transistor noise
+RESISTOR_SOURCES = ("r1",)
+
+
 def deck_spectra(name, columns, instances):
     """Each source's share of one deck's output density, by (source, weighting)."""
-    devices = check_devices(name, columns, instances)
+    transistors = [instance for instance, (source, _) in instances.items() if source not in RESISTOR_SOURCES]
+    devices = check_devices(name, columns, transistors)
+    for instance, (source, _) in instances.items():
+        if source in RESISTOR_SOURCES and not any(device.startswith(f"r.{instance}.") for device in devices):
+            raise BudgetError(f"{name}: {instance} shows no resistor noise")
     spectra = {}
     for device, density in devices.items():
         instance = instance_of(device)

@@ -57,7 +57,7 @@ def delay(f, time):
 
 
 def switch_density(resistance, temperature):
-    """Thermal noise 4 k T R of a switch, V^2/Hz, reference eq. 24."""
+    """Thermal noise 4 k T R of a switch or a resistor, V^2/Hz, reference eq. 24."""
     return 4.0 * Boltzmann * temperature * resistance
 
 

@@ -16,7 +16,7 @@ from budget.equations import (
 from budget.integrate import covers_band, density_on_grid, frequency_grid, transfer_on_grid, variance
 from budget.sources import OPAMP_NAMES, Cell, check_names
 
-SOURCE_NAMES = ("a1", "a2", "a3", "a4", "sr", "sr_reset", "s1", "s2", "s3", "s4", "bias")
+SOURCE_NAMES = ("a1", "a2", "a3", "a4", "sr", "sr_reset", "s1", "s2", "s3", "s4", "r1", "row", "bias")
 
 
 @dataclass
@@ -60,9 +60,10 @@ def _source(key):
 class _Circuit:
     """The cell and its sources on the budget's frequency grid."""
 
-    def __init__(self, cell, opamps, switches, bias):
+    def __init__(self, cell, opamps, switches, resistors, bias):
         self.cell = cell
         self.switches = switches
+        self.resistors = resistors
         self.grid = frequency_grid(cell.tint, cell.read_delay)
         self.f = self.grid.frequency
 
@@ -80,8 +81,10 @@ class _Circuit:
         self.density = {name: density_on_grid(opamps[name].frequency, opamps[name].density, self.grid)
                         for name in OPAMP_NAMES}
         self.density["sr"] = switch_density(switches["sr"].off_resistance, temperature)
-        for name in ("s1", "s2", "s3", "s4"):
+        for name in ("s1", "s2", "s3", "s4", "row"):
             self.density[name] = switch_density(switches[name].on_resistance, temperature)
+        for name, resistor in resistors.items():
+            self.density[name] = resistor.density
 
         self.bias_nodes = []
         self.bias_gain = {name: {} for name in OPAMP_NAMES}
@@ -133,12 +136,14 @@ def samples(circuit, vin):
     """vin sampled onto C2 as S4 opens and onto C1 as S2 opens, tint later, across C1.
 
     Each op-amp's open-circuit output reaches its capacitor through its own output
-    impedance in series with the switches, so A2 and A4 share one loop around C1.
+    impedance in series with the switches, so A2 and A4 share one loop around C1,
+    which R1 before S1 closes too.
     """
     cell, f, switches = circuit.cell, circuit.f, circuit.switches
     impedance = circuit.output_impedance
     sample_a = switch_pole(f, impedance["a1"] + switches["s4"].on_resistance, cell.c2) * circuit.held_gain["a4"]
-    loop = impedance["a2"] + impedance["a4"] + switches["s1"].on_resistance + switches["s2"].on_resistance
+    loop = (impedance["a2"] + circuit.resistors["r1"].resistance + switches["s1"].on_resistance
+            + switches["s2"].on_resistance + impedance["a4"])
     pole = switch_pole(f, loop, cell.c1)
     sample_b = follower(circuit.open_loop["a2"]) * pole
 
@@ -150,6 +155,7 @@ def samples(circuit, vin):
         "a2": -follower(circuit.open_loop["a2"]) * pole,
         "a4": follower(circuit.open_loop["a4"]) * pole,
         "s1": -pole,
+        "r1": -pole,
         "s2": pole,
         "s4": sample_a * delay(f, cell.tint),
     }
@@ -174,22 +180,23 @@ def charge_transfer(circuit, across_c1):
 
 
 def output_buffer(circuit, v2):
-    """A3 drives v2 onto the bus through its output impedance, read read_delay after S2
-    opened by a reader wider than A3. A held value arrives settled."""
+    """A3 drives v2 onto the bus through its output impedance and the row switch, read
+    read_delay after S2 opened by a reader wider than A3. A held value arrives settled."""
     f = circuit.f
     held = circuit.held_gain["a3"]
-    bus = switch_pole(f, circuit.output_impedance["a3"], circuit.cell.cbus)
+    row = circuit.switches["row"].on_resistance
+    bus = switch_pole(f, circuit.output_impedance["a3"] + row, circuit.cell.cbus)
     band = follower(circuit.open_loop["a3"]) * bus
 
     carried = _add(
         _scaled(v2.sampled, held * delay(f, circuit.cell.read_delay)),
         _scaled(v2.continuous, band),
     )
-    entering = _add({"a3": band}, _scaled(circuit.bias_into("a3"), bus))
+    entering = _add({"a3": band, "row": bus}, _scaled(circuit.bias_into("a3"), bus))
     return Node(continuous=_add(entering, carried), frozen=_scaled(v2.frozen, held))
 
 
-def evaluate(cell, opamps, switches, bias=None):
+def evaluate(cell, opamps, switches, resistors, bias=None):
     """Noise of the readout cell at the column bus by the transfer matrix of Wang, Shi
     and Xu, "modularized noise analysis method" for a ROIC readout cell, section 4,
     taken in amplitude so that correlated paths add with their signs.
@@ -203,8 +210,8 @@ def evaluate(cell, opamps, switches, bias=None):
     """
     if not isinstance(cell, Cell):
         raise BudgetError("cell is not a Cell")
-    check_names(opamps, switches, bias)
-    circuit = _Circuit(cell, opamps, switches, bias)
+    check_names(opamps, switches, resistors, bias)
+    circuit = _Circuit(cell, opamps, switches, resistors, bias)
 
     stage_outputs = {}
     node = integrator(circuit)

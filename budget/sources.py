@@ -9,7 +9,8 @@ from budget import BudgetError
 from budget.equations import open_loop_table
 
 OPAMP_NAMES = ("a1", "a2", "a3", "a4")
-SWITCH_NAMES = ("sr", "s1", "s2", "s3", "s4")
+SWITCH_NAMES = ("sr", "s1", "s2", "s3", "s4", "row")
+RESISTOR_NAMES = ("r1",)
 
 
 def is_number(value):
@@ -114,6 +115,20 @@ class Switch:
             raise BudgetError("switch off resistance is not above its on resistance")
 
 
+@dataclass(frozen=True)
+class Resistor:
+    """A series resistor: its resistance and its own white noise density in V^2/Hz."""
+
+    resistance: float
+    density: float
+
+    def __post_init__(self):
+        for name in ("resistance", "density"):
+            value = getattr(self, name)
+            if not is_number(value) or not math.isfinite(value) or value <= 0:
+                raise BudgetError(f"resistor {name} must be a positive number")
+
+
 @dataclass(frozen=True, eq=False)
 class Bias:
     frequency: np.ndarray
@@ -159,11 +174,12 @@ class Cell:
                 raise BudgetError(f"cell {name} must not be negative")
 
 
-def check_names(opamps, switches, bias=None):
+def check_names(opamps, switches, resistors, bias=None):
     """Refuses a missing or unknown source name and a source of the wrong kind."""
     for kind, given, names, wanted in (
         ("op-amp", opamps, OPAMP_NAMES, OpAmp),
         ("switch", switches, SWITCH_NAMES, Switch),
+        ("resistor", resistors, RESISTOR_NAMES, Resistor),
     ):
         if not isinstance(given, dict):
             raise BudgetError(f"{kind}s must be a dict by name")
@@ -186,8 +202,8 @@ def _complex_list(array):
     return {"real": array.real.tolist(), "imag": array.imag.tolist()}
 
 
-def save_sources(path, opamps, switches, bias, cell):
-    check_names(opamps, switches, bias)
+def save_sources(path, opamps, switches, resistors, bias, cell):
+    check_names(opamps, switches, resistors, bias)
     if not isinstance(cell, Cell):
         raise BudgetError("cell is not a Cell")
     document = {
@@ -202,6 +218,7 @@ def save_sources(path, opamps, switches, bias, cell):
             for name in OPAMP_NAMES
         },
         "switches": {name: dataclasses.asdict(switches[name]) for name in SWITCH_NAMES},
+        "resistors": {name: dataclasses.asdict(resistors[name]) for name in RESISTOR_NAMES},
         "bias": None if bias is None else {
             "frequency": bias.frequency.tolist(),
             "density": {node: density.tolist() for node, density in bias.density.items()},
@@ -240,7 +257,7 @@ def _complex_numbers(value, what):
 
 
 def load_sources(path):
-    """Op-amps, switches, bias and cell from a file written by save_sources."""
+    """Op-amps, switches, resistors, bias and cell from a file written by save_sources."""
     try:
         with open(path) as handle:
             document = json.load(handle)
@@ -249,9 +266,10 @@ def load_sources(path):
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise BudgetError(f"{path} is not valid json: {error}") from None
 
-    _object(document, ("opamps", "switches", "bias", "cell"), str(path))
+    _object(document, ("opamps", "switches", "resistors", "bias", "cell"), str(path))
     _object(document["opamps"], OPAMP_NAMES, "opamps")
     _object(document["switches"], SWITCH_NAMES, "switches")
+    _object(document["resistors"], RESISTOR_NAMES, "resistors")
 
     opamps = {}
     for name in OPAMP_NAMES:
@@ -273,6 +291,11 @@ def load_sources(path):
         entry = _object(document["switches"][name], ("on_resistance", "off_resistance"), name)
         switches[name] = Switch(entry["on_resistance"], entry["off_resistance"])
 
+    resistors = {}
+    for name in RESISTOR_NAMES:
+        entry = _object(document["resistors"][name], ("resistance", "density"), name)
+        resistors[name] = Resistor(entry["resistance"], entry["density"])
+
     bias = None
     if document["bias"] is not None:
         entry = _object(document["bias"], ("frequency", "density"), "bias")
@@ -284,4 +307,4 @@ def load_sources(path):
         )
 
     cell = Cell(**_object(document["cell"], [item.name for item in dataclasses.fields(Cell)], "cell"))
-    return opamps, switches, bias, cell
+    return opamps, switches, resistors, bias, cell

@@ -19,7 +19,7 @@ def _values(values, what):
     return values
 
 
-def c1_sweep(cell, opamps, switches, bias, values):
+def c1_sweep(cell, opamps, switches, resistors, bias, values):
     """Budget at C1 = C2 = each value, with Cint fixed at 1 pF and the three within 4 pF."""
     largest = (CAPACITOR_LIMIT - SWEEP_CINT) / 2
     values = _values(values, "c1")
@@ -28,11 +28,11 @@ def c1_sweep(cell, opamps, switches, bias, values):
             raise BudgetError(f"c1 of {value * 1e12:.4g} pF is above {largest * 1e12:.4g} pF, "
                               f"which puts the capacitors over {CAPACITOR_LIMIT * 1e12:g} pF")
     return [(value, evaluate(dataclasses.replace(cell, cint=SWEEP_CINT, c1=value, c2=value),
-                             opamps, switches, bias))
+                             opamps, switches, resistors, bias))
             for value in values]
 
 
-def tint_sweep(cell, opamps, switches, bias, values):
+def tint_sweep(cell, opamps, switches, resistors, bias, values):
     """Budget at each integration time, the rest of the cell unchanged."""
-    return [(value, evaluate(dataclasses.replace(cell, tint=value), opamps, switches, bias))
+    return [(value, evaluate(dataclasses.replace(cell, tint=value), opamps, switches, resistors, bias))
             for value in _values(values, "tint")]

@@ -71,12 +71,15 @@ module readout_cell #(
     endfunction
 
     // A2 is one pole with time constant LEAD, solved exactly for the linear ramp of
-    // vin between updates. On a steady ramp it lags vin by LEAD.
+    // vin between updates. On a steady ramp it lags vin by LEAD. Several events can
+    // fall in one time step, and an update of no span must leave the pole where it is.
     function automatic real lag(input real previous, input real start, input real stop,
                                 input real span);
         real slope;
-        if (LEAD == 0.0 || span <= 0.0)
+        if (LEAD == 0.0)
             return stop;
+        if (span <= 0.0)
+            return previous;
         slope = (stop - start) / span;
         return stop - slope * LEAD + (previous - start + slope * LEAD) * $exp(-span / LEAD);
     endfunction

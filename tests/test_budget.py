@@ -30,6 +30,7 @@ from budget.sources import (
     Bias,
     Cell,
     OpAmp,
+    Resistor,
     Switch,
     load_sources,
     save_sources,
@@ -47,6 +48,10 @@ GAIN_DB = 75.0
 RON = 2.2e3
 ROFF = 1e9
 
+# the reference has neither the series resistor before S1 nor the row switch
+VANISHING = 1e-9
+R1 = 1e6
+
 KELVIN = 300.0
 TINT = 100e-6
 FREQUENCY = np.logspace(0, 8, 801)
@@ -62,7 +67,13 @@ def opamp(thermal=THERMAL, flicker=FLICKER, gbw=GBW, gain_db=GAIN_DB, bias_gain=
 
 
 def published():
-    return {name: opamp() for name in OPAMP_NAMES}, {name: Switch(RON, ROFF) for name in SWITCH_NAMES}
+    switches = {name: Switch(RON, ROFF) for name in SWITCH_NAMES}
+    switches["row"] = Switch(VANISHING, ROFF)
+    return {name: opamp() for name in OPAMP_NAMES}, switches
+
+
+def series(resistance=VANISHING, kelvin=KELVIN):
+    return {"r1": Resistor(resistance, switch_density(resistance, kelvin))}
 
 
 def cell(**changes):
@@ -145,7 +156,7 @@ def test_cds_of_single_pole_white_noise(resistance, tint):
 def test_sampled_reset_noise_gives_ktc():
     ideal_opamps = ideal()
     switches = {name: Switch(RON, ROFF) for name in SWITCH_NAMES}
-    result = evaluate(cell(reset_gap=0.0, cp2=0.0), ideal_opamps, switches)
+    result = evaluate(cell(reset_gap=0.0, cp2=0.0), ideal_opamps, switches, series())
     assert result.terms["sr_reset"] ** 2 == pytest.approx(sampled_variance(1e-12, KELVIN), rel=1e-6)
     ktc_one_picofarad = 64.36e-6
     assert result.terms["sr_reset"] == pytest.approx(ktc_one_picofarad, rel=1e-3)
@@ -153,7 +164,7 @@ def test_sampled_reset_noise_gives_ktc():
     # the unsettled share, through C1 / (C1 + Cp2)
     gap, tau = 8e-6, 1.2e-6
     share = 1.5 / 1.51
-    result = evaluate(cell(reset_gap=gap, tau_integrator=tau), ideal_opamps, switches)
+    result = evaluate(cell(reset_gap=gap, tau_integrator=tau), ideal_opamps, switches, series())
     expected = sampled_variance(1e-12, KELVIN) * math.exp(-2 * gap / tau) * share**2
     assert result.terms["sr_reset"] ** 2 == pytest.approx(expected, rel=1e-6)
 
@@ -165,11 +176,55 @@ def test_sampling_switches_give_ktc():
     switches["s1"] = Switch(s1_resistance, ROFF)
     switches["s2"] = Switch(s2_resistance, ROFF)
     c1, c2 = 1.5e-12, 0.7e-12
-    result = evaluate(cell(c1=c1, c2=c2, cp2=0.0), ideal(), switches)
+    result = evaluate(cell(c1=c1, c2=c2, cp2=0.0), ideal(), switches, series())
     assert result.terms["s4"] ** 2 == pytest.approx(sampled_variance(c2, KELVIN), rel=1e-3)
     assert result.terms["s1"] ** 2 + result.terms["s2"] ** 2 == pytest.approx(sampled_variance(c1, KELVIN), rel=1e-3)
     ratio = s2_resistance / s1_resistance
     assert result.terms["s2"] ** 2 == pytest.approx(ratio * result.terms["s1"] ** 2, rel=1e-6)
+
+
+def test_series_resistor_and_sampling_switches_give_ktc():
+    # R1, S1 and S2 share one loop around C1, so their kT/C1 divides as their resistances
+    switches = {name: Switch(RON, ROFF) for name in SWITCH_NAMES}
+    c1 = 1.5e-12
+    result = evaluate(cell(c1=c1, cp2=0.0), ideal(), switches, series(R1))
+    sampled = result.terms["r1"] ** 2 + result.terms["s1"] ** 2 + result.terms["s2"] ** 2
+    assert sampled == pytest.approx(sampled_variance(c1, KELVIN), rel=1e-3)
+    assert result.terms["r1"] ** 2 == pytest.approx(R1 / RON * result.terms["s1"] ** 2, rel=1e-6)
+    assert result.terms["r1"] ** 2 == pytest.approx(sampled_variance(c1, KELVIN) * R1 / (R1 + 2 * RON), rel=1e-3)
+
+
+def test_resistor_density_is_taken_as_given():
+    # a resistor twice as noisy as 4 k T R leaves twice its share
+    switches = {name: Switch(RON, ROFF) for name in SWITCH_NAMES}
+    thermal = evaluate(cell(cp2=0.0), ideal(), switches, series(R1)).terms["r1"] ** 2
+    doubled = {"r1": Resistor(R1, 2 * switch_density(R1, KELVIN))}
+    assert evaluate(cell(cp2=0.0), ideal(), switches, doubled).terms["r1"] ** 2 == pytest.approx(2 * thermal, rel=1e-9)
+
+
+def test_a1_sampled_through_s4_and_through_r1():
+    # white A1 at a noise gain of (Cint + Cdet) / Cint, once through S4 onto C2 and once
+    # through A2, R1, S1 and S2 onto C1; the two samples lie many time constants apart
+    c1, c2, gain = 1.5e-12, 0.7e-12, 1.5
+    switches = {name: Switch(RON, ROFF) for name in SWITCH_NAMES}
+    switches["s4"] = Switch(R1, ROFF)
+    opamps = ideal()
+    opamps["a1"] = opamp(THERMAL, 0.0, IDEAL_GBW, IDEAL_GAIN_DB)
+    result = evaluate(cell(c1=c1, c2=c2, cp2=0.0), opamps, switches, series(R1))
+    expected = gain**2 * THERMAL * (1 / (4 * R1 * c2) + 1 / (4 * (R1 + 2 * RON) * c1))
+    assert result.terms["a1"] ** 2 == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("output_resistance", [0.0, 3 * RON])
+def test_row_switch_onto_the_bus_gives_ktc(output_resistance):
+    # A3's output resistance and the row switch share kT/Cbus
+    cbus = 1e-12
+    switches = {name: Switch(RON, ROFF) for name in SWITCH_NAMES}
+    opamps = ideal()
+    opamps["a3"] = opamp(0.0, 0.0, IDEAL_GBW, IDEAL_GAIN_DB, output_impedance=resistive(output_resistance))
+    result = evaluate(cell(cbus=cbus), opamps, switches, series(R1))
+    share = RON / (RON + output_resistance)
+    assert result.terms["row"] ** 2 == pytest.approx(sampled_variance(cbus, KELVIN) * share, rel=1e-3)
 
 
 def test_sr_open_during_integration():
@@ -178,7 +233,7 @@ def test_sr_open_during_integration():
     opamps, switches = published()
     share = 1.5 / 1.51
     lag = 1 / (2 * math.pi * GBW)
-    for tint, result in tint_sweep(cell(), opamps, switches, None, [10e-6, TINT]):
+    for tint, result in tint_sweep(cell(), opamps, switches, series(), None, [10e-6, TINT]):
         window = tint - lag
         expected = 2 * sampled_variance(1e-12, KELVIN) * (1 - math.exp(-window / (ROFF * 1e-12))) * share**2
         assert result.terms["sr"] ** 2 == pytest.approx(expected, rel=1e-2)
@@ -187,7 +242,7 @@ def test_sr_open_during_integration():
 def test_output_buffer_noise_over_its_band():
     opamps, switches = published()
     opamps["a3"] = opamp(flicker=0.0)
-    result = evaluate(cell(), opamps, switches)
+    result = evaluate(cell(), opamps, switches, series())
     assert result.terms["a3"] ** 2 == pytest.approx(THERMAL * math.pi / 2 * GBW, rel=1e-3)
 
 
@@ -199,7 +254,7 @@ def test_switch_behind_equal_output_resistance_leaves_half_ktc():
     opamps = ideal()
     for name in ("a1", "a2", "a4"):
         opamps[name] = opamp(0.0, 0.0, IDEAL_GBW, IDEAL_GAIN_DB, output_impedance=resistive(RON))
-    result = evaluate(cell(c1=c1, c2=c2, cp2=0.0), opamps, switches)
+    result = evaluate(cell(c1=c1, c2=c2, cp2=0.0), opamps, switches, series())
     assert result.terms["s4"] ** 2 == pytest.approx(sampled_variance(c2, KELVIN) / 2, rel=1e-3)
     assert result.terms["s1"] ** 2 + result.terms["s2"] ** 2 == pytest.approx(sampled_variance(c1, KELVIN) / 2,
                                                                             rel=1e-3)
@@ -214,21 +269,23 @@ def test_switch_behind_inductive_output_impedance_leaves_ktc():
     opamps = ideal()
     opamps["a1"] = opamp(0.0, 0.0, IDEAL_GBW, IDEAL_GAIN_DB,
                          output_impedance=2j * math.pi * FREQUENCY * inductance)
-    result = evaluate(cell(c2=c2, cp2=0.0), opamps, switches)
+    result = evaluate(cell(c2=c2, cp2=0.0), opamps, switches, series())
     assert result.terms["s4"] ** 2 == pytest.approx(sampled_variance(c2, KELVIN), rel=1e-3)
 
 
+@pytest.mark.parametrize("resistance", [VANISHING, R1])
 @pytest.mark.parametrize("gbw", [IDEAL_GBW, GBW])
 @pytest.mark.parametrize("name", ["a2", "a3"])
-def test_white_opamp_band_limited_by_its_output_impedance(name, gbw):
+def test_white_opamp_band_limited_by_its_output_impedance(name, gbw, resistance):
     # closed loop pole of the follower and the Rz C pole: density pi/2 p1 p2 / (p1 + p2)
+    # A2 sees S1, S2 and R1 in series, A3 the row switch
     output_resistance, c1, cbus = 100e3, 1.5e-12, 1e-12
-    load = output_resistance + 2 * RON if name == "a2" else output_resistance
+    load = output_resistance + 2 * RON + resistance if name == "a2" else output_resistance + RON
     capacitance = c1 if name == "a2" else cbus
     opamps = ideal()
     opamps[name] = opamp(THERMAL, 0.0, gbw, GAIN_DB, output_impedance=resistive(output_resistance))
     switches = {switch: Switch(RON, ROFF) for switch in SWITCH_NAMES}
-    result = evaluate(cell(c1=c1, cp2=0.0, cbus=cbus), opamps, switches)
+    result = evaluate(cell(c1=c1, cp2=0.0, cbus=cbus), opamps, switches, series(resistance))
 
     dc_gain = 10 ** (GAIN_DB / 20) / (1 + 10 ** (GAIN_DB / 20))
     follower_pole = gbw / dc_gain
@@ -262,13 +319,16 @@ def test_zero_output_impedance_gives_ideal_sources():
     for name, gain in gains.items():
         opamps[name] = opamp(bias_gain={"vbn": np.broadcast_to(gain, FREQUENCY.shape).astype(complex)})
     bias = Bias(FREQUENCY, {"vbn": 1e-16 + 1e-13 / FREQUENCY})
-    result = evaluate(cell(cbus=3e-12), opamps, switches, bias)
+    result = evaluate(cell(cbus=3e-12), opamps, switches, series(), bias)
     assert result.total == pytest.approx(IDEAL_SOURCE_TOTAL, rel=1e-12)
-    assert result.terms == pytest.approx(IDEAL_SOURCE_TERMS, rel=1e-12)
+    # a vanishing R1 and row switch leave the cell of the reference
+    assert {name: result.terms[name] for name in IDEAL_SOURCE_TERMS} == pytest.approx(IDEAL_SOURCE_TERMS, rel=1e-12)
+    assert sorted(set(result.terms) - set(IDEAL_SOURCE_TERMS)) == ["r1", "row"]
+    assert max(result.terms["r1"], result.terms["row"]) < 1e-3 * IDEAL_SOURCE_TOTAL
 
     zeros = {name: OpAmp(item.frequency, item.density, item.open_loop, item.bias_gain, np.zeros(FREQUENCY.size))
              for name, item in opamps.items()}
-    assert evaluate(cell(), zeros, switches, bias).terms == result.terms
+    assert evaluate(cell(cbus=3e-12), zeros, switches, series(), bias).terms == result.terms
 
 
 # bias
@@ -280,7 +340,7 @@ def bias_case(gain_a2, gain_a4):
     for name, gain in (("a2", gain_a2), ("a4", gain_a4)):
         if gain is not None:
             opamps[name] = opamp(bias_gain={"vbn": np.full(FREQUENCY.size, gain, dtype=complex)})
-    return evaluate(cell(), opamps, switches, bias)
+    return evaluate(cell(), opamps, switches, series(), bias)
 
 
 def test_bias_driving_a2_and_a4_alike_cancels():
@@ -296,10 +356,10 @@ def test_bias_node_must_be_known_and_read():
     opamps, switches = published()
     bias = Bias(FREQUENCY, {"vbn": np.full(FREQUENCY.size, 1e-14)})
     with pytest.raises(BudgetError, match="vbn"):
-        evaluate(cell(), opamps, switches, bias)
+        evaluate(cell(), opamps, switches, series(), bias)
     opamps["a2"] = opamp(bias_gain={"vbs": np.ones(FREQUENCY.size, dtype=complex)})
     with pytest.raises(BudgetError, match="vbs"):
-        evaluate(cell(), opamps, switches, bias)
+        evaluate(cell(), opamps, switches, series(), bias)
 
 
 # names
@@ -308,8 +368,9 @@ def test_source_order_does_not_matter():
     opamps, switches = published()
     opamps["a2"] = opamp(thermal=2 * THERMAL)
     switches["s3"] = Switch(5e3, ROFF)
-    forward = evaluate(cell(), opamps, switches)
-    backward = evaluate(cell(), dict(reversed(list(opamps.items()))), dict(reversed(list(switches.items()))))
+    forward = evaluate(cell(), opamps, switches, series())
+    backward = evaluate(cell(), dict(reversed(list(opamps.items()))), dict(reversed(list(switches.items()))),
+                        series())
     assert backward.total == forward.total
     assert backward.shares == forward.shares
 
@@ -318,8 +379,8 @@ def test_swapped_opamps_move_their_shares():
     # a white op-amp four times noisier than the other, swapped between a2 and a3
     quiet, noisy = opamp(flicker=0.0), opamp(thermal=4 * THERMAL, flicker=0.0)
     opamps, switches = published()
-    first = evaluate(cell(), {**opamps, "a2": noisy, "a3": quiet}, switches)
-    second = evaluate(cell(), {**opamps, "a2": quiet, "a3": noisy}, switches)
+    first = evaluate(cell(), {**opamps, "a2": noisy, "a3": quiet}, switches, series())
+    second = evaluate(cell(), {**opamps, "a2": quiet, "a3": noisy}, switches, series())
     assert first.terms["a2"] == pytest.approx(2 * second.terms["a2"], rel=1e-9)
     assert second.terms["a3"] == pytest.approx(2 * first.terms["a3"], rel=1e-9)
     for name in SOURCE_NAMES:
@@ -344,7 +405,27 @@ def test_missing_or_unknown_name_is_refused(edit):
     opamps, switches = published()
     edit(opamps, switches)
     with pytest.raises(BudgetError):
-        evaluate(cell(), opamps, switches)
+        evaluate(cell(), opamps, switches, series())
+
+
+@pytest.mark.parametrize("resistors", [
+    {},
+    None,
+    {"r2": Resistor(R1, switch_density(R1, KELVIN))},
+    {**series(R1), "r2": Resistor(R1, switch_density(R1, KELVIN))},
+    {"r1": Switch(R1, ROFF)},
+])
+def test_missing_or_unknown_resistor_is_refused(resistors):
+    opamps, switches = published()
+    with pytest.raises(BudgetError):
+        evaluate(cell(), opamps, switches, resistors)
+
+
+def test_row_switch_is_required():
+    opamps, switches = published()
+    switches.pop("row")
+    with pytest.raises(BudgetError, match="row"):
+        evaluate(cell(), opamps, switches, series(R1))
 
 
 @pytest.mark.parametrize("build", [
@@ -358,6 +439,10 @@ def test_missing_or_unknown_name_is_refused(edit):
     lambda: opamp(output_impedance=resistive(RON)[1:]),
     lambda: opamp(output_impedance=np.full(FREQUENCY.size, complex("nan"))),
     lambda: cell(cbus=0.0),
+    lambda: Resistor(-R1, 1e-14),
+    lambda: Resistor(R1, 0.0),
+    lambda: Resistor(R1, float("inf")),
+    lambda: Resistor("1meg", 1e-14),
 ])
 def test_bad_source_is_refused(build):
     with pytest.raises(BudgetError):
@@ -369,7 +454,7 @@ def test_spectrum_short_of_the_band_is_refused():
     short = FREQUENCY[FREQUENCY <= 10e6]
     opamps["a2"] = OpAmp.from_table(short, THERMAL, FLICKER, GBW, GAIN_DB)
     with pytest.raises(BudgetError, match="a2"):
-        evaluate(cell(), opamps, switches)
+        evaluate(cell(), opamps, switches, series())
 
 
 # json
@@ -379,22 +464,26 @@ def saved(tmp_path):
     gain = 0.05 * np.exp(-1j * FREQUENCY / 1e6)
     impedance = 600.0 + 2j * math.pi * FREQUENCY * 5e-3
     opamps["a3"] = opamp(bias_gain={"vbn": gain}, output_impedance=impedance)
+    switches["row"] = Switch(3.1e3, ROFF)
     bias = Bias(FREQUENCY, {"vbn": 1e-14 + 1e-12 / FREQUENCY})
     path = tmp_path / "sources.json"
-    save_sources(path, opamps, switches, bias, cell(cbus=1.2e-12))
-    return path, (opamps, switches, bias, cell(cbus=1.2e-12))
+    save_sources(path, opamps, switches, series(R1), bias, cell(cbus=1.2e-12))
+    return path, (opamps, switches, series(R1), bias, cell(cbus=1.2e-12))
 
 
 def test_sources_round_trip(tmp_path):
     path, original = saved(tmp_path)
-    opamps, switches, bias, loaded_cell = load_sources(path)
-    assert loaded_cell == original[3]
+    opamps, switches, resistors, bias, loaded_cell = load_sources(path)
+    assert loaded_cell == original[4]
     assert loaded_cell.cbus == 1.2e-12
     assert switches == original[1]
+    assert switches["row"].on_resistance == 3.1e3
+    assert resistors == original[2]
     assert np.array_equal(opamps["a3"].bias_gain["vbn"], original[0]["a3"].bias_gain["vbn"])
     assert np.array_equal(opamps["a3"].output_impedance, original[0]["a3"].output_impedance)
     assert not np.any(opamps["a2"].output_impedance)
-    assert evaluate(loaded_cell, opamps, switches, bias).total == evaluate(*[original[i] for i in (3, 0, 1, 2)]).total
+    assert (evaluate(loaded_cell, opamps, switches, resistors, bias).total
+            == evaluate(*[original[i] for i in (4, 0, 1, 2, 3)]).total)
 
 
 @pytest.mark.parametrize("garble", [
@@ -404,6 +493,10 @@ def test_sources_round_trip(tmp_path):
     lambda text: json.dumps({**json.loads(text), "cell": {**json.loads(text)["cell"], "c1": "1.5p"}}),
     lambda text: json.dumps({**json.loads(text), "cell": {**json.loads(text)["cell"], "c1": float("nan")}}),
     lambda text: json.dumps({key: value for key, value in json.loads(text).items() if key != "switches"}),
+    lambda text: json.dumps({key: value for key, value in json.loads(text).items() if key != "resistors"}),
+    lambda text: json.dumps({**json.loads(text), "resistors": {"r1": {"resistance": 1e6, "density": -1e-14}}}),
+    lambda text: json.dumps({**json.loads(text), "resistors": {"r2": {"resistance": 1e6, "density": 1e-14}}}),
+    lambda text: text.replace('"row"', '"s5"'),
     lambda text: text.replace('"a4"', '"a5"'),
     lambda text: json.dumps({**json.loads(text), "bias": {"frequency": [1.0, 2.0], "density": {"vbn": [1e-14]}}}),
 ])
@@ -434,26 +527,26 @@ def test_load_refuses_missing_file(tmp_path):
 def test_c1_sweep_limit():
     opamps, switches = published()
     largest = (4e-12 - 1e-12) / 2
-    assert [value for value, _ in c1_sweep(cell(), opamps, switches, None, [largest])] == [largest]
+    assert [value for value, _ in c1_sweep(cell(), opamps, switches, series(), None, [largest])] == [largest]
     for values in ([1.0e-12, 1.6e-12], [-1e-12], []):
         with pytest.raises(BudgetError):
-            c1_sweep(cell(), opamps, switches, None, values)
+            c1_sweep(cell(), opamps, switches, series(), None, values)
 
 
 def test_c1_sweep_noise_falls_as_c1_rises():
     opamps, switches = published()
     # cint is held at 1 pF whatever the cell says
-    swept = c1_sweep(cell(cint=0.5e-12), opamps, switches, None, [0.5e-12, 1.0e-12, 1.5e-12])
+    swept = c1_sweep(cell(cint=0.5e-12), opamps, switches, series(), None, [0.5e-12, 1.0e-12, 1.5e-12])
     totals = [result.total for _, result in swept]
     assert totals[0] > totals[1] > totals[2]
-    assert totals[2] == pytest.approx(evaluate(cell(), opamps, switches).total, rel=1e-12)
+    assert totals[2] == pytest.approx(evaluate(cell(), opamps, switches, series()).total, rel=1e-12)
 
 
 def test_tint_sweep_refuses_bad_time():
     opamps, switches = published()
     for values in ([0.0], [-TINT], [TINT, "100u"]):
         with pytest.raises(BudgetError):
-            tint_sweep(cell(), opamps, switches, None, values)
+            tint_sweep(cell(), opamps, switches, series(), None, values)
 
 
 # command line
@@ -487,16 +580,19 @@ def test_cli_prints_total_and_shares():
     assert sorted(printed) == sorted(set(SOURCE_NAMES) - {"bias"})
     assert sum(share for _, share in printed.values()) == pytest.approx(100.0, abs=0.05)
 
-    opamps, switches = published()
-    expected = evaluate(cell(temperature=300.15), opamps, switches)
+    # the table gives every switch, the row switch too, and R1
+    opamps = {name: opamp() for name in OPAMP_NAMES}
+    switches = {name: Switch(RON, ROFF) for name in SWITCH_NAMES}
+    expected = evaluate(cell(temperature=300.15), opamps, switches, series(R1, 300.15))
     assert float(total[0].split()[1]) == pytest.approx(expected.total * 1e6, abs=0.01)
     assert printed["s4"][0] == pytest.approx(expected.terms["s4"] * 1e6, abs=0.01)
+    assert printed["r1"][0] == pytest.approx(expected.terms["r1"] * 1e6, abs=0.01)
 
 
 def test_cli_reads_saved_sources(tmp_path, capsys):
     path, original = saved(tmp_path)
     assert main(["--sources", str(path), "--tint", "10u"]) == 0
-    expected = evaluate(dataclasses.replace(original[3], tint=10e-6), *original[:3])
+    expected = evaluate(dataclasses.replace(original[4], tint=10e-6), *original[:4])
     assert f"total {expected.total * 1e6:.2f} uV rms" in capsys.readouterr().out
 
 
@@ -511,6 +607,9 @@ def test_cli_fails_on_missing_table(tmp_path):
     lambda text: text.replace("cp2 = 10e-15\n", ""),
     lambda text: text.replace("on_resistance = 2.2e3", "on_resistance = \"2.2x\""),
     lambda text: text.replace("[switch]", "[switch"),
+    lambda text: text.replace('r1 = "1meg"', ""),
+    lambda text: text.replace('r1 = "1meg"', 'r2 = "1meg"'),
+    lambda text: text.replace('r1 = "1meg"', 'r1 = "-1meg"'),
 ])
 def test_cli_fails_on_garbled_table(tmp_path, capsys, edit):
     path = tmp_path / "table.toml"

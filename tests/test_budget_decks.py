@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from budget import BudgetError, decks, direct
+from budget.equations import switch_density
 
 CASES = Path(__file__).resolve().parent / "cases"
 FOLLOWER = CASES / "follower"
@@ -182,7 +183,7 @@ def test_switch_resistances(tmp_path, monkeypatch):
     monkeypatch.setattr(decks, "POINTS", 3)
     write_tgate(tmp_path / "tgate_ac.txt", 1e-4, 1e-12)
     switches, capacitance = decks.read_switches(tmp_path)
-    assert sorted(switches) == ["s1", "s2", "s3", "s4", "sr"]
+    assert sorted(switches) == ["row", "s1", "s2", "s3", "s4", "sr"]
     assert switches["s3"].on_resistance == pytest.approx(1e4)
     assert switches["sr"].off_resistance == pytest.approx(1e12)
     assert capacitance == pytest.approx(10e-15, rel=1e-9, abs=0)
@@ -253,7 +254,8 @@ def test_committed_decks_write_what_is_read():
         assert not text.splitlines()[0].startswith(".")
         written.update(decks.outputs(text))
     read = {f"{name}_op.txt" for name in decks.LEVELS} | set(decks.INSTANCES)
-    read |= {"tgate_ac.txt", "a1_integrate_loop.txt"}
+    read |= {"tgate_ac.txt", "a1_integrate_loop.txt", "series_resistor_noise.txt", "series_resistor_ac.txt"}
+    read |= {f"bias_{node}_noise.txt" for node in decks.BIAS_NODES}
     for spec in decks.OPAMPS.values():
         read |= {spec["noise"], spec["ac"], spec["zout"]} | {file for file, _ in spec["bias"].values()}
     assert read <= written
@@ -277,3 +279,150 @@ def test_committed_direct_decks_write_what_is_read():
         assert ".option sparse" in text
         assert {deck["noise"], f"{name}_op.txt"} <= set(decks.outputs(text))
     assert "direct_integrator_loop.txt" in decks.outputs((decks.DECK_FOLDER / "direct_integrator.sp").read_text())
+
+
+# series resistor
+
+KELVIN = 300.15
+RESISTANCE = 998.8e3
+SEGMENTS = ("xr1a", "xr1b", "xr1c", "xr1d")
+
+
+def write_resistor(folder, resistance=RESISTANCE, scale=1.0, segments=SEGMENTS, low_excess=0.0):
+    """A resistor's noise and ac runs on 1 Hz, 1 kHz and 1 MHz, its density split evenly over segments."""
+    frequency = np.array([1.0, 1e3, 1e6])
+    density = scale * switch_density(resistance, KELVIN) * np.array([1 + low_excess, 1.0, 0.5])
+    names = ["frequency", "frequency", "inoise_spectrum"]
+    columns = [frequency, frequency, np.sqrt(density)]
+    for segment in segments:
+        share = np.sqrt(density / len(segments))
+        names += [f"onoise_r.{segment}.rbody", f"onoise_r.{segment}.rbody_thermal"]
+        columns += [share, share]
+    names.append("onoise_spectrum")
+    columns.append(np.sqrt(density))
+    with open(folder / "series_resistor_noise.txt", "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns):
+            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+    with open(folder / "series_resistor_ac.txt", "w") as handle:
+        handle.write("frequency v(s1a) v(s1a)\n")
+        for f in frequency:
+            handle.write(f"{f:.10e} {resistance:.10e} {-resistance * 1e-7 * f:.10e}\n")
+
+
+@pytest.fixture
+def three_points(monkeypatch):
+    monkeypatch.setattr(decks, "POINTS", 3)
+
+
+def test_resistor_density_is_four_k_t_r(tmp_path, three_points):
+    write_resistor(tmp_path)
+    resistor = decks.read_resistor(tmp_path, KELVIN)
+    assert resistor.resistance == pytest.approx(RESISTANCE, rel=1e-9)
+    assert resistor.density == pytest.approx(4 * 1.380649e-23 * KELVIN * RESISTANCE, rel=1e-9)
+    assert resistor.density == pytest.approx(1.6556e-14, rel=1e-3)
+
+
+@pytest.mark.parametrize("scale", [0.985, 1.015])
+def test_resistor_density_within_tolerance_passes(tmp_path, three_points, scale):
+    write_resistor(tmp_path, scale=scale)
+    assert decks.read_resistor(tmp_path, KELVIN).density == pytest.approx(
+        scale * switch_density(RESISTANCE, KELVIN), rel=1e-9)
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0, 0.97, 1.03])
+def test_resistor_density_off_thermal_fails(tmp_path, three_points, scale):
+    write_resistor(tmp_path, scale=scale)
+    with pytest.raises(BudgetError, match="4 k T R"):
+        decks.read_resistor(tmp_path, KELVIN)
+
+
+def test_resistor_read_at_the_wrong_temperature_fails(tmp_path, three_points):
+    # the density of 27 C against the 85 C of ff_hot
+    write_resistor(tmp_path)
+    with pytest.raises(BudgetError, match="4 k T R"):
+        decks.read_resistor(tmp_path, 358.15)
+
+
+def test_resistor_with_excess_noise_at_low_frequency_fails(tmp_path, three_points):
+    write_resistor(tmp_path, low_excess=0.1)
+    with pytest.raises(BudgetError, match="4 k T R"):
+        decks.read_resistor(tmp_path, KELVIN)
+
+
+def test_resistor_with_negative_resistance_fails(tmp_path, three_points):
+    # the probe current drawn out of the node instead of driven in
+    write_resistor(tmp_path)
+    edit_file(tmp_path / "series_resistor_ac.txt", lambda lines: [line.replace(" 9.988", " -9.988") for line in lines])
+    with pytest.raises(BudgetError, match="Ohm"):
+        decks.read_resistor(tmp_path, KELVIN)
+
+
+def test_silent_resistor_segment_fails(tmp_path, three_points):
+    write_resistor(tmp_path, segments=SEGMENTS[:3])
+    with pytest.raises(BudgetError, match="xr1d"):
+        decks.read_resistor(tmp_path, KELVIN)
+
+
+@pytest.mark.parametrize("name", ["series_resistor_noise.txt", "series_resistor_ac.txt"])
+def test_missing_resistor_output_fails(tmp_path, three_points, name):
+    write_resistor(tmp_path)
+    (tmp_path / name).unlink()
+    with pytest.raises(BudgetError):
+        decks.read_resistor(tmp_path, KELVIN)
+
+
+def test_missing_resistor_deck_fails(tmp_path, monkeypatch):
+    # every other deck is there and runs; the corner must still fail
+    folder = tmp_path / "noise"
+    shutil.copytree(decks.DECK_FOLDER, folder)
+    (folder / "series_resistor.sp").unlink()
+    monkeypatch.setattr(decks, "DECK_FOLDER", folder)
+    monkeypatch.setattr(decks, "run_deck", lambda path: [])
+    with pytest.raises(BudgetError, match="missing deck .*series_resistor.sp"):
+        decks.measure_corner(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "run", 27.0)
+
+
+# committed decks against the pixel
+
+PIXEL = decks.ROOT / "cells" / "pixel.spice"
+
+
+def netlist_lines(path):
+    text = path.read_text().lower().split(".control")[0]
+    return [line.split() for line in text.splitlines()[1:] if line.strip() and not line.startswith("*")]
+
+
+def test_resistor_deck_copies_the_pixel_segments():
+    pixel = [words for words in netlist_lines(PIXEL) if words[0].startswith("xr1")]
+    deck = [words for words in netlist_lines(decks.DECK_FOLDER / "series_resistor.sp") if words[0].startswith("xr1")]
+    assert len(pixel) == 4
+    assert [words[0] for words in deck] == list(SEGMENTS)
+    assert [words[4:] for words in deck] == [words[4:] for words in pixel]
+    for deck_words, pixel_words in zip(deck, pixel):
+        assert deck_words[3] == "0" and pixel_words[3] == "vss"
+
+
+def test_a3_wrapper_switches_its_drains_as_the_pixel_does():
+    def drain_switches(lines, instance):
+        found = []
+        for words in lines:
+            if words[-1] == "tgate" and words[0].startswith(instance):
+                found.append(words[3])
+        return sorted(found)
+
+    pixel = drain_switches(netlist_lines(PIXEL), "xa3")
+    wrapper = drain_switches(netlist_lines(decks.DECK_FOLDER / "a3_pixel.spice"), "x")
+    assert pixel == ["phi_2", "phi_2", "sel", "sel"]
+    assert wrapper == pixel
+
+
+@pytest.mark.parametrize("name", ["a1_integrate", "direct_integrator"])
+def test_c2_and_detector_return_to_a_quiet_reference(name):
+    # vref carries the ac input, so C2 and the detector shunt sit on a still source at its level
+    lines = netlist_lines(decks.DECK_FOLDER / f"{name}.sp")
+    plates = {words[2] for words in lines if words[0].startswith("xc2")}
+    shunt = {words[2] for words in lines if words[0] == "cdet"}
+    assert plates == shunt == {"quiet"}
+    [source] = [words for words in lines if words[0].startswith("v") and words[1] == "quiet"]
+    assert source[2:] == ["0", "1.15"]

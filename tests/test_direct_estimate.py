@@ -144,3 +144,20 @@ def test_integrating_tau_without_loop_fails(tmp_path):
     (tmp_path / "loop.txt").write_text("frequency v(vref) v(vref)\n1 1 0\n2 1 0\n3 1 0\n")
     with pytest.raises(BudgetError):
         decks.integrating_tau(tmp_path / "loop.txt")
+
+
+def test_series_resistor_is_its_own_source():
+    columns = decks.read_columns(CASE)
+    resistor = np.full(columns["frequency"].size, 2e-8)
+    columns["onoise_r.xr1a.rbody"] = resistor
+    columns["onoise_spectrum"] = np.sqrt(columns["onoise_spectrum"] ** 2 + resistor**2)
+    instances = {"xa2": ("a2", "band"), "xs1": ("ktc_c1", "band"), "xr1a": ("r1", "band")}
+    spectra = deck_spectra("case", columns, instances)
+    assert spectra[("r1", "band")] == pytest.approx(resistor**2, rel=1e-12)
+    assert spectra[("a2", "band")][0] == pytest.approx(3e-8**2 + 4e-8**2, rel=1e-9)
+
+
+def test_series_resistor_without_noise_fails():
+    instances = {"xa2": ("a2", "band"), "xs1": ("ktc_c1", "band"), "xr1a": ("r1", "band")}
+    with pytest.raises(BudgetError, match="xr1a"):
+        deck_spectra("case", decks.read_columns(CASE), instances)

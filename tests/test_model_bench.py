@@ -205,12 +205,12 @@ def test_deck_gets_models_netlist_and_absolute_includes(tmp_path):
 
 def frame_events(start, amps):
     """Phase edges of one frame at Tint 100 us, as benches/phases.spice places them."""
-    times = {"phi_r": [(9, 0), (120, 1)], "phi_4": [(17, 0), (120, 1)], "phi_3": [(101, 0), (118, 1)],
-             "phi_2": [(101.5, 1), (117, 0)], "phi_1": [(102, 1), (117.5, 0)]}
+    times = {"phi_r": [(13, 0), (124, 1)], "phi_4": [(21, 0), (124, 1)], "phi_3": [(105, 0), (122, 1)],
+             "phi_2": [(105.5, 1), (121, 0)], "phi_1": [(106, 1), (121.5, 0)]}
     events = [(start, "det", amps)]
     for phase, changes in times.items():
         events += [(start + at * 1e-6, phase, state) for at, state in changes]
-    events.append((start + 123e-6, "read", 1))
+    events.append((start + 127e-6, "read", 1))
     return events
 
 
@@ -220,11 +220,11 @@ def test_player_reads_known_frames(tmp_path):
             pytest.fail(f"{tool} is not on the path")
     initial = [(0.0, phase, state) for phase, state in
                (("phi_r", 1), ("phi_1", 0), ("phi_2", 0), ("phi_3", 1), ("phi_4", 1))]
-    events = sorted(initial + frame_events(0.0, 0.0) + frame_events(120e-6, 5e-9), key=lambda event: event[0])
+    events = sorted(initial + frame_events(0.0, 0.0) + frame_events(124e-6, 5e-9), key=lambda event: event[0])
     levels = {"vref": 1.15, "vl": 0.55}
     bench.stimulus(events, levels, tmp_path / "events.txt")
 
-    values = {"CINT": 0.98e-12, "C1": 1.57e-12, "CP2": 21.5e-15, "LEAD": 0.78e-6,
+    values = {"CINT": 0.98e-12, "C1": 1.57e-12, "CP2": 21.5e-15, "LEAD": 2.28e-6,
               "GAIN_A2": 0.99996, "OFFSET_A2": 0.47e-3, "GAIN_A4": 0.99990, "OFFSET_A4": -0.35e-3,
               "GAIN_A3": 1.00028, "OFFSET_A3": 0.9e-3, "DARK_OFFSET": 12.4e-3, "DROOP": 0.0, "NOISE": 0.0}
     outputs = bench.run_model(tmp_path, values, 1.8, 1)

@@ -88,8 +88,8 @@ def main(argv):
         print(__doc__, file=sys.stderr)
         return 2
     header, netlist, folder, celsius = signoff_environment()
-    opamps, switches, bias, cell = measure_corner(header, netlist, folder, celsius)
-    rows = c1_sweep(cell, opamps, switches, bias, VALUES)
+    opamps, switches, resistors, bias, cell = measure_corner(header, netlist, folder, celsius)
+    rows = c1_sweep(cell, opamps, switches, resistors, bias, VALUES)
 
     print(f"{'C1, C2':>9s} {'total':>10s}  largest terms")
     for value, result in rows:

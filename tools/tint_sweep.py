@@ -34,10 +34,10 @@ def commit():
 
 def sweep(header, netlist, folder, celsius):
     """(tint, budget result, direct total, direct terms) for every Tint, from one set of runs."""
-    opamps, switches, bias, cell = measure_corner(header, netlist, folder, celsius)
+    opamps, switches, resistors, bias, cell = measure_corner(header, netlist, folder, celsius)
     direct = direct_estimate(header, netlist, folder, celsius)
     rows = []
-    for tint, result in tint_sweep(cell, opamps, switches, bias, TINTS):
+    for tint, result in tint_sweep(cell, opamps, switches, resistors, bias, TINTS):
         total, terms, _ = direct_total(direct, tint)
         rows.append((tint, result, total, terms))
     return rows

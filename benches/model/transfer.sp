@@ -3,12 +3,12 @@ model transfer: 0, 2.5 and 5 nA frames back to back at tint 100 us
 .include ../fixture.spice
 .include ../phases.spice
 
-idet 0 det pwl(0 0 120u 0 120.01u 2.5n 240u 2.5n 240.01u 5n)
+idet 0 det pwl(0 0 124u 0 124.01u 2.5n 248u 2.5n 248.01u 5n)
 
 .control
 set num_threads=1
 save out vl vref vdd phi_r phi_1 phi_2 phi_3 phi_4 @idet[current]
-tran 50n 366u 0 50n
+tran 50n 378u 0 50n
 set wr_singlescale
 set wr_vecnames
 wrdata transfer.dat v(out) v(vl) v(vref) v(vdd) v(phi_r) v(phi_1) v(phi_2) v(phi_3) v(phi_4) @idet[current]

@@ -7,14 +7,17 @@ voff phi_off 0 0
 ephi4 phi_4 0 vdd 0 0
 
 ibias vdd vbn 100n
-xbias vbn vbs vdd 0 readout_bias
+xbias vbn vb_bus vbs vdd 0 readout_bias
 
 * bias pins of a1 through sources, for its bias gains
 vbn_a1 vbn_a1 vbn dc 0 ac 0
 vbs_a1 vbs_a1 vbs dc 0 ac 0
 
 vref vref 0 dc 1.15 ac 1
-cdet det 0 0.5p
+* the detector common and C2's bottom plate sit at vref, quiet in ac and noise, so
+* that the ac input on vref reaches A1 through its input alone
+vquiet quiet 0 1.15
+cdet det quiet 0.5p
 xa1 vref det vin vbn_a1 vbs_a1 vdd 0 opamp
 xcint0 det vin sky130_fd_pr__cap_mim_m3_1 W=14.9 L=14.9
 xcint1 det vin sky130_fd_pr__cap_mim_m3_1 W=14.9 L=14.9
@@ -28,9 +31,9 @@ rhold_c2 vh vin 1meg ac=1e15 noisy=0
 
 * S4 and C2 load vin in the budget's equations, and close here only for the loop run
 xs4 vin vh phi_4 vdd 0 tgate
-xc2a vh 0 sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
-xc2b vh 0 sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
-xc2c vh 0 sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
+xc2a vh quiet sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
+xc2b vh quiet sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
+xc2c vh quiet sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
 
 .control
 set num_threads=1

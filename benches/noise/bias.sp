@@ -1,19 +1,22 @@
 readout_bias under the gate loads of the cell's op-amps
 .include ../../cells/readout_bias.spice
+.include a3_pixel.spice
 .option sparse
 
 vdd vdd 0 {vdd}
+vsel sel 0 {vdd}
+vphi_2 phi_2 0 0
 
 ibias vdd vbn dc 100n ac 1
-xbias vbn vbs vdd 0 readout_bias
+xbias vbn vb_bus vbs vdd 0 readout_bias
 
-* three opamp and one opamp_bus as followers at their dark levels
+* three opamp and one selected opamp_bus as followers at their dark levels
 vref vref 0 dc 1.15
 vl vl 0 dc 0.55
 xa1 vref a1o a1o vbn vbs vdd 0 opamp
 xa2 vref a2o a2o vbn vbs vdd 0 opamp
 xa4 vref a4o a4o vbn vbs vdd 0 opamp
-xa3 vl out out vbn vbs vdd 0 opamp_bus
+xa3 vl out vb_bus vbs sel phi_2 vdd 0 a3_pixel
 cbus out 0 1p
 
 .control
@@ -21,7 +24,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-print v(vbn) v(vbs) v(a1o) v(a2o) v(a4o) v(out) > bias_op.txt
+print v(vbn) v(vbs) v(vb_bus) v(a1o) v(a2o) v(a4o) v(out) > bias_op.txt
 
 noise v(vbn) ibias dec 20 1 100meg 1
 setplot noise1
@@ -30,5 +33,9 @@ destroy all
 noise v(vbs) ibias dec 20 1 100meg 1
 setplot noise1
 wrdata bias_vbs_noise.txt all
+destroy all
+noise v(vb_bus) ibias dec 20 1 100meg 1
+setplot noise1
+wrdata bias_vb_bus_noise.txt all
 .endc
 .end

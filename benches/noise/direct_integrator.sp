@@ -7,10 +7,12 @@ von phi_on 0 {vdd}
 voff phi_off 0 0
 
 ibias vdd vbn 100n
-xbias vbn vbs vdd 0 readout_bias
+xbias vbn vb_bus vbs vdd 0 readout_bias
 
 vref vref 0 dc 1.15 ac 1
-cdet det 0 0.5p
+* detector common and C2's bottom plate at vref, quiet in ac and noise
+vquiet quiet 0 1.15
+cdet det quiet 0.5p
 xa1 vref det vin vbn vbs vdd 0 opamp
 xcint0 det vin sky130_fd_pr__cap_mim_m3_1 W=14.9 L=14.9
 xcint1 det vin sky130_fd_pr__cap_mim_m3_1 W=14.9 L=14.9
@@ -18,9 +20,9 @@ xsr det vin phi_off vdd 0 tgate
 * holds the dark level, open and silent in ac and noise
 rhold vin det 1meg ac=1e15 noisy=0
 xs4 vin vh phi_on vdd 0 tgate
-xc2a vh 0 sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
-xc2b vh 0 sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
-xc2c vh 0 sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
+xc2a vh quiet sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
+xc2b vh quiet sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
+xc2c vh quiet sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-direct estimate: a2 and a4 sampling onto c1 through s1 and s2
+direct estimate: a2 and a4 sampling onto c1 through s1 and s2, a2 through the series resistor
 .include ../../cells/readout_bias.spice
 .option sparse
 
@@ -6,11 +6,15 @@ vdd vdd 0 {vdd}
 von phi_on 0 {vdd}
 
 ibias vdd vbn 100n
-xbias vbn vbs vdd 0 readout_bias
+xbias vbn vb_bus vbs vdd 0 readout_bias
 
 vlevel level 0 dc 1.15 ac 1
 xa2 level a2o a2o vbn vbs vdd 0 opamp
-xs1 a2o v1 phi_on vdd 0 tgate
+xr1a a2o r1a 0 sky130_fd_pr__res_high_po W=0.35 L=250
+xr1b r1a r1b 0 sky130_fd_pr__res_high_po W=0.35 L=250
+xr1c r1b r1c 0 sky130_fd_pr__res_high_po W=0.35 L=250
+xr1d r1c s1a 0 sky130_fd_pr__res_high_po W=0.35 L=250
+xs1 s1a v1 phi_on vdd 0 tgate
 xa4 level a4o a4o vbn vbs vdd 0 opamp
 xs2 a4o v2 phi_on vdd 0 tgate
 xc1a v2 v1 sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65

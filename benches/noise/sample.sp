@@ -5,7 +5,7 @@ a2 and a4 as unloaded followers at vref, with their output impedances
 vdd vdd 0 {vdd}
 
 ibias vdd vbn 100n
-xbias vbn vbs vdd 0 readout_bias
+xbias vbn vb_bus vbs vdd 0 readout_bias
 
 * bias pins of each op-amp through sources, for its bias gains
 vbn_a2 vbn_a2 vbn dc 0 ac 0

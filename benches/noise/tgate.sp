@@ -29,6 +29,10 @@ vs3_on s3_on_a 0 0.55
 xs3_on s3_on_a low phi_on vdd 0 tgate
 vs3_off s3_off_a 0 0.55
 xs3_off s3_off_a low phi_off vdd 0 tgate
+vrow_on row_on_a 0 0.55
+xrow_on row_on_a low phi_on vdd 0 tgate
+vrow_off row_off_a 0 0.55
+xrow_off row_off_a low phi_off vdd 0 tgate
 
 * s2 open in the hold, a4 at vref on one side and v2 at vl on the other
 vs2_a s2_hold_a 0 1.15
@@ -40,6 +44,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 ac dec 20 1 100meg
-wrdata tgate_ac.txt i(vsr_on) i(vsr_off) i(vs1_on) i(vs1_off) i(vs2_on) i(vs2_off) i(vs3_on) i(vs3_off) i(vs4_on) i(vs4_off) i(vs2_hold)
+wrdata tgate_ac.txt i(vsr_on) i(vsr_off) i(vs1_on) i(vs1_off) i(vs2_on) i(vs2_off) i(vs3_on) i(vs3_off) i(vs4_on) i(vs4_off) i(vrow_on) i(vrow_off) i(vs2_hold)
 .endc
 .end

@@ -11,3 +11,7 @@ gain_db = 75
 [switch]
 on_resistance = 2.2e3
 off_resistance = 1e9
+
+# the cell's series resistor before S1, which the reference does not have
+[resistor]
+r1 = "1meg"
