@@ -4,6 +4,7 @@ Run after the deck in its run folder: python3 benches/post.py BENCH [FOLDER]
 """
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -27,6 +28,27 @@ from readout.measure import (  # noqa: E402
 FULL_SCALE = 0.5
 READ_DELAY = 6e-6
 SETTLE_BAND = 1e-3
+
+
+def probe(vectors, name):
+    """An inner node by its schematic path, or by the name that a flat extraction gives it.
+
+    Extraction flattens the drawn cell, so v(xcell.xpixel.v2) can come back as
+    v(xcell.xpixel_v2) or v(xcell_xpixel_v2), depending on which level was drawn.
+    """
+    if name in vectors:
+        return vectors[name]
+    match = re.fullmatch(r"(\w+)\(([^()]+)\)", name)
+    if not match:
+        return vector(vectors, name)
+    kind, path = match.groups()
+    parts = path.split(".")
+    found = [candidate for candidate in
+             (f"{kind}({'.'.join(parts[:-joined] + ['_'.join(parts[-joined:])])})" for joined in range(2, len(parts) + 1))
+             if candidate in vectors]
+    if len(found) > 1:
+        raise MeasurementError(f"{name} is ambiguous: {', '.join(found)}")
+    return vector(vectors, found[0] if found else name)
 
 
 def phase_edges(time, vectors, name, rising):
@@ -83,7 +105,7 @@ def normal_v2_peak(time, vectors):
     falls = phase_edges(time, vectors, "phi_3", False)
     if len(falls) < 5:
         raise MeasurementError(f"phi_3 falls {len(falls)} times, the overloaded frame is never sampled")
-    return float(vector(vectors, "v(xcell.xpixel.v2)")[time < falls[4]].max())
+    return float(probe(vectors, "v(xcell.xpixel.v2)")[time < falls[4]].max())
 
 
 def largest_change(reference, values):
@@ -132,8 +154,8 @@ def settle(folder):
         times.append(settling_time(time[window], out[window], close, final, SETTLE_BAND))
 
     # charge sharing on v2 at the dark transfer, across the S3 edge
-    v1 = vector(vectors, "v(xcell.xpixel.v1)")
-    v2 = vector(vectors, "v(xcell.xpixel.v2)")
+    v1 = probe(vectors, "v(xcell.xpixel.v1)")
+    v2 = probe(vectors, "v(xcell.xpixel.v2)")
     before, after = closes[0] - 0.2e-6, closes[0] + 4e-6
     step1 = value_at(time, v1, after) - value_at(time, v1, before)
     step2 = value_at(time, v2, after) - value_at(time, v2, before)
@@ -165,7 +187,7 @@ def startup(folder):
         "startup_first_valid_frame": first_valid,
         "startup_first_frame_error_mv": 1e3 * (reads[0] - final),
         "startup_dark_offset_mv": 1e3 * (final - vl),
-        "startup_v2_peak_v": float(vector(vectors, "v(xcell.xpixel.v2)").max()),
+        "startup_v2_peak_v": float(probe(vectors, "v(xcell.xpixel.v2)").max()),
     }
 
 
@@ -200,7 +222,7 @@ def span(folder):
     level, vectors = read_wrdata(os.path.join(folder, "span.dat"))
     figures = {}
     for buffer, (source, follower) in BUFFERS.items():
-        inputs, outputs = vector(vectors, source), vector(vectors, follower)
+        inputs, outputs = probe(vectors, source), probe(vectors, follower)
         inside = (inputs >= SPAN[0] - 0.005) & (inputs <= SPAN[1] + 0.005)
         if inputs.min() > SPAN[0] + 0.005 or inputs.max() < SPAN[1] - 0.005:
             raise MeasurementError(f"{buffer} input spans only {inputs.min():.3f} to {inputs.max():.3f} V")
@@ -321,8 +343,8 @@ LOOP_NODES = {
 
 def loop_gain(vectors, amplifier):
     positive, negative = LOOP_NODES[amplifier]
-    inn = vector(vectors, negative)
-    return inn / (vector(vectors, positive) - inn)
+    inn = probe(vectors, negative)
+    return inn / (probe(vectors, positive) - inn)
 
 
 def stability(folder):

@@ -7,7 +7,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from post import READ_DELAY, phase_edges  # noqa: E402
+from post import READ_DELAY, phase_edges, probe  # noqa: E402
 from readout.measure import (  # noqa: E402
     MeasurementError,
     excursion,
@@ -104,7 +104,7 @@ BIAS_LINES = ("vb", "vbs", "vb_bus")
 def wake(folder):
     time, vectors = read_wrdata(os.path.join(folder, "wake.dat"))
     col = vector(vectors, "v(col)")
-    v2 = vector(vectors, "v(xpixel.v2)")
+    v2 = probe(vectors, "v(xpixel.v2)")
     lines = {line: vector(vectors, f"v({line})") for line in BIAS_LINES}
 
     selects = phase_edges(time, vectors, "sel", True)
@@ -146,7 +146,7 @@ def wake(folder):
     figures["v2_wake_mv"] = 1e3 * level_change(time, v2, before, settled)
 
     # against the always-selected pixel, from the end of phi_2 to the settled wake
-    reference = vector(vectors, "v(xreference.xpixel.v2)")
+    reference = probe(vectors, "v(xreference.xpixel.v2)")
     end = sleep - BEFORE
     figures["v2_sleep_error_mv"] = 1e3 * (level_change(time, v2, end, settled)
                                           - level_change(time, reference, end, settled))

@@ -260,14 +260,14 @@ proc bbox {inst} {
 }
 
 # poly resistor of straight segments centred on (x, y), joined alternately at the
-# bottom and the top, the first join at the bottom. returns the offset of the end
-# contacts from y.
-proc res_chain {inst x y seg n} {
+# bottom and the top, the first join at the bottom (or at the top with first 1).
+# returns the offset of the end contacts from y.
+proc res_chain {inst x y seg n {first 0}} {
     device $inst res_high_po_0p35 $x $y w 0.35 l $seg nx $n
     set pad [expr {($seg - 0.16) / 2.0 + 1.0775}]
     set x0 [expr {$x - ($n - 1) * 0.83 / 2.0}]
     for {set i 0} {$i < $n - 1} {incr i} {
-        set yj [expr {$i % 2 ? $y + $pad : $y - $pad}]
+        set yj [expr {($i + $first) % 2 ? $y + $pad : $y - $pad}]
         set xa [expr {$x0 + $i * 0.83}]
         rect m1 [expr {$xa - 0.125}] [expr {$yj - 0.2}] [expr {$xa + 0.83 + 0.125}] [expr {$yj + 0.2}]
     }
@@ -279,8 +279,9 @@ proc tiegate {g k side} {
     set xk [sdx $g $k]
     set yr [rowy $g]
     set yg [gatey $g $side]
+    set xf [expr {$xk + ($k == [dict get $g nf] ? -1 : 1) * [dict get $g pitch] / 2.0}]
     rect m1 [expr {$xk - 0.115}] [expr {min($yr, $yg)}] [expr {$xk + 0.115}] [expr {max($yr, $yg)}]
-    rect m1 [expr {$xk - 0.115}] [expr {$yg - 0.115}] [expr {$xk + [dict get $g pitch] / 2.0}] [expr {$yg + 0.115}]
+    rect m1 [expr {min($xk, $xf) - 0.115}] [expr {$yg - 0.115}] [expr {max($xk, $xf) + 0.115}] [expr {$yg + 0.115}]
 }
 
 # transmission gate
@@ -352,7 +353,7 @@ proc draw_opamp {name args} {
         sink_w 0.5 sink_l 20 sink_n 4
         rz_l 180 rz_segments 9
         cc_w 33 cc_l 33
-        follower 0
+        follower 0 split 0
     } $args]
     dict with par {}
     if {$pair_nf % 2} {
@@ -473,7 +474,6 @@ proc draw_opamp {name args} {
         set yring [expr {$yT1 + $hyT}]
         strap $gU $tail_nf $yu $yring
         wire m2 0.4 [sdx $gU 0] $yu $xtd $yu
-        via2 0 $yu
         set ygU [gatebar $gU -1]
         set xgate [expr {[sdx $gT 0] + [dict get $gT pitch] / 2.0}]
         rect m1 [expr {$xgate - 0.15}] $ygT [expr {$xgate + 0.15}] $ygU
@@ -586,10 +586,19 @@ proc draw_opamp {name args} {
     set yqb [expr {$yQ - $qy}]
     wire m3 0.4 [expr {-$tq}] [expr {$yqb + $hyQ + $lv}] [expr {-$tq}] $yps
     wire m3 0.4 $tq [expr {$yqb + $hyQ}] $tq $ypm
-    wire m3 0.4 0 [expr {$yq - $hyQ - $lv}] 0 $yt
+    set ybot -1.5
+    wire m3 0.4 0 [expr {$yq - $hyQ - $lv}] 0 [expr {$split ? $ybot : $yt}]
 
-    # tail drains take the tail trunk
-    via2 0 $yt
+    # tail drains take the tail trunk, or in a split amplifier a trunk of their own
+    # on the left, which the pair's tail crosses on the way to its pin
+    set xtdrain [expr {$split ? [sdx $gT 0] : 0}]
+    via2 $xtdrain $yt
+    if {$tail_rows == 2} {
+        via2 $xtdrain $yu
+    }
+    if {$split} {
+        wire m3 0.4 $xtdrain $ybot $xtdrain [expr {$tail_rows == 2 ? $yu : $yt}]
+    }
 
     # second stage drains to out
     set y7 [rowy $g7]
@@ -623,10 +632,17 @@ proc draw_opamp {name args} {
     wire m1 0.3 $xz $yz $xzs $yz
     stack $xzs $yz m1 m5
 
-    # output trunk from the sink column to the second stage and the pin
+    # output trunk from the sink column to the second stage and the pin. split, the
+    # sink column has its own trunk down to the bottom.
     via1 $xout $ysn
     via2 $xout $ysn
-    wire m3 0.4 $xout $ysn $xout $ypin
+    if {$split} {
+        wire m3 0.4 $xout $ybot $xout $ysn
+        set ylow [expr {min($y7, $ytop - 0.5 - $cch / 2.0)}]
+        wire m3 0.4 $xout $ylow $xout $ypin
+    } else {
+        wire m3 0.4 $xout $ysn $xout $ypin
+    }
 
     # compensation capacitor over the amplifier, bottom plate on out
     set ccbottom [expr {$ytop - 0.5 - $cch}]
@@ -639,7 +655,6 @@ proc draw_opamp {name args} {
     rect m5 [expr {$xzs - 0.9}] [expr {$yz - 0.9}] [expr {$xzs + 0.9}] [expr {$cy1 + 2.0}]
 
     # pins: inputs and output at the top, biases at the bottom
-    set ybot -1.5
     set xvb [expr {[sdx $gT $tail_nf] + 0.2}]
     via1 $xvb $ygT
     via2 $xvb $ygT
@@ -656,16 +671,21 @@ proc draw_opamp {name args} {
     pin vbs m3 [expr {$xS - 0.2}] $ybot [expr {$xS + 0.2}] [expr {$ybot + 0.4}] 5
     pin vdd m1 [expr {-$hxP}] [expr {$ytop - 0.24}] [expr {$xrc + 2 * $hx7}] [expr {$ytop + 0.24}] 6
     pin vss m1 [expr {-$hxT}] -0.24 [expr {$xrc + 2 * $hxS}] 0.24 7
+    if {$split} {
+        pin tail m3 -0.2 $ybot 0.2 [expr {$ybot + 0.4}] 8
+        pin tail_drain m3 [expr {$xtdrain - 0.2}] $ybot [expr {$xtdrain + 0.2}] [expr {$ybot + 0.4}] 9
+        pin sink_drain m3 [expr {$xout - 0.2}] $ybot [expr {$xout + 0.2}] [expr {$ybot + 0.4}] 10
+    }
 }
 
 # capacitor array
 # c1 (a), c2 (b) and cint (c) share the centre of a 3 x 3 core whose centre unit is
 # a dummy, and sixteen dummies ring the core. the c1 top plates meet on a metal4
-# spine in the left column gap, which lies between shields on out over an out
-# plane, so that v2 sees little but out and v1. v1 runs down the right column gap,
+# spine in the left column gap, which lies between shields on a3o over an a3o
+# plane, so that v2 sees little but a3o and v1. v1 runs down the right column gap,
 # and det, vin and vh leave on metal4 lines beside the array. plates reach metal5
 # stubs over their own row, and bottom plates on vss are merged on metal3 with the
-# ring.
+# ring. the c2 bottom plates are on vref, taken down to metal2 under the array.
 
 proc draw_array {x0 y0} {
     set side 15.65
@@ -692,7 +712,7 @@ proc draw_array {x0 y0} {
 
     # dummy shorts by column and row, the ring rows alternating. the short of the
     # ring unit left of the upper c1 unit runs on as the upper shield of that unit's
-    # stub, which puts the dummy on out.
+    # stub, which puts the dummy on a3o.
     set dummy_track {0,1 -4.8 0,2 -4.8 0,3 1.0 4,1 0 4,2 4.8 4,3 -4.8 2,2 4.8}
 
     for {set ci 0} {$ci < 5} {incr ci} {
@@ -724,13 +744,11 @@ proc draw_array {x0 y0} {
     }
 
     # vss on metal3: the ring, except across the left gap and around the dummies on
-    # out, and the c2 bottom plates. the ring is then in two parts, each tied down
-    # to the switch rail.
+    # a3o. the ring is then in two parts, each tied down to the switch rail.
     set bridges {}
     for {set i 0} {$i < 4} {incr i} {
         lappend bridges [list $i 0 h] [list $i 4 h] [list 0 $i v] [list 4 $i v]
     }
-    lappend bridges {2 3 v} {0 2 h} {3 1 h}
     foreach bridge $bridges {
         if {$bridge in {{1 0 h} {2 0 h} {0 2 v} {0 3 v}}} continue
         lassign $bridge ci ri dir
@@ -818,8 +836,8 @@ proc draw_array {x0 y0} {
     }
 
     # spine, from the upper c1 stub out of the array, between its shields and over
-    # the out plane. the right shield stops short of the c2 plate above the centre
-    # dummy, and the plane is kept narrow, since out steps with v2.
+    # the a3o plane. the right shield stops short of the c2 plate above the centre
+    # dummy, and the plane is kept narrow, since a3o steps with v2.
     set yspine [expr {[tcl::mathfunc::max {*}[dict get $reach v2,spine]] + 0.59}]
     rect m4 [expr {$xspine - 0.6}] $yspine [expr {$xspine + 0.6}] $ybot
     set yshield_r [expr {$y0 + [lindex $rowy 3] - $plate_h - 1.0}]
@@ -845,7 +863,7 @@ proc draw_array {x0 y0} {
         }
     }
 
-    # dummies on out onto the right shield and the plane
+    # dummies on a3o onto the right shield and the plane
     foreach {ci ri} {2 2 2 0} {
         set x [expr {$x0 + [lindex $colx $ci]}]
         set y [expr {$y0 + [lindex $rowy $ri]}]
@@ -853,7 +871,7 @@ proc draw_array {x0 y0} {
         rect m3 $xplane_r [expr {$y - $my + 1.0}] [expr {$x - $mx}] [expr {$y + $my - 1.0}]
     }
 
-    # out line in the row gap over the upper c1 unit, where the ring is on vss,
+    # a3o line in the row gap over the upper c1 unit, where the ring is on vss,
     # taken up from the upper shield of its stub
     if {[info exists shields($xshield_l)]} {
         set x [expr {$x0 + [lindex $colx 1]}]
@@ -864,7 +882,7 @@ proc draw_array {x0 y0} {
         wire m5 1.6 $xc [tcl::mathfunc::max {*}$shields($xshield_l)] $xc $y
     }
 
-    # out beside the c1 unit right of the centre dummy: a line in the right gap, met
+    # a3o beside the c1 unit right of the centre dummy: a line in the right gap, met
     # by the shields of its stub, and the dummy's bottom plate drawn on under it.
     # the plate stops 1.35 um short of the c1 cap, as capm.11 requires.
     set xa [expr {$xline(v1,gap) + 0.9}]
@@ -876,11 +894,21 @@ proc draw_array {x0 y0} {
     }
     rect m3 [expr {$x0 + $mx}] [expr {$y0 - $my + 1.0}] [expr {$x0 + [lindex $colx 3] + $capm_l - 1.35}] [expr {$y0 + $my - 1.0}]
 
+    # c2 bottom plates: a via2 in each contact strip, 3 um under the unit's centre
+    # and clear of the strip's own via3
+    set vref {}
+    foreach {ci ri} {1 2 2 3 3 1} {
+        set x [expr {$x0 + [lindex $colx $ci] + 8.3}]
+        set y [expr {$y0 + [lindex $rowy $ri] - 3.0}]
+        via2 $x $y
+        lappend vref $x $y
+    }
+
     # row-gap shields
-    # v2 and out step by the previous frame's output when s2 closes, and across a
+    # v2 and a3o step by the previous frame's output when s2 closes, and across a
     # 1.7 um row gap that step reaches det and the floating vh. each gap where c1 or
-    # the dummy on out faces c2 or cint gets a metal4 line on one unit's strip: v1
-    # beside c1, since v1 ends every frame at vin, and vss under c2.
+    # the dummy on a3o faces c2 or cint gets a metal4 line on one unit's strip: v1
+    # beside c1, since v1 ends every frame at vin, and vref under c2.
     set gap_shields {1 2 up  3 2 down  3 1 up  2 2 up}
     foreach {ci ri tie} $gap_shields {
         set x [expr {$x0 + [lindex $colx $ci]}]
@@ -910,7 +938,8 @@ proc draw_array {x0 y0} {
         wire m4 1.2 $xline($net,$where) $ya $xline($net,$where) $yb
         dict set out $net,$where $xline($net,$where)
     }
-    return [dict create lines $out spine $xspine gap [list $gap_l $gap_r] ytop $ytop ybot $ybot]
+    return [dict create lines $out spine $xspine gap [list $gap_l $gap_r] ytop $ytop ybot $ybot \
+        vref $vref]
 }
 
 # via4 left of a top plate, tied to the plate edge by a metal4 tab
@@ -920,11 +949,12 @@ proc topvia {x y plate} {
 }
 
 # bias block
-# a row of transistors hangs under the vdd rail, the five mim units sit above it
-# with their bottom plates on vss, and the filter runs under them. span is the
-# height of the vss rail over the vdd rail, as in the flipped integrator beside it.
+# the pmos mirror and the bus copy hang on the vdd rail beside the tail copy pair,
+# which stands on the vss rail, and the sink and bus diodes hang under that rail.
+# the six mim units sit above with their bottom plates on vss, and the filter runs
+# under them. every pin is on the left edge.
 
-proc draw_bias {span} {
+proc draw_bias {} {
     newcell readout_bias
     set unit {w 15.65 l 15.65}
     set width 44.5
@@ -932,39 +962,60 @@ proc draw_bias {span} {
     set rowy {8.325 25.675 43.025}
     set mx 8.755
     set my 8.025
-    if {$span < [lindex $rowy 2] || $span > [lindex $rowy 2] + $my - 0.3} {
-        error "readout_bias: the vss rail at $span misses the top row of units"
-    }
 
-    # transistors: the tail copy pair and the sink diode on a vss rail, the pmos
-    # mirror under the vdd rail
-    set yvss -5.06
-    set szN [mos_size nfet_01v8 w 3 l 4 nf 2 topc 1 botc 0]
-    set szP [mos_size pfet_01v8_lvt w 2 l 4 nf 2 topc 0 botc 1]
-    set szS [mos_size nfet_01v8 w 0.5 l 20 nf 1 topc 1 botc 0]
+    # upper row
+    set parN {w 3 l 4 nf 2 topc 1 botc 0}
+    set parP {w 4 l 8 nf 2 topc 0 botc 1}
+    set parQ {w 4 l 8 nf 1 topc 0 botc 1}
+    set szN [mos_size nfet_01v8 {*}$parN]
+    set szP [mos_size pfet_01v8_lvt {*}$parP]
+    set szQ [mos_size pfet_01v8_lvt {*}$parQ]
+    set hyP [dict get $szP hy]
+    set yvss [expr {-2 * $hyP - 1.2}]
     set xN [expr {0.5 + [dict get $szN hx]}]
     set xP [expr {$xN + [dict get $szN hx] + 1.5 + [dict get $szP hx]}]
-    set xS [expr {$xP + [dict get $szP hx] + 1.5 + [dict get $szS hx]}]
-    set gN [mos MN nfet_01v8 $xN [expr {$yvss + [dict get $szN hy]}] w 3 l 4 nf 2 topc 1 botc 0 viagb 100]
-    set gP [mos MP pfet_01v8_lvt $xP [expr {-[dict get $szP hy]}] w 2 l 4 nf 2 topc 0 botc 1 viagt 100]
-    set gS [mos MS nfet_01v8 $xS [expr {$yvss + [dict get $szS hy]}] w 0.5 l 20 nf 1 topc 1 botc 0 viagb 100]
-    set xright [expr {$xS + [dict get $szS hx]}]
+    set xQ [expr {$xP + [dict get $szP hx] + 1.5 + [dict get $szQ hx]}]
+    set gN [mos MN nfet_01v8 $xN [expr {$yvss + [dict get $szN hy]}] {*}$parN viagb 100]
+    set gP [mos MP pfet_01v8_lvt $xP [expr {-$hyP}] {*}$parP viagt 100]
+    set gQ [mos MQ pfet_01v8_lvt $xQ [expr {-$hyP}] {*}$parQ viagt 100]
+    rect nwell [expr {$xP + [dict get $szP hx] - 0.6}] [expr {-2 * $hyP - 0.265}] \
+        [expr {$xQ - [dict get $szQ hx] + 0.6}] 0.265
+
+    # lower row: bus and sink diodes. their rings sit 0.8 um under those of the upper
+    # row, since rings that share a line put their contacts too close.
+    set parB {w 3 l 4 nf 1 topc 0 botc 1}
+    set parS {w 0.5 l 20 nf 1 topc 0 botc 1}
+    set szB [mos_size nfet_01v8 {*}$parB]
+    set szS [mos_size nfet_01v8 {*}$parS]
+    set xB [expr {0.5 + [dict get $szB hx]}]
+    set xS [expr {$xB + [dict get $szB hx] + 1.5 + [dict get $szS hx]}]
+    set ylow [expr {$yvss - 0.8}]
+    set gB [mos MB nfet_01v8 $xB [expr {$ylow - [dict get $szB hy]}] {*}$parB viagt 100]
+    set gS [mos MS nfet_01v8 $xS [expr {$ylow - [dict get $szS hy]}] {*}$parS viagt 100]
+    set xright [expr {$xQ + [dict get $szQ hx]}]
     rect m1 0 -0.24 $width 0.24
-    rect m1 0.26 [expr {$yvss - 0.24}] [expr {$xright + 0.24}] [expr {$yvss + 0.24}]
+    rect m1 0 [expr {$yvss - 0.24}] $xright [expr {$yvss + 0.24}]
+    rect m1 0.5 [expr {$ylow - 0.115}] [expr {$xS + [dict get $szS hx]}] $yvss
 
     # sources to their rails, diodes to their gates
     set yn [rowy $gN]
     set yp [rowy $gP]
+    set yb [rowy $gB]
     set ys [rowy $gS]
-    rect m1 [expr {[sdx $gN 1] - 0.115}] $yvss [expr {[sdx $gN 1] + 0.115}] $yn
-    rect m1 [expr {[sdx $gS 1] - 0.115}] $yvss [expr {[sdx $gS 1] + 0.115}] $ys
-    rect m1 [expr {[sdx $gP 1] - 0.115}] $yp [expr {[sdx $gP 1] + 0.115}] 0
+    foreach {g k y rail} [list $gN 1 $yn $yvss $gP 1 $yp 0 $gQ 1 $yp 0 $gB 1 $yb $yvss $gS 0 $ys $yvss] {
+        set xk [sdx $g $k]
+        rect m1 [expr {$xk - 0.115}] [expr {min($y, $rail)}] [expr {$xk + 0.115}] [expr {max($y, $rail)}]
+    }
     gatebar $gN 1
-    gatebar $gP -1
-    gatebar $gS 1
+    set ygp [gatebar $gP -1]
+    gatebar $gQ -1
+    gatebar $gB -1
+    gatebar $gS -1
     tiegate $gN 0 1
     tiegate $gP 0 -1
-    tiegate $gS 0 1
+    tiegate $gB 0 -1
+    tiegate $gS 1 -1
+    rect m1 $xP [expr {$ygp - 0.115}] $xQ [expr {$ygp + 0.115}]
 
     # mirror: copy drain to the pmos diode
     set xa [sdx $gN 2]
@@ -984,32 +1035,48 @@ proc draw_bias {span} {
     set x0 [expr {$xR - ($nseg - 1) * 0.83 / 2.0}]
     set xz [expr {$x0 + ($nseg - 1) * 0.83}]
 
-    # sink: pmos copy drain, sink diode and the filter
+    # sink: pmos copy drain, filter, and down past the rail to the sink diode
     set xc [sdx $gP 2]
-    set xd [sdx $gS 0]
+    set xd [sdx $gS 1]
     via1 $xc $yp
     via1 $xd $ys
     via1 $xz [expr {$yR - $pad}]
     wire m2 0.4 $xc $yp $xz $yp
-    wire m2 0.4 $xd $ys $xd $yp
-    wire m2 0.4 $xz $yp $xz [expr {$yR - $pad}]
+    wire m2 0.4 $xz [expr {$yR - $pad}] $xz $ys
+    wire m2 0.4 $xd $ys $xz $ys
 
-    # units: three on vbs in the first column, ibias and one more on vbs in the
-    # second, whose top slot stays empty. bottom plates are bridged on metal3.
+    # vb_bus: bus copy drain down to the bus diode, out on the left and up the
+    # right side to its unit
+    set xbus [expr {$width + 2.5}]
+    set y2 [lindex $rowy 2]
+    set xq [sdx $gQ 0]
+    set xe [sdx $gB 0]
+    via1 $xq $yp
+    via1 $xe $yb
+    wire m2 0.4 $xq $yp $xq $yb
+    wire m2 0.4 0 $yb $xbus $yb
+    wire m2 0.4 $xbus $yb $xbus $y2
+    stack $xbus $y2 m2 m5
+
+    # units: three on vbs in the first column, ibias, vbs and vb_bus up the second.
+    # bottom plates are bridged on metal3.
     set xtop -9.19
     set plate_l -8.36
-    foreach {ci ri} {0 0  0 1  0 2  1 0  1 1} {
-        set x [lindex $colx $ci]
-        set y [lindex $rowy $ri]
-        device CB$ci$ri cap_mim_m3_1 $x $y {*}$unit
-        topvia [expr {$x + $xtop}] $y [expr {$x + $plate_l}]
-        if {$ri < 2 - $ci} {
-            rect m3 [expr {$x - $mx}] [expr {$y + $my}] [expr {$x + $mx}] [expr {[lindex $rowy [expr {$ri + 1}]] - $my}]
+    foreach ci {0 1} {
+        foreach ri {0 1 2} {
+            set x [lindex $colx $ci]
+            set y [lindex $rowy $ri]
+            device CB$ci$ri cap_mim_m3_1 $x $y {*}$unit
+            topvia [expr {$x + $xtop}] $y [expr {$x + $plate_l}]
+            if {$ri < 2} {
+                rect m3 [expr {$x - $mx}] [expr {$y + $my}] [expr {$x + $mx}] [expr {[lindex $rowy [expr {$ri + 1}]] - $my}]
+            }
         }
     }
     foreach y $rowy {
         rect m3 [expr {[lindex $colx 0] + $mx}] [expr {$y - $my}] [expr {[lindex $colx 1] - $mx}] [expr {$y + $my}]
     }
+    wire m5 1.6 $xbus $y2 [expr {[lindex $colx 1] + $xtop}] $y2
 
     # vbs on metal5: a trunk left of the first column, tracks to the second
     set xv [expr {[lindex $colx 0] + $xtop}]
@@ -1023,39 +1090,39 @@ proc draw_bias {span} {
     set y1 [lindex $rowy 1]
     wire m5 1.6 $xv $y1 [expr {[lindex $colx 1] + $xtop}] $y1
     stack $xv $ypin m3 m5
+    wire m3 0.4 0 $ypin $xv $ypin
 
-    # ibias: the bottom unit of the second column, down to the tail copy pair
+    # ibias: the tail diode on metal3 under the units, up the right side to the
+    # bottom unit of the second column
     set y0 [lindex $rowy 0]
     set xib [expr {$width + 1.0}]
-    set yib [expr {$yvss - 1.0}]
-    wire m5 1.6 [expr {[lindex $colx 1] + $xtop}] $y0 $xib $y0
-    stack $xib $y0 m2 m5
+    set yib -1.5
     set xk [sdx $gN 0]
     via1 $xk $yn
-    wire m2 0.4 $xk $yn $xk $yib
-    wire m2 0.4 $xk $yib $xib $yib
+    via2 $xk $yn
+    wire m3 0.4 $xk $yn $xk $yib
+    wire m3 0.4 0 $yib $xib $yib
+    via2 $xib $yib
     wire m2 0.4 $xib $yib $xib $y0
+    stack $xib $y0 m2 m5
+    wire m5 1.6 [expr {[lindex $colx 1] + $xtop}] $y0 $xib $y0
 
-    # vss: transistor rail up to the first unit, units down to the top rail in the
-    # column gap
+    # vss: transistor rail up to the first unit
     set xt 2.8
     set yt [expr {$y0 - $my + 2.4}]
     via1 $xt $yvss
     wire m2 0.4 $xt $yvss $xt $yt
     via2 $xt $yt
     rect m3 [expr {$xt - 0.3}] [expr {$yt - 0.3}] [expr {[lindex $colx 0] - $mx}] [expr {$yt + 0.3}]
-    set xgap [expr {([lindex $colx 0] + [lindex $colx 1]) / 2.0}]
-    rect m1 0 [expr {$span - 0.24}] [expr {$xgap + 0.3}] [expr {$span + 0.24}]
-    rect m1 [expr {$xgap - 0.3}] [expr {$span - 1.2}] [expr {$xgap + 0.3}] $span
-    stack $xgap [expr {$span - 1.0}] m1 m3
 
-    pin ibias m2 [expr {$xib - 0.25}] [expr {$y0 - 0.25}] [expr {$xib + 0.25}] [expr {$y0 + 0.25}] 1
-    pin vbs m3 [expr {$xv - 0.25}] [expr {$ypin - 0.25}] [expr {$xv + 0.25}] [expr {$ypin + 0.25}] 2
-    pin vdd m1 0 -0.24 $width 0.24 3
-    pin vss m1 0 [expr {$span - 0.24}] [expr {$xgap + 0.3}] [expr {$span + 0.24}] 4
+    pin ibias m3 0 [expr {$yib - 0.2}] 0.5 [expr {$yib + 0.2}] 1
+    pin vb_bus m2 0 [expr {$yb - 0.2}] 0.5 [expr {$yb + 0.2}] 2
+    pin vbs m3 0 [expr {$ypin - 0.2}] 0.5 [expr {$ypin + 0.2}] 3
+    pin vdd m1 0 -0.24 0.5 0.24 4
+    pin vss m1 0 [expr {$yvss - 0.24}] 0.5 [expr {$yvss + 0.24}] 5
 }
 
-# top cell
+# pixel
 
 # centre of a leaf pin in top-cell coordinates
 proc pinxy {cell name x y {orient 0}} {
@@ -1070,11 +1137,17 @@ proc path3 {args} {
     }
 }
 
-proc draw_top {} {
-    global pins
+# label of an inner net, for probes after flat extraction
+proc tag {name layer x y} {
+    setbox $x $y $x $y
+    label $name c $layer
+}
+
+proc draw_pixel {} {
+    global pins rails
     set op [extent opamp]
     set bus [extent opamp_bus]
-    newcell readout_cell
+    newcell pixel
     set arr [draw_array 0 0]
     set line [dict get $arr lines]
     set xspine [dict get $arr spine]
@@ -1082,8 +1155,9 @@ proc draw_top {} {
     set yhigh [dict get $arr ytop]
 
     # buffers below the array with the input of a3 under the spine, the integrator
-    # above it upside down with the bias block on its right. ibias and vbs pass
-    # above both and down the right side.
+    # above it upside down, the series resistor right of the array. vb and vbs pass
+    # over the integrator and down the right side to the lines under the buffers.
+    # a3's output leaves down a gap on its right, 2 um clear of both miller caps.
     set ypins -62.0
     set ypin [lindex $pins(opamp,inp) 4]
     set ypinbus [lindex $pins(opamp_bus,inp) 4]
@@ -1092,8 +1166,9 @@ proc draw_top {} {
     set xdet -12.24
     set x3 [expr {$xspine - $xinp}]
     set x4 [expr {$x3 + [lindex $bus 0] - 3.0 - [lindex $op 2]}]
-    set x2 [expr {$x3 + [lindex $bus 2] + 1.6 - [lindex $op 0]}]
+    set x2 [expr {$x3 + [lindex $bus 2] + 4.0 - [lindex $op 0]}]
     set x1 [expr {$xdet - $xinn}]
+    set xa3o [expr {$x3 + [lindex $bus 2] + 2.0}]
     set ys -53.0
     set place_list [list \
         xa4 opamp $x4 [expr {$ypins - $ypin}] 0 \
@@ -1115,6 +1190,10 @@ proc draw_top {} {
             set p($inst,$name) [pinxy $cell $name $x $y $orient]
         }
     }
+    foreach name {tail tail_drain sink_drain} {
+        lassign $at(xa3) cell x y
+        set p(xa3,$name) [pinxy $cell $name $x $y]
+    }
     foreach inst {xa1 xa2 xa3 xa4 xs1 xs2 xs3 xs4 xsr} {
         foreach name {vdd vss} {
             lassign $at($inst) cell x y orient
@@ -1132,7 +1211,7 @@ proc draw_top {} {
     }
 
     # v2: the spine on down to s2, then on metal3 into a3 between its inverting
-    # input and the guard beside its input trunk, all under the out plane
+    # input and the guard beside its input trunk, all under the a3o plane
     lassign [dict get $arr gap] gap_l gap_r
     lassign $sb(xs2) bx by
     lassign $p(xa3,inp) ix iy
@@ -1150,6 +1229,7 @@ proc draw_top {} {
         via3 $x [expr {$by + 1.2}]
     }
     wire m3 0.4 $bx $by $ix $iy
+    tag v2 m3 $bx [expr {$by - 2.0}]
     foreach x [list [expr {2 * $ix - $nx}] $nx] {
         wire m3 0.4 $x $iy $x $by
     }
@@ -1165,6 +1245,7 @@ proc draw_top {} {
     via2 $ox $ay
     path3 $ox $ay $ox $oy
     path3 $nx $ny $nx $yout $ox $yout
+    tag a4o m3 $ox $yout
 
     # vh: the left line down to a4, the right one to s4
     set yvh -47.0
@@ -1178,6 +1259,7 @@ proc draw_top {} {
     path3 $xvhl $yvh $ix $yvh $ix $iy
     lassign $sb(xs4) bx by
     path3 $xvhr $yvh $bx $yvh $bx $by
+    tag vh m3 $xvhr $yvh
 
     # vin below: the right line across to a column beside v1, then to s4 and a2
     set xvin [expr {[dict get $line v1,gap] + 3.0}]
@@ -1192,6 +1274,7 @@ proc draw_top {} {
     via3 $xvin -58.0
     lassign $p(xa2,inp) ix iy
     path3 $xvin -58.0 $ix -58.0 $ix $iy
+    tag vin m3 $ix -58.0
 
     # v1: s3 and s1 on one run to the array line
     set xv1 [dict get $line v1,gap]
@@ -1199,19 +1282,38 @@ proc draw_top {} {
     path3 $bx $by $xv1 $by
     wire m4 1.2 $xv1 $ylow $xv1 $by
     via3 $xv1 $by
+    tag v1 m4 $xv1 [expr {$ylow - 1.0}]
 
-    # a2o: s1, a2 output and inverting input
-    lassign $sa(xs1) ax ay
+    # a2o: a2 output and inverting input, up to the series resistor right of the
+    # array. its sixteen segments make the 1 megohm of the four in the schematic,
+    # with both ends at the bottom.
     lassign $p(xa2,out) ox oy
     lassign $p(xa2,inn) nx ny
-    set xturn [expr {$nx + 0.8}]
-    path3 $ax $ay $ax -56.0 $xturn -56.0 $xturn $yout
     path3 $nx $ny $nx $yout $ox $yout $ox $oy
+    tag a2o m3 $ox $yout
+    set nseg 16
+    set seg 62.5
+    set xR [expr {$ox - ($nseg - 1) * 0.83 / 2.0}]
+    set yR -17.75
+    set pad [res_chain xr1 $xR $yR $seg $nseg 1]
+    set yend [expr {$yR - $pad}]
+    set xfirst [expr {$xR - ($nseg - 1) * 0.83 / 2.0}]
+    stack $ox $yend m1 m3
+    path3 $ox $yout $ox $yend
 
-    # out: a3 output and inverting input
+    # s1a: from the first end of the resistor to s1
+    lassign $sa(xs1) ax ay
+    stack $xfirst $yend m1 m3
+    path3 $ax $ay $ax -56.0 $xfirst -56.0 $xfirst $yend
+    tag s1a m3 $xfirst -56.0
+
+    # a3o: a3 output and inverting input, and on down the gap to the switches
     lassign $p(xa3,out) ox oy
     lassign $p(xa3,inn) nx ny
     path3 $nx $ny $nx $yout $ox $yout $ox $oy
+    wire m3 0.4 $ox $yout $xa3o $yout
+    via3 $xa3o $yout
+    tag a3o m3 $ox $yout
 
     # vh above: the two halves meet on a run over the array
     set yvhh 45.3
@@ -1242,14 +1344,24 @@ proc draw_top {} {
     lassign $sa(xsr) ax ay
     path3 $ax $ay [expr {$ax + 1.7}] $ay [expr {$ax + 1.7}] $yvinh
 
+    # vref: the integrator's input down on metal2 under the array to the c2 plates
+    lassign $p(xa1,inp) rx ry
+    via2 $rx $ry
+    set ylast $ry
+    foreach {x y} [dict get $arr vref] {
+        wire m2 0.4 $rx $y $x $y
+        set ylast [expr {min($ylast, $y)}]
+    }
+    wire m2 0.4 $rx $ry $rx $ylast
+
     # supplies: switch rails along their row and one metal1 line over the buffers'
     # top rails, all out to metal2 down the left side
     set xvdd -64.0
     set xvss -63.0
     foreach net {vdd vss} {
         lassign $rail(xs2,$net) x1 y1 x2 y2
-        lassign $rail(xs4,$net) x3 y3 x4 y4
-        rect m1 [expr {($net eq "vdd" ? $xvdd : $xvss) - 0.3}] $y1 $x4 $y2
+        lassign $rail(xs4,$net) x3r y3 x4r y4
+        rect m1 [expr {($net eq "vdd" ? $xvdd : $xvss) - 0.3}] $y1 $x4r $y2
         set yrow($net) [expr {($y1 + $y2) / 2.0}]
     }
     lassign $rail(xa2,vdd) x1 y1 x2 y2
@@ -1258,18 +1370,22 @@ proc draw_top {} {
     via1 $xvdd $yrow(vdd)
     via1 $xvss $yrow(vss)
 
+    # right edge: the vb and vbs lines down the right side
+    set xrvbs [expr {[lindex $at(xa2) 1] + [lindex $op 2] + 1.5}]
+    set xrib [expr {$xrvbs + 1.0}]
+    set xright [expr {$xrib + 0.2}]
+
     # vss line under the buffers on the bottom rail of a3, joined to the others
     lassign $rail(xa3,vss) x1 y1 x2 y2
     set ybus [expr {($y1 + $y2) / 2.0}]
-    lassign $rail(xa2,vss) x1 y1 x2 y2
-    rect m1 [expr {$xvss - 0.3}] [expr {$ybus - 0.24}] $x2 [expr {$ybus + 0.24}]
+    rect m1 [expr {$xvss - 0.3}] [expr {$ybus - 0.24}] $xright [expr {$ybus + 0.24}]
     foreach inst {xa4 xa2} {
         lassign $rail($inst,vss) x1 y1 x2 y2
         rect m1 $x1 $ybus [expr {$x1 + 0.48}] $y2
     }
 
     # the ring on vss to the switch vss rail, its left part from under the first
-    # ring unit, its right part down metal2 from the unit right of the out dummy
+    # ring unit, its right part down metal2 from the unit right of the a3o dummy
     set xr -22.2
     rect m3 -32.255 [expr {$ylow + 0.7}] -14.745 [expr {$ylow + 2.0}]
     via3 $xr [expr {$ylow + 1.1}]
@@ -1283,19 +1399,12 @@ proc draw_top {} {
     via1 $xt $yrow(vss)
     wire m2 0.4 $xt [expr {$ylow + 1.3}] $xt $yrow(vss)
 
-    # bias block right of the integrator on its rails, its ibias tap 1 um short of
-    # the vbs line down the right side
-    set xrvbs 73.0
-    set xrib 74.0
+    # integrator and sr supplies down the left side
     lassign $rail(xa1,vdd) x1 y1 x2 y2
     set ya1vdd [expr {($y1 + $y2) / 2.0}]
-    set xbias [expr {$xrvbs - 1.0 - [lindex [pinxy readout_bias ibias 0 0] 0]}]
-    place xbias readout_bias $xbias $ya1vdd
-
-    # integrator, bias and sr supplies down the left side
-    rect m1 [expr {$xvdd - 0.3}] $y1 [expr {$xbias + 0.5}] $y2
+    rect m1 [expr {$xvdd - 0.3}] $y1 $x2 $y2
     lassign $rail(xa1,vss) x1 y1 x2 y2
-    rect m1 [expr {$xvss - 0.3}] $y1 [expr {$xbias + 0.5}] $y2
+    rect m1 [expr {$xvss - 0.3}] $y1 $x2 $y2
     set ya1vss [expr {($y1 + $y2) / 2.0}]
     foreach net {vdd vss} {
         lassign $rail(xsr,$net) x1 y1 x2 y2
@@ -1309,9 +1418,19 @@ proc draw_top {} {
         wire m2 0.4 $x $ya $x $yb
     }
 
-    # ibias and vbs: over the integrator, down the right side, under the buffers
-    set ybvbs [expr {[lindex $p(xa3,vb) 1] - 1.2}]
+    # lines under the buffers, edge to edge: vb_bus and vbs on metal2, vb on
+    # metal3, then sel and phi_2 on metal2 over the switches of a3 and the row
+    set yvbbus [expr {[lindex $p(xa3,vb) 1] - 1.2}]
+    set ybvbs [expr {$yvbbus - 1.0}]
     set ybib [expr {$ybvbs - 1.0}]
+    set ysel [expr {$ybib - 1.0}]
+    set yphi2 [expr {$ysel - 1.0}]
+    set xleft [expr {$xvdd - 0.3}]
+    foreach {layer y} [list m2 $yvbbus m2 $ybvbs m3 $ybib m2 $ysel m2 $yphi2] {
+        wire $layer 0.4 [expr {$xleft + 0.2}] $y [expr {$xright - 0.2}] $y
+    }
+
+    # vb and vbs: over the integrator, down the right side, under the buffers
     lassign $p(xa1,vb) bx by
     set ytib [expr {$by + 2.0}]
     set ytvbs [expr {$by + 1.0}]
@@ -1321,37 +1440,177 @@ proc draw_top {} {
     via2 $xrvbs $ybvbs
     foreach inst {xa4 xa3 xa2} {
         lassign $p($inst,vb) bx by
-        path3 $bx $by $bx $ybib
+        if {$inst eq "xa3"} {
+            path3 $bx $by $bx $yvbbus
+            via2 $bx $yvbbus
+        } else {
+            path3 $bx $by $bx $ybib
+        }
         lassign $p($inst,vbs) sx sy
         path3 $sx $sy $sx $ybvbs
         via2 $sx $ybvbs
     }
-    wire m3 0.4 [lindex $p(xa4,vb) 0] $ybib $xrib $ybib
-    wire m2 0.4 [lindex $p(xa4,vbs) 0] $ybvbs $xrvbs $ybvbs
 
-    # bias block onto both lines
-    lassign [pinxy readout_bias vbs $xbias $ya1vdd] vx vy
-    path3 $vx $vy $vx $ytvbs
-    lassign [pinxy readout_bias ibias $xbias $ya1vdd] ix iy
-    wire m2 0.4 $ix $iy $xrib $iy
-    via2 $xrib $iy
+    # switches of a3 and the row, upside down under the lines. a3's tail, drains
+    # and output come down on metal4 across the lines, and each group of switches
+    # joins its two nets on metal3 at two heights.
+    set yt [expr {$yphi2 - 1.6}]
+    lassign $p(xa3,tail) xtail
+    lassign $p(xa3,tail_drain) xtdrain
+    lassign $p(xa3,sink_drain) xsdrain
+    set t1 [expr {$xtdrain + 2.0}]
+    set t2 [expr {$t1 + 5.0}]
+    set u2 [expr {$xsdrain - 3.0}]
+    set u1 [expr {$u2 - 5.0}]
+    set r [expr {$xa3o + 1.5}]
+    foreach {inst x phi} [list xa3tail_sel $t1 sel xa3tail_phi2 $t2 phi2 \
+            xa3sink_sel $u1 sel xa3sink_phi2 $u2 phi2 xrow $r sel] {
+        place $inst tgate $x $yt v
+        stack [expr {$x + 0.27}] [expr {$yt - 0.6}] m1 m3
+        stack [expr {$x - 0.27}] [expr {$yt - 1.8}] m1 m3
+        set xphi [expr {$x + 0.65}]
+        set yline [expr {$phi eq "sel" ? $ysel : $yphi2}]
+        via2 $xphi [expr {$yt + 0.595}]
+        wire m3 0.4 $xphi [expr {$yt + 0.595}] $xphi $yline
+        via2 $xphi $yline
+    }
+    set ya [expr {$yt - 0.6}]
+    set yb [expr {$yt - 1.8}]
+    path3 [expr {$t1 + 0.27}] $ya $xtail $ya
+    path3 $xtdrain $yb [expr {$t2 - 0.27}] $yb
+    path3 [expr {$u1 + 0.27}] $ya $xsdrain $ya
+    path3 [expr {$u1 - 0.27}] $yb [expr {$r - 0.27}] $yb
+    foreach {x y net} [list $xtail $ya a3tail $xtdrain $yb a3tail_drain $xsdrain $ya a3sink_drain] {
+        lassign $p(xa3,[string range $net 2 end]) xp yp
+        via3 $xp $yp
+        wire m4 0.6 $xp $yp $x $y
+        via3 $x $y
+        tag $net m4 $x [expr {$yp - 2.0}]
+    }
+    wire m4 0.6 $xa3o $yout $xa3o $yb
+    via3 $xa3o $yb
+    tag a3o m4 $xa3o $ybus
 
-    # ports on the leaf pins
+    # col: the row switch's far side straight down to the bottom edge
+    set xcol [expr {$r + 0.27}]
+    set ybottom [expr {$yt - 4.05}]
+    centred $xcol $ya 0.6 0.6
+    paint m3
+    via3 $xcol $ya
+    wire m4 0.6 $xcol $ya $xcol $ybottom
+
+    # switch rails: vss up to a3's bottom rail, vdd from the left side
+    set xs_l [expr {$t1 - 0.8}]
+    set xs_r [expr {$r + 2.3}]
+    rect m1 $xs_l [expr {$yt + 1.07}] $xs_r [expr {$yt + 1.55}]
+    rect m1 [expr {$xtail + 1.76}] [expr {$yt + 1.3}] [expr {$xtail + 2.24}] $ybus
+    set yvddt [expr {$yt - 3.49}]
+    set rails(vdd) $yvddt
+    set rails(vss) $ybus
+    rect m1 $xleft [expr {$yvddt - 0.24}] $xright [expr {$yvddt + 0.24}]
+    rect m1 [expr {$xvdd - 0.24}] $yvddt [expr {$xvdd + 0.24}] $yvdd
+
+    # phi_2 of s2 down the gap left of a3 to its line
+    set xphi2 [expr {$x4 + [lindex $op 2] + 1.8}]
+    lassign [pinxy tgate phi {*}[lrange $at(xs2) 1 2]] px py
+    wire m2 0.26 $px $py $xphi2 $py
+    stack $xphi2 $py m2 m4
+    wire m4 0.6 $xphi2 $py $xphi2 $yphi2
+    stack $xphi2 $yphi2 m2 m4
+
+    # ports: shared lines on the edges, the rest on the leaf pins
     set order 1
     foreach {name inst leafpin} {
-        vdd xa3 vdd  vss xa3 vss  det {} {}  vref xa1 inp  vl {} {}  ibias xa1 vb
-        phi_r xsr phi  phi_1 xs1 phi  phi_2 xs2 phi  phi_3 xs3 phi  phi_4 xs4 phi
-        out xa3 out
+        vdd {} {}  vss {} {}  det {} {}  vref xa1 inp  vl {} {}  vb {} {}  vbs {} {}
+        vb_bus {} {}  phi_r xsr phi  phi_1 xs1 phi  phi_2 {} {}  phi_3 xs3 phi
+        phi_4 xs4 phi  sel {} {}  col {} {}
     } {
-        if {$name eq "det"} {
-            set yt [expr {$ydet + 1.5}]
-            pin det m4 [expr {$xdet - 0.6}] [expr {$yt - 1.2}] [expr {$xdet + 0.6}] $yt $order
-        } elseif {$name eq "vl"} {
-            lassign $sa(xs3) ax ay
-            pin vl m3 [expr {$ax - 0.3}] [expr {$ay - 0.3}] [expr {$ax + 0.3}] [expr {$ay + 0.3}] $order
+        set edge [expr {$xright - 0.5}]
+        switch $name {
+            vdd {
+                pin vdd m2 [expr {$xvdd - 0.2}] $yvdd [expr {$xvdd + 0.2}] [expr {$yvdd + 1.0}] $order
+            }
+            vss {
+                pin vss m2 [expr {$xvss - 0.2}] [expr {$ybus + 0.3}] [expr {$xvss + 0.2}] [expr {$ybus + 1.3}] $order
+            }
+            det {
+                set ytop [expr {$ydet + 1.5}]
+                pin det m4 [expr {$xdet - 0.6}] [expr {$ytop - 1.2}] [expr {$xdet + 0.6}] $ytop $order
+            }
+            vl {
+                lassign $sa(xs3) ax ay
+                pin vl m3 [expr {$ax - 0.3}] [expr {$ay - 0.3}] [expr {$ax + 0.3}] [expr {$ay + 0.3}] $order
+            }
+            vb { pin vb m3 $edge [expr {$ybib - 0.2}] [expr {$xright - 0.2}] [expr {$ybib + 0.2}] $order }
+            vbs { pin vbs m2 $edge [expr {$ybvbs - 0.2}] [expr {$xright - 0.2}] [expr {$ybvbs + 0.2}] $order }
+            vb_bus { pin vb_bus m2 $edge [expr {$yvbbus - 0.2}] [expr {$xright - 0.2}] [expr {$yvbbus + 0.2}] $order }
+            phi_2 { pin phi_2 m2 $edge [expr {$yphi2 - 0.2}] [expr {$xright - 0.2}] [expr {$yphi2 + 0.2}] $order }
+            sel { pin sel m2 $edge [expr {$ysel - 0.2}] [expr {$xright - 0.2}] [expr {$ysel + 0.2}] $order }
+            col { pin col m4 [expr {$xcol - 0.3}] $ybottom [expr {$xcol + 0.3}] [expr {$ybottom + 0.6}] $order }
+            default {
+                lassign $at($inst) cell x y orient
+                pin $name {*}[leafpin $cell $leafpin $x $y $orient] $order
+            }
+        }
+        incr order
+    }
+}
+
+# readout cell: the pixel with its bias on the right, sel tied to vdd and col as
+# out. the pixel's lines meet the bias pins on metal3 runs and metal2 columns in
+# the channel between them.
+
+proc draw_top {} {
+    global pins rails
+    lassign [extent pixel] px1 py1 px2 py2
+    lassign [extent readout_bias] bx1 by1 bx2 by2
+    newcell readout_cell
+    place xpixel pixel 0 0
+    set xb [expr {$px2 + 8.0 - $bx1}]
+    set yb [expr {$py1 - $by1}]
+    place xbias readout_bias $xb $yb
+
+    # pixel edge, bias edge, channel column and the layer at each end, per net
+    set xe [expr {$px2 + 0.5}]
+    set xbe [expr {$xb + 0.25}]
+    set runs {
+        vss    vss 1 m1 vss    m1
+        vb_bus vb_bus 2 m2 vb_bus m2
+        vbs    vbs 3 m2 vbs    m3
+        vb     vb 4 m3 ibias  m3
+        vdd    sel 5 m2 {}     {}
+        vdd    vdd 5 m1 vdd    m1
+    }
+    foreach {net ppin column player bpin blayer} $runs {
+        if {$player eq "m1"} {
+            set yp $rails($ppin)
         } else {
-            lassign $at($inst) cell x y orient
-            pin $name {*}[leafpin $cell $leafpin $x $y $orient] $order
+            lassign [pinxy pixel $ppin 0 0] x yp
+        }
+        set xc [expr {$px2 + 1.0 * $column + 1.0}]
+        wire $player 0.4 [expr {$px2 - 0.4}] $yp $xe $yp
+        stack $xe $yp $player m3
+        wire m3 0.4 $xe $yp $xc $yp
+        via2 $xc $yp
+        if {$bpin ne ""} {
+            lassign [pinxy readout_bias $bpin $xb $yb] x ybp
+            wire m2 0.4 $xc $yp $xc $ybp
+            via2 $xc $ybp
+            wire m3 0.4 $xc $ybp $xbe $ybp
+            stack $xbe $ybp $blayer m3
+        }
+    }
+
+    set order 1
+    foreach {name cell leafpin} {
+        vdd pixel vdd  vss pixel vss  det pixel det  vref pixel vref  vl pixel vl
+        ibias readout_bias ibias  phi_r pixel phi_r  phi_1 pixel phi_1  phi_2 pixel phi_2
+        phi_3 pixel phi_3  phi_4 pixel phi_4  out pixel col
+    } {
+        if {$cell eq "pixel"} {
+            pin $name {*}[leafpin pixel $leafpin 0 0] $order
+        } else {
+            pin $name {*}[leafpin readout_bias $leafpin $xb $yb] $order
         }
         incr order
     }
@@ -1360,14 +1619,15 @@ proc draw_top {} {
 draw_tgate
 writegds tgate
 draw_opamp opamp mirror_w 16 mirror_l 2 mirror_nf 2 tail_n 3 m7_w 32 m7_nf 8 \
-    sink_n 4 rz_l 140 rz_segments 7 cc_w 38.5 cc_l 38.5
+    sink_n 5 rz_l 140 rz_segments 7 cc_w 38.5 cc_l 38.5
 writegds opamp
 draw_opamp opamp_bus mirror_w 6 mirror_l 4 mirror_nf 1 tail_n 8 tail_rows 2 m7_w 16 m7_nf 4 \
-    sink_n 12 rz_l 54 rz_segments 3 cc_w 36 cc_l 36 follower 1
+    sink_n 12 rz_l 54 rz_segments 3 cc_w 36 cc_l 36 follower 1 split 1
 writegds opamp_bus
-draw_bias [expr {[lindex $pins(opamp,vdd) 2] - [lindex $pins(opamp,vss) 2]}]
+draw_bias
 writegds readout_bias
-
+draw_pixel
+writegds pixel
 draw_top
 writegds readout_cell
 

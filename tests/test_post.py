@@ -395,3 +395,18 @@ def test_startup_unsettled_at_the_end_fails(tmp_path):
     startup_case(tmp_path, [1.57, 0.70, 0.60, 0.58, 0.562])
     with pytest.raises(MeasurementError):
         post.startup(tmp_path)
+
+
+@pytest.mark.parametrize("name", ["v(xcell.xpixel.v2)", "v(xcell.xpixel_v2)", "v(xcell_xpixel_v2)"])
+def test_probe_finds_a_flattened_node(name):
+    assert post.probe({name: 0.7, "v(out)": 0.5}, "v(xcell.xpixel.v2)") == 0.7
+
+
+def test_probe_refuses_two_flattened_names():
+    with pytest.raises(MeasurementError):
+        post.probe({"v(xcell.xpixel_v2)": 0.7, "v(xcell_xpixel_v2)": 0.8}, "v(xcell.xpixel.v2)")
+
+
+def test_probe_of_a_missing_node_fails():
+    with pytest.raises(MeasurementError):
+        post.probe({"v(xcell.xpixel.v1)": 0.7}, "v(xcell.xpixel.v2)")
