@@ -1,4 +1,5 @@
 model buffers: a2, a4 and a3 in place over 0.55 V to 1.15 V, then the capacitance on v2
+.include ../../cells/readout_cell.spice
 .include ../fixture.spice
 
 * Sr and S4 stay closed, so vref reaches every buffer input. The sweep closes S1 and

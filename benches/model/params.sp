@@ -1,5 +1,6 @@
 model parameters: dark frames and a hold, then a ramp at full-scale slope
 .param tint=20u tframe=80u tread=80u
+.include ../../cells/readout_cell.spice
 .include ../fixture.spice
 .include ../phases.spice
 

@@ -1,5 +1,6 @@
 model transfer: 0, 2.5 and 5 nA frames back to back at tint 100 us
 .param tint=100u tframe=124u tread=124u
+.include ../../cells/readout_cell.spice
 .include ../fixture.spice
 .include ../phases.spice
 
