@@ -684,8 +684,9 @@ proc draw_opamp {name args} {
 # spine in the left column gap, which lies between shields on a3o over an a3o
 # plane, so that v2 sees little but a3o and v1. v1 runs down the right column gap,
 # and det, vin and vh leave on metal4 lines beside the array. plates reach metal5
-# stubs over their own row, and bottom plates on vss are merged on metal3 with the
-# ring. the c2 bottom plates are on vref, taken down to metal2 under the array.
+# stubs over their own row. the ring is merged on metal3 and held on vref, like the
+# c2 bottom plates, which are taken down to metal2 under the array. vh and det
+# follow vref, so every plate and shield beside them is on vref rather than vss.
 
 proc draw_array {x0 y0} {
     set side 15.65
@@ -743,8 +744,8 @@ proc draw_array {x0 y0} {
         }
     }
 
-    # vss on metal3: the ring, except across the left gap and around the dummies on
-    # a3o. the ring is then in two parts, each tied down to the switch rail.
+    # ring on metal3, except across the left gap and around the dummies on a3o.
+    # its two parts meet in the plane under the lines on the left.
     set bridges {}
     for {set i 0} {$i < 4} {incr i} {
         lappend bridges [list $i 0 h] [list $i 4 h] [list 0 $i v] [list 4 $i v]
@@ -776,7 +777,7 @@ proc draw_array {x0 y0} {
     set lines {
         v1 gap 9.76 0 1      det gap 12.76 1 0
         vin left -53.5 1 0   det left -55.0 1 0    vh left -58.0 1 1
-        vin right 53.5 1 1   vh right 55.0 1 1
+        vin right 53.5 1 1   vh right 56.0 1 1
     }
     foreach {net where x up down} $lines {
         set xline($net,$where) [expr {$x0 + $x}]
@@ -938,8 +939,61 @@ proc draw_array {x0 y0} {
         wire m4 1.2 $xline($net,$where) $ya $xline($net,$where) $yb
         dict set out $net,$where $xline($net,$where)
     }
+
+    # vref planes under the side lines, merged with the ring columns. the left
+    # plane keeps 1.4 um off the dummy on a3o, as capm.11 requires.
+    set xring_l [expr {$x0 + [lindex $colx 0] - $mx}]
+    set xring_r [expr {$x0 + [lindex $colx 4] + $mx}]
+    set yplane [expr {$ybot - 1.6}]
+    set ytopplane [expr {$ytop - 0.2}]
+    rect m3 [expr {$xline(vh,left) - 5.0}] $yplane [expr {$xring_l - 1.4}] $ytopplane
+    foreach ri {0 1 2 4} {
+        set y [expr {$y0 + [lindex $rowy $ri]}]
+        rect m3 [expr {$xring_l - 1.4}] [expr {$y - $my + 1.0}] $xring_l [expr {$y + $my - 1.0}]
+    }
+    rect m3 $xring_r $yplane [expr {$xline(vh,right) + 3.5}] $ytopplane
+
+    # vref lines on metal4 beside vh and det, and between vin and vh on the right,
+    # tied down to the planes. over a plane alone magic still puts much of a line's
+    # fringe on the substrate, and a neighbour on the same layer takes it.
+    set xvh $xline(vh,left)
+    set xvhr $xline(vh,right)
+    foreach {xa xb} [list [expr {$xvh - 3.0}] [expr {$xvh - 1.0}] \
+            [expr {$xvh + 1.0}] [expr {$xline(det,left) - 1.0}] \
+            [expr {$xline(vin,right) + 0.9}] [expr {$xvhr - 0.9}] \
+            [expr {$xvhr + 1.0}] [expr {$xvhr + 3.0}]] {
+        rect m4 $xa $yplane $xb $ytop
+        for {set y [expr {$yplane + 1.0}]} {$y < $ytopplane - 0.5} {set y [expr {$y + 8.0}]} {
+            via3 [expr {($xa + $xb) / 2.0}] $y
+        }
+    }
+
+    # c2 bottom plates merged with the ring units beside them, over the gaps, and
+    # drawn on under the top via of the lower one
+    foreach {ci ri cj rj} {3 1 4 1  3 1 3 0  1 2 0 2  2 3 2 4} {
+        set xa [expr {$x0 + [lindex $colx $ci]}]
+        set ya [expr {$y0 + [lindex $rowy $ri]}]
+        set xb [expr {$x0 + [lindex $colx $cj]}]
+        set yb [expr {$y0 + [lindex $rowy $rj]}]
+        if {$ri == $rj} {
+            rect m3 [expr {min($xa, $xb) + $mx}] [expr {$ya - $my}] [expr {max($xa, $xb) - $mx}] [expr {$ya + $my}]
+        } else {
+            rect m3 [expr {$xa - $mx}] [expr {min($ya, $yb) + $my}] [expr {$xa + $mx}] [expr {max($ya, $yb) - $my}]
+        }
+    }
+    set x [expr {$x0 + [lindex $colx 3] - $mx}]
+    set y [expr {$y0 + [lindex $rowy 1]}]
+    rect m3 [expr {$xline(v1,gap) + 0.85}] [expr {$y - $my}] $x [expr {$y + $my}]
+
+    # vref under det in the right gap, from its stub up to the ring, held 1.35 um
+    # off the cint cap
+    set x [expr {$x0 + [lindex $colx 3]}]
+    set ya [expr {[tcl::mathfunc::min {*}[dict get $reach det,gap]] - 1.4}]
+    set yb [expr {$y0 + [lindex $rowy 4] - $my}]
+    rect m3 [expr {$xline(det,gap) - 1.6}] $ya [expr {$x + $capm_l + $inset(3,3) - 1.35}] $yb
+
     return [dict create lines $out spine $xspine gap [list $gap_l $gap_r] ytop $ytop ybot $ybot \
-        vref $vref]
+        vref $vref ring [expr {$y0 + [lindex $rowy 4]}]]
 }
 
 # via4 left of a top plate, tied to the plate edge by a metal4 tab
@@ -1259,6 +1313,17 @@ proc draw_pixel {} {
     path3 $xvhl $yvh $ix $yvh $ix $iy
     lassign $sb(xs4) bx by
     path3 $xvhr $yvh $bx $yvh $bx $by
+
+    # vref under and beside the run to s4, up to the plane under the right line
+    set xa [expr {$bx + 0.5}]
+    set xb [expr {$xvhr + 3.3}]
+    rect m2 [expr {$bx - 1.0}] [expr {$yvh - 1.7}] $xb [expr {$ylow - 0.9}]
+    via2 [expr {$xvhr + 2.9}] [expr {$ylow - 1.2}]
+    rect m3 $xa [expr {$yvh + 0.7}] $xb [expr {$ylow - 1.2}]
+    rect m3 $xa [expr {$yvh - 1.25}] $xb [expr {$yvh - 0.55}]
+    for {set x [expr {$xa + 0.5}]} {$x < $xb} {set x [expr {$x + 8.0}]} {
+        via2 $x [expr {$yvh - 0.9}]
+    }
     tag vh m3 $xvhr $yvh
 
     # vin below: the right line across to a column beside v1, then to s4 and a2
@@ -1345,6 +1410,7 @@ proc draw_pixel {} {
     path3 $ax $ay [expr {$ax + 1.7}] $ay [expr {$ax + 1.7}] $yvinh
 
     # vref: the integrator's input down on metal2 under the array to the c2 plates
+    # and the ring
     lassign $p(xa1,inp) rx ry
     via2 $rx $ry
     set ylast $ry
@@ -1353,6 +1419,21 @@ proc draw_pixel {} {
         set ylast [expr {min($ylast, $y)}]
     }
     wire m2 0.4 $rx $ry $rx $ylast
+    via2 $rx [dict get $arr ring]
+
+    # vref under and beside the vh and det runs, between them and the sr rails
+    set xa [expr {$xvhl - 4.4}]
+    set xb [expr {$xvhr + 3.5}]
+    rect m2 $xa [expr {$yhigh - 2.7}] $xb [expr {$ydet + 0.95}]
+    rect m3 $xvhl [expr {$yhigh - 2.0}] $xvhr [expr {$yvhh - 0.7}]
+    rect m3 $xvhl [expr {$yvhh + 0.55}] $xvhr [expr {$ydet - 0.55}]
+    rect m3 [expr {$xdetl - 1.15}] [expr {$ydet + 0.55}] [expr {$xdetr + 1.15}] [expr {$ydet + 1.3}]
+    foreach x [list [expr {$xdetl - 0.9}] [expr {$xdetr + 0.9}]] {
+        rect m3 [expr {$x - 0.25}] [expr {$ydet - 0.6}] [expr {$x + 0.25}] [expr {$ydet + 0.6}]
+    }
+    for {set x [expr {$xvhl + 0.5}]} {$x < $xvhr} {set x [expr {$x + 8.0}]} {
+        via2 $x [expr {($yvhh + $ydet) / 2.0}]
+    }
 
     # supplies: switch rails along their row and one metal1 line over the buffers'
     # top rails, all out to metal2 down the left side
@@ -1383,21 +1464,6 @@ proc draw_pixel {} {
         lassign $rail($inst,vss) x1 y1 x2 y2
         rect m1 $x1 $ybus [expr {$x1 + 0.48}] $y2
     }
-
-    # the ring on vss to the switch vss rail, its left part from under the first
-    # ring unit, its right part down metal2 from the unit right of the a3o dummy
-    set xr -22.2
-    rect m3 -32.255 [expr {$ylow + 0.7}] -14.745 [expr {$ylow + 2.0}]
-    via3 $xr [expr {$ylow + 1.1}]
-    wire m4 1.2 $xr [expr {$ylow + 1.1}] $xr $yrow(vss)
-    stack $xr $yrow(vss) m1 m4
-    set xt 21.0
-    lassign $rail(xs4,vss) x1 y1 x2 y2
-    rect m1 $x2 $y1 [expr {$xt + 0.5}] $y2
-    rect m3 [expr {$xt - 0.3}] [expr {$ylow + 1.0}] [expr {$xt + 0.3}] [expr {$ylow + 2.1}]
-    via2 $xt [expr {$ylow + 1.3}]
-    via1 $xt $yrow(vss)
-    wire m2 0.4 $xt [expr {$ylow + 1.3}] $xt $yrow(vss)
 
     # integrator and sr supplies down the left side
     lassign $rail(xa1,vdd) x1 y1 x2 y2

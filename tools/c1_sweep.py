@@ -61,7 +61,11 @@ def write_table(path, rows, corner):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def write_plot(path, rows):
+CORNER_NAMES = {"tt": "tt, 1.8 V, 27 C", "ss_cold": "ss_cold, 1.62 V, -40 C", "ff_hot": "ff_hot, 1.98 V, 85 C",
+                "ff_cap_high": "ff_cap_high, 1.62 V, 85 C"}
+
+
+def write_plot(path, rows, corner):
     values = [value * 1e12 for value, _ in rows]
     figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=90)
     axes.plot(values, [result.total * 1e6 for _, result in rows], "o-", color="black", label="total")
@@ -74,6 +78,7 @@ def write_plot(path, rows):
     axes.axhline(300, color="tab:red", linewidth=0.8, label="limit")
     axes.set_xlabel("C1 = C2 (pF), Cint 1 pF")
     axes.set_ylabel("dark noise (uV rms)")
+    axes.set_title(f"Dark noise against C1 = C2, {CORNER_NAMES.get(corner, corner)}, extracted leaves, commit {commit()}", fontsize=8)
     axes.set_ylim(bottom=0)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8, ncol=2)
@@ -100,7 +105,7 @@ def main(argv):
         print(f"budget_uv_c1_{name}pf = {result.total * 1e6:.2f}")
 
     write_table(ROOT / argv[1], rows, os.environ.get("SIGNOFF_CORNER", "tt"))
-    write_plot(ROOT / argv[2], rows)
+    write_plot(ROOT / argv[2], rows, os.environ.get("SIGNOFF_CORNER", "tt"))
     return 0
 
 

@@ -78,7 +78,11 @@ def write_table(path, rows, corner):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def write_plot(path, rows):
+CORNER_NAMES = {"tt": "tt, 1.8 V, 27 C", "ss_cold": "ss_cold, 1.62 V, -40 C", "ff_hot": "ff_hot, 1.98 V, 85 C",
+                "ff_cap_high": "ff_cap_high, 1.62 V, 85 C"}
+
+
+def write_plot(path, rows, corner):
     tints = [row[0] * 1e6 for row in rows]
     figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=90)
     axes.semilogx(tints, [row[1].total * 1e6 for row in rows], "o-", color="tab:blue", label="budget")
@@ -87,6 +91,7 @@ def write_plot(path, rows):
     axes.semilogx(tints, [row[3]["a1"] * 1e6 for row in rows], "s--", color="tab:orange", label="A1, direct")
     axes.set_xlabel("Tint (us)")
     axes.set_ylabel("dark noise (uV rms)")
+    axes.set_title(f"Dark noise against Tint, {CORNER_NAMES.get(corner, corner)}, schematic leaves, commit {commit()}", fontsize=8)
     axes.set_ylim(bottom=0)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8)
@@ -111,7 +116,7 @@ def main(argv):
         print(f"direct_uv_{label(tint)} = {total * 1e6:.2f}")
 
     write_table(ROOT / argv[1], rows, os.environ.get("SIGNOFF_CORNER", "tt"))
-    write_plot(ROOT / argv[2], rows)
+    write_plot(ROOT / argv[2], rows, os.environ.get("SIGNOFF_CORNER", "tt"))
     return 0
 
 
