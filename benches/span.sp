@@ -20,9 +20,9 @@ vground_a1 ground_a1 0 0
 vground_a2 ground_a2 0 0
 vground_a4 ground_a4 0 0
 vground_a3 ground_a3 0 0
-xcopy_a1 in_copy out_a1 out_a1 bias_copy vbs_copy vdd ground_a1 opamp
+xcopy_a1 in_copy out_a1 out_a1 bias_copy vbs_copy vdd ground_a1 in_copy opamp_cascode
 xcopy_a2 in_copy out_a2 out_a2 bias_copy vbs_copy vdd ground_a2 opamp
-xcopy_a4 in_copy out_a4 out_a4 bias_copy vbs_copy vdd ground_a4 opamp
+xcopy_a4 in_copy out_a4 out_a4 bias_copy vbs_copy vdd ground_a4 in_copy opamp_cascode
 xcopy_a3 in_copy out_a3 out_a3 vb_bus_copy vbs_copy vdd ground_a3 tail_a3 tail_a3 out_a3 opamp_bus
 
 .control

@@ -3,7 +3,7 @@
 .subckt pixel vdd vss det vref vl vb vbs vb_bus phi_r phi_1 phi_2 phi_3 phi_4 sel col
 
 * integrator
-xa1 vref det vin vb vbs vdd vss opamp
+xa1 vref det vin vb vbs vdd vss vref opamp_cascode
 xsr det vin phi_r vdd vss tgate
 * cint of two units in the c1/c2 array, each drawn 9 percent smaller in area
 * Drawn, each unit gains about 28 fF of plate fringe, and Cp2 and the window take
@@ -19,7 +19,7 @@ xs4 vin vh phi_4 vdd vss tgate
 xc2a vh vref sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
 xc2b vh vref sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
 xc2c vh vref sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
-xa4 vh a4o a4o vb vbs vdd vss opamp
+xa4 vh a4o a4o vb vbs vdd vss vref opamp_cascode
 
 * signal buffer
 xa2 vin a2o a2o vb vbs vdd vss opamp
