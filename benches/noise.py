@@ -20,9 +20,9 @@ from budget.sources import save_sources  # noqa: E402
 TINT = 100e-6
 
 DESCRIPTIONS = {
-    "a1": "A1 integrating, each of its two samples through its own transfer",
-    "a2": "A2 following vin through R1 and S1 onto C1",
-    "a4": "A4 holding the reset level through S2 onto C1",
+    "a1": "A1 (opamp_cascode) integrating, each of its two samples through its own transfer",
+    "a2": "A2 (opamp) following vin through R1 and S1 onto C1",
+    "a4": "A4 (opamp_cascode) holding the reset level through S2 onto C1",
     "a3": "A3 (opamp_bus) through the row switch on the 1 pF bus, reader wider than A3",
     "sr": "Sr open during integration",
     "sr_reset": "kT/Cint that A1 has not settled when S4 opens",

@@ -92,6 +92,10 @@ CAPACITORS = {
     "c1": ("@c.xc1a.c1[capacitance]", "@c.xc1b.c1[capacitance]", "@c.xc1c.c1[capacitance]"),
 }
 
+# the pixel that every deck copies, and each deck wrapper with the pixel leaf it stands for
+PIXEL = ROOT / "cells" / "pixel.spice"
+WRAPPERS = {"a3_pixel": "opamp_bus"}
+
 OUTPUT_LINE = re.compile(r"^\s*(?:wrdata\s+(\S+)|print\b.*>\s*(\S+))", re.IGNORECASE)
 INCLUDE_LINE = re.compile(r"^(\.include|\.lib)\s+(\S+)(.*)$", re.IGNORECASE)
 
@@ -149,6 +153,42 @@ def prepare_deck(source, folder, header, netlist):
     target = Path(folder) / source.name
     target.write_text(text + "\n")
     return target
+
+
+def instance_leaves(lines):
+    """Subcircuit of every x instance in netlist lines, by instance name, up to .control."""
+    leaves = {}
+    for line in lines:
+        words = line.lower().split()
+        if words[:1] == [".control"]:
+            break
+        if not words or not words[0].startswith("x"):
+            continue
+        positional = [word for word in words[1:] if "=" not in word]
+        if len(positional) < 2:
+            raise BudgetError(f"instance {words[0]} names no nodes and subcircuit")
+        leaves[words[0]] = positional[-1]
+    return leaves
+
+
+def check_leaves(deck, pixel=PIXEL):
+    """Every instance that a deck shares by name with the pixel must use the pixel's leaf."""
+    deck, pixel = Path(deck), Path(pixel)
+    for path in (deck, pixel):
+        if not path.is_file():
+            raise BudgetError(f"missing {path}")
+    expected = instance_leaves(pixel.read_text().splitlines())
+    if not expected:
+        raise BudgetError(f"{pixel} holds no instances")
+
+    # the title line is never an instance
+    found = instance_leaves(deck.read_text().splitlines()[1:])
+    for instance in sorted(set(found) & set(expected)):
+        leaf = WRAPPERS.get(found[instance], found[instance])
+        if leaf != expected[instance]:
+            raise BudgetError(f"{deck.name}: {instance} is {found[instance]}, "
+                              f"where the pixel places {expected[instance]}")
+    return found
 
 
 def run_deck(path):
@@ -482,8 +522,11 @@ def measure_corner(header, netlist, folder, temperature_c):
     """Run every budget deck at one corner and return (opamps, switches, resistors, bias, cell)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    prepared = [prepare_deck(DECK_FOLDER / f"{name}.sp", folder, header, netlist) for name in DECKS]
     for name in DECKS:
-        run_deck(prepare_deck(DECK_FOLDER / f"{name}.sp", folder, header, netlist))
+        check_leaves(DECK_FOLDER / f"{name}.sp")
+    for deck in prepared:
+        run_deck(deck)
 
     values = {}
     for name, levels in LEVELS.items():

@@ -11,6 +11,7 @@ from budget.decks import (
     VL,
     VREF,
     check_devices,
+    check_leaves,
     check_levels,
     instance_of,
     integrating_tau,
@@ -216,6 +217,8 @@ def direct_estimate(header, netlist, folder, temperature_c):
     spectra = {}
     frequency = None
     cint = 0.0
+    for name in DECKS:
+        check_leaves(DECK_FOLDER / f"{name}.sp")
     for name, deck in DECKS.items():
         run_deck(prepare_deck(DECK_FOLDER / f"{name}.sp", folder, header, netlist))
         values = read_values(folder / f"{name}_op.txt")

@@ -426,3 +426,145 @@ def test_c2_and_detector_return_to_a_quiet_reference(name):
     assert plates == shunt == {"quiet"}
     [source] = [words for words in lines if words[0].startswith("v") and words[1] == "quiet"]
     assert source[2:] == ["0", "1.15"]
+
+
+# op-amp leaves against the pixel
+
+ALL_DECKS = list(decks.DECKS) + list(direct.DECKS)
+
+# the op-amp instances of every deck and the subcircuit each must name
+OPAMP_LEAVES = {
+    "a1_integrate": {"xa1": "opamp_cascode"},
+    "sample": {"xa2": "opamp", "xa4": "opamp_cascode"},
+    "a3_bus": {"xa3": "a3_pixel"},
+    "bias": {"xa1": "opamp_cascode", "xa2": "opamp", "xa3": "a3_pixel", "xa4": "opamp_cascode"},
+    "direct_integrator": {"xa1": "opamp_cascode"},
+    "direct_sampler": {"xa2": "opamp", "xa4": "opamp_cascode"},
+    "direct_hold": {"xa3": "a3_pixel"},
+    "tgate": {},
+    "series_resistor": {},
+}
+
+
+def swap_leaf(path, instance, leaf):
+    """A deck with one instance moved onto another op-amp leaf, its vcasc node added or dropped."""
+    def edit(lines):
+        edited = []
+        for line in lines:
+            words = line.split()
+            if words and words[0].lower() == instance:
+                nodes = words[1:-1]
+                if leaf == "opamp_cascode":
+                    nodes.append(nodes[0])
+                elif words[-1] == "opamp_cascode":
+                    nodes = nodes[:-1]
+                line = " ".join([words[0]] + nodes + [leaf])
+            edited.append(line)
+        return edited
+    edit_file(path, edit)
+
+
+def test_pixel_places_the_cascoded_leaf_as_a1_and_a4():
+    leaves = decks.instance_leaves(PIXEL.read_text().splitlines())
+    assert {name: leaves[name] for name in ("xa1", "xa2", "xa3", "xa4")} == {
+        "xa1": "opamp_cascode", "xa2": "opamp", "xa3": "opamp_bus", "xa4": "opamp_cascode"}
+
+
+def test_a3_wrapper_holds_opamp_bus():
+    lines = (decks.DECK_FOLDER / "a3_pixel.spice").read_text().splitlines()
+    assert ".subckt a3_pixel" in lines[1]
+    assert decks.instance_leaves(lines)["xa3"] == decks.WRAPPERS["a3_pixel"] == "opamp_bus"
+
+
+@pytest.mark.parametrize("name", ALL_DECKS)
+def test_committed_deck_uses_the_pixel_leaves(name):
+    assert sorted(ALL_DECKS) == sorted(OPAMP_LEAVES)
+    found = decks.check_leaves(decks.DECK_FOLDER / f"{name}.sp")
+    assert {instance: leaf for instance, leaf in found.items() if instance.startswith("xa")} == OPAMP_LEAVES[name]
+
+
+@pytest.mark.parametrize("name, instance, leaf", [
+    (name, instance, "opamp" if leaf == "opamp_cascode" else "opamp_cascode")
+    for name, instances in OPAMP_LEAVES.items() for instance, leaf in instances.items() if leaf != "a3_pixel"
+])
+def test_deck_on_the_wrong_leaf_fails(tmp_path, name, instance, leaf):
+    deck = tmp_path / f"{name}.sp"
+    shutil.copy(decks.DECK_FOLDER / f"{name}.sp", deck)
+    swap_leaf(deck, instance, leaf)
+    with pytest.raises(BudgetError, match=f"{instance} is {leaf}, where the pixel places"):
+        decks.check_leaves(deck)
+
+
+@pytest.mark.parametrize("instance", ["xa1", "xa4"])
+def test_pixel_back_on_the_plain_leaf_fails_the_committed_decks(tmp_path, instance):
+    # the same comparison the other way round, a pixel edit that the decks do not follow
+    pixel = tmp_path / "pixel.spice"
+    shutil.copy(PIXEL, pixel)
+    swap_leaf(pixel, instance, "opamp")
+    for name, instances in OPAMP_LEAVES.items():
+        deck = decks.DECK_FOLDER / f"{name}.sp"
+        if instance in instances:
+            with pytest.raises(BudgetError, match=f"{instance} is opamp_cascode, where the pixel places opamp"):
+                decks.check_leaves(deck, pixel)
+        else:
+            decks.check_leaves(deck, pixel)
+
+
+def test_leaf_check_without_pixel_or_deck_fails(tmp_path):
+    deck = decks.DECK_FOLDER / "a1_integrate.sp"
+    with pytest.raises(BudgetError, match="missing"):
+        decks.check_leaves(deck, tmp_path / "pixel.spice")
+    with pytest.raises(BudgetError, match="missing"):
+        decks.check_leaves(tmp_path / "none.sp")
+    (tmp_path / "pixel.spice").write_text("* pixel\n.subckt pixel vdd vss\n.ends pixel\n")
+    with pytest.raises(BudgetError, match="no instances"):
+        decks.check_leaves(deck, tmp_path / "pixel.spice")
+    (tmp_path / "pixel.spice").write_text("* pixel\nxa1 opamp_cascode\n")
+    with pytest.raises(BudgetError, match="xa1"):
+        decks.check_leaves(deck, tmp_path / "pixel.spice")
+
+
+@pytest.mark.parametrize("module, name", [(decks, "a1_integrate"), (decks, "sample"), (decks, "bias"),
+                                          (direct, "direct_integrator"), (direct, "direct_sampler")])
+def test_corner_with_a_deck_on_the_wrong_leaf_fails(tmp_path, monkeypatch, module, name):
+    # every deck is there and would run; the swapped one must stop the corner before ngspice
+    folder = tmp_path / "noise"
+    shutil.copytree(decks.DECK_FOLDER, folder)
+    instance = next(instance for instance, leaf in OPAMP_LEAVES[name].items() if leaf == "opamp_cascode")
+    swap_leaf(folder / f"{name}.sp", instance, "opamp")
+    ran = []
+    monkeypatch.setattr(module, "DECK_FOLDER", folder)
+    monkeypatch.setattr(module, "run_deck", lambda path: ran.append(Path(path).stem))
+    run = module.measure_corner if module is decks else module.direct_estimate
+    with pytest.raises(BudgetError, match=f"{name}.sp: {instance} is opamp,"):
+        run(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "run", 27.0)
+    assert name not in ran
+
+
+def sources(lines):
+    """Voltage sources to ground by node, with their words after the nodes."""
+    return {words[1]: words[3:] for words in lines if words[0].startswith("v") and words[2] == "0"}
+
+
+@pytest.mark.parametrize("name", [name for name, instances in OPAMP_LEAVES.items()
+                                  if "opamp_cascode" in instances.values()])
+def test_cascode_gates_sit_on_a_quiet_reference(name):
+    # vcasc is the last node; its source holds 1.15 V, has no ac and is never altered
+    path = decks.DECK_FOLDER / f"{name}.sp"
+    lines = netlist_lines(path)
+    control = path.read_text().lower().split(".control")[1]
+    held = sources(lines)
+    gates = [words[-2] for words in lines if words[-1] == "opamp_cascode"]
+    assert len(gates) == list(OPAMP_LEAVES[name].values()).count("opamp_cascode")
+    for gate in gates:
+        assert gate in held
+        assert [word for word in held[gate] if word != "dc"] == ["1.15"]
+        source = next(words[0] for words in lines if words[0].startswith("v") and words[1] == gate)
+        assert f"alter {source} " not in control
+
+
+def test_quiet_reference_check_sees_an_ac_input():
+    lines = [line.split() for line in ("vref vref 0 dc 1.15 ac 1", "vquiet quiet 0 1.15")]
+    held = sources(lines)
+    assert [word for word in held["quiet"] if word != "dc"] == ["1.15"]
+    assert [word for word in held["vref"] if word != "dc"] != ["1.15"]

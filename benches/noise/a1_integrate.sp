@@ -14,11 +14,11 @@ vbn_a1 vbn_a1 vbn dc 0 ac 0
 vbs_a1 vbs_a1 vbs dc 0 ac 0
 
 vref vref 0 dc 1.15 ac 1
-* the detector common and C2's bottom plate sit at vref, quiet in ac and noise, so
-* that the ac input on vref reaches A1 through its input alone
+* The detector common, C2's bottom plate and A1's cascode gates sit at vref on a
+* quiet source, so that the ac input on vref reaches A1 through its input alone.
 vquiet quiet 0 1.15
 cdet det quiet 0.5p
-xa1 vref det vin vbn_a1 vbs_a1 vdd 0 opamp
+xa1 vref det vin vbn_a1 vbs_a1 vdd 0 quiet opamp_cascode
 xcint0 det vin sky130_fd_pr__cap_mim_m3_1 W=14.9 L=14.9
 xcint1 det vin sky130_fd_pr__cap_mim_m3_1 W=14.9 L=14.9
 xsr det vin phi_off vdd 0 tgate

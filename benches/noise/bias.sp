@@ -10,12 +10,13 @@ vphi_2 phi_2 0 0
 ibias vdd vbn dc 100n ac 1
 xbias vbn vb_bus vbs vdd 0 readout_bias
 
-* three opamp and one selected opamp_bus as followers at their dark levels
+* A1 and A4 (opamp_cascode, cascode gates on vref), A2 (opamp) and one selected
+* opamp_bus as followers at their dark levels
 vref vref 0 dc 1.15
 vl vl 0 dc 0.55
-xa1 vref a1o a1o vbn vbs vdd 0 opamp
+xa1 vref a1o a1o vbn vbs vdd 0 vref opamp_cascode
 xa2 vref a2o a2o vbn vbs vdd 0 opamp
-xa4 vref a4o a4o vbn vbs vdd 0 opamp
+xa4 vref a4o a4o vbn vbs vdd 0 vref opamp_cascode
 xa3 vl out vb_bus vbs sel phi_2 vdd 0 a3_pixel
 cbus out 0 1p
 

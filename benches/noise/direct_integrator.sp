@@ -10,10 +10,10 @@ ibias vdd vbn 100n
 xbias vbn vb_bus vbs vdd 0 readout_bias
 
 vref vref 0 dc 1.15 ac 1
-* detector common and C2's bottom plate at vref, quiet in ac and noise
+* detector common, C2's bottom plate and A1's cascode gates at vref, quiet in ac and noise
 vquiet quiet 0 1.15
 cdet det quiet 0.5p
-xa1 vref det vin vbn vbs vdd 0 opamp
+xa1 vref det vin vbn vbs vdd 0 quiet opamp_cascode
 xcint0 det vin sky130_fd_pr__cap_mim_m3_1 W=14.9 L=14.9
 xcint1 det vin sky130_fd_pr__cap_mim_m3_1 W=14.9 L=14.9
 xsr det vin phi_off vdd 0 tgate

@@ -9,13 +9,15 @@ ibias vdd vbn 100n
 xbias vbn vb_bus vbs vdd 0 readout_bias
 
 vlevel level 0 dc 1.15 ac 1
+* A4's cascode gates at vref, quiet in ac and noise
+vquiet quiet 0 1.15
 xa2 level a2o a2o vbn vbs vdd 0 opamp
 xr1a a2o r1a 0 sky130_fd_pr__res_high_po W=0.35 L=250
 xr1b r1a r1b 0 sky130_fd_pr__res_high_po W=0.35 L=250
 xr1c r1b r1c 0 sky130_fd_pr__res_high_po W=0.35 L=250
 xr1d r1c s1a 0 sky130_fd_pr__res_high_po W=0.35 L=250
 xs1 s1a v1 phi_on vdd 0 tgate
-xa4 level a4o a4o vbn vbs vdd 0 opamp
+xa4 level a4o a4o vbn vbs vdd 0 quiet opamp_cascode
 xs2 a4o v2 phi_on vdd 0 tgate
 xc1a v2 v1 sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
 xc1b v2 v1 sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65

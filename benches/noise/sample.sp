@@ -13,13 +13,16 @@ vbs_a2 vbs_a2 vbs dc 0 ac 0
 vbn_a4 vbn_a4 vbn dc 0 ac 0
 vbs_a4 vbs_a4 vbs dc 0 ac 0
 
+* A4's cascode gates at vref on a source of their own, quiet in ac and noise
+vquiet quiet 0 1.15
+
 * S1, S2 and C1 load the outputs in the budget's equations, not here
 va2 a2in 0 dc 1.15 ac 1
 xa2 a2in a2o a2o vbn_a2 vbs_a2 vdd 0 opamp
 iz_a2 0 a2o dc 0 ac 0
 
 va4 a4in 0 dc 1.15 ac 0
-xa4 a4in a4o a4o vbn_a4 vbs_a4 vdd 0 opamp
+xa4 a4in a4o a4o vbn_a4 vbs_a4 vdd 0 quiet opamp_cascode
 iz_a4 0 a4o dc 0 ac 0
 
 * c1's units on their own, read for their capacitance
