@@ -275,13 +275,19 @@ def sink_margins(point):
     return figures
 
 
-HEADROOM_DEVICES = {"pair": ("xm1", "xm2"), "mirror": ("xm3", "xm4"), "tail": ("xm5",)}
-MODELS = {"xm1": "nfet_01v8_lvt", "xm2": "nfet_01v8_lvt", "xm3": "pfet_01v8_lvt", "xm4": "pfet_01v8_lvt",
-          "xm5": "nfet_01v8"}
+# A1 and A4 are opamp_cascode, with a standard-threshold pair under lvt cascodes
+LVT_PAIR = {"xm1": "nfet_01v8_lvt", "xm2": "nfet_01v8_lvt", "xm3": "pfet_01v8_lvt", "xm4": "pfet_01v8_lvt",
+            "xm5": "nfet_01v8"}
+CASCODED_PAIR = {**LVT_PAIR, "xm1": "nfet_01v8", "xm2": "nfet_01v8", "xm14": "nfet_01v8_lvt",
+                 "xm15": "nfet_01v8_lvt"}
+MODELS = {"a1": CASCODED_PAIR, "a2": LVT_PAIR, "a3": LVT_PAIR, "a4": CASCODED_PAIR}
+HEADROOM_DEVICES = {"pair": ("xm1", "xm2"), "cascode": ("xm14", "xm15"), "mirror": ("xm3", "xm4"),
+                    "tail": ("xm5",)}
 
 
 def device_vector(vectors, amplifier, device, quantity):
-    return vector(vectors, f"@m.xcell.xpixel.x{amplifier}.{device}.msky130_fd_pr__{MODELS[device]}[{quantity}]")
+    model = MODELS[amplifier][device]
+    return vector(vectors, f"@m.xcell.xpixel.x{amplifier}.{device}.msky130_fd_pr__{model}[{quantity}]")
 
 
 def headroom(folder):
@@ -296,6 +302,8 @@ def headroom(folder):
         for end in SPAN:
             tag = f"{round(100 * end):03d}"
             for group, devices in HEADROOM_DEVICES.items():
+                if any(device not in MODELS[amplifier] for device in devices):
+                    continue
                 margin = min(value_at(level, np.abs(device_vector(vectors, amplifier, device, "vds"))
                                       - np.abs(device_vector(vectors, amplifier, device, "vdsat")), end)
                              for device in devices)

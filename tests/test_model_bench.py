@@ -200,7 +200,8 @@ def test_deck_gets_models_netlist_and_absolute_includes(tmp_path):
     assert lines[0].startswith("model transfer")
     assert lines[1:3] == [".include /corner/header.spice", ".include /corner/cells.spice"]
     includes = [line.split()[1] for line in lines[3:] if line.lower().startswith(".include")]
-    assert includes == [str(ROOT / "benches" / "fixture.spice"), str(ROOT / "benches" / "phases.spice")]
+    assert includes == [str(ROOT / "cells" / "readout_cell.spice"), str(ROOT / "benches" / "fixture.spice"),
+                        str(ROOT / "benches" / "phases.spice")]
 
 
 def frame_events(start, amps):

@@ -321,13 +321,16 @@ def headroom_case(folder, tails):
     level = np.arange(0.55, 1.2001, 0.01)
     for amplifier, tail in zip(("a1", "a2", "a3", "a4"), tails):
         vectors = {}
-        for device, model in post.MODELS.items():
+        models = post.MODELS[amplifier]
+        for device, model in models.items():
             sign = -1 if model.startswith("pfet") else 1
             vds = np.full_like(level, 0.5) if device != "xm5" else tail + (level - 0.55)
+            if device == "xm14":
+                vds = np.full_like(level, 0.3)
             vectors[f"@m.xcell.xpixel.x{amplifier}.{device}.msky130_fd_pr__{model}[vds]"] = sign * vds
             vectors[f"@m.xcell.xpixel.x{amplifier}.{device}.msky130_fd_pr__{model}[vdsat]"] = sign * np.full_like(level, 0.05)
-        vectors[f"@m.xcell.xpixel.x{amplifier}.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]"] = np.full_like(level, 3e-6)
-        vectors[f"@m.xcell.xpixel.x{amplifier}.xm1.msky130_fd_pr__nfet_01v8_lvt[id]"] = np.full_like(level, 1e-7)
+        vectors[f"@m.xcell.xpixel.x{amplifier}.xm1.msky130_fd_pr__{models['xm1']}[gm]"] = np.full_like(level, 3e-6)
+        vectors[f"@m.xcell.xpixel.x{amplifier}.xm1.msky130_fd_pr__{models['xm1']}[id]"] = np.full_like(level, 1e-7)
         write_wrdata(os.path.join(folder, f"headroom_x{amplifier}.dat"), level, vectors)
 
 
@@ -341,6 +344,8 @@ def test_headroom_takes_worst_buffer(tmp_path, a2, a3):
     assert figures["margin_a3_tail_115_mv"] == pytest.approx(1e3 * (a3 + 0.6 - 0.05))
     assert figures["margin_a2_mirror_055_mv"] == pytest.approx(450.0)
     assert figures["gm_id_a2"] == pytest.approx(30.0)
+    assert figures["margin_a4_cascode_115_mv"] == pytest.approx(250.0)
+    assert "margin_a2_cascode_115_mv" not in figures
 
 
 def test_tint_window_against_charge(tmp_path):
