@@ -1,5 +1,5 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := tgate opamp opamp_bus readout_bias pixel readout_cell
+LAYOUT_CELLS := tgate opamp opamp_bus opamp_cascode readout_bias pixel readout_cell
 LAYOUT_GDS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 .PHONY: layout layout-png

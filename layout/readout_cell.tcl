@@ -346,7 +346,7 @@ proc draw_tgate {} {
 
 proc draw_opamp {name args} {
     set par [dict merge {
-        pair_w 40 pair_l 1 pair_nf 4
+        pair_type nfet_01v8_lvt pair_w 40 pair_l 1 pair_nf 4
         mirror_w 6 mirror_l 4 mirror_nf 1
         tail_w 3 tail_l 4 tail_n 2 tail_rows 1
         m7_w 16 m7_l 1.5 m7_nf 4
@@ -354,6 +354,7 @@ proc draw_opamp {name args} {
         rz_l 180 rz_segments 9
         cc_w 33 cc_l 33
         follower 0 split 0
+        cascode 0 cascode_w 40 cascode_l 1 cascode_nf 4
     } $args]
     dict with par {}
     if {$pair_nf % 2} {
@@ -369,13 +370,18 @@ proc draw_opamp {name args} {
     if {$rz_segments % 2 == 0} {
         error "$name: an odd segment count brings the zero end of rz out at the bottom"
     }
+    set wc [expr {double($cascode_w) / $cascode_nf}]
+    if {$cascode && ($wc < 5.4 || $follower || $split)} {
+        error "$name: cascodes need fingers of 5.4 um or more and a plain amplifier"
+    }
     newcell $name
 
     # sizes first, so that the blocks can be stacked
     set tail_nf [expr {$tail_n / $tail_rows}]
     set szT [mos_size nfet_01v8 w $tail_w l $tail_l nf $tail_nf topc 1 botc 0]
     set szS [mos_size nfet_01v8 w $sink_w l $sink_l nf 1 m $sink_n]
-    set szQ [mos_size nfet_01v8_lvt w $wq l $pair_l nf [expr {$pair_nf / 2}]]
+    set szQ [mos_size $pair_type w $wq l $pair_l nf [expr {$pair_nf / 2}]]
+    set szC [mos_size nfet_01v8_lvt w $wc l $cascode_l nf $cascode_nf]
     set szP [mos_size pfet_01v8_lvt w [expr {double($mirror_w) / $mirror_nf}] l $mirror_l \
         nf [expr {2 * $mirror_nf}] topc 0 botc 1]
     set sz7 [mos_size pfet_01v8_lvt w [expr {double($m7_w) / $m7_nf}] l $m7_l nf $m7_nf topc 0 botc 1]
@@ -385,6 +391,7 @@ proc draw_opamp {name args} {
     set hyS [dict get $szS hy]
     set hxQ [dict get $szQ hx]
     set hyQ [dict get $szQ hy]
+    set hxC [expr {$cascode ? [dict get $szC hx] : 0.0}]
     set hxP [dict get $szP hx]
     set hyP [dict get $szP hy]
     set hx7 [dict get $sz7 hx]
@@ -400,12 +407,13 @@ proc draw_opamp {name args} {
     set dx [expr {$qx + 0.085 + 0.6 + 1.03}]
     set dy [expr {$qy + 0.085 + 1.6 + 1.03}]
     set dout [expr {$dx + 0.4}]
+    set dxr [expr {$dx + 2 * $hxC}]
 
     # columns
     set xrc [grid5 [expr {max($hxT + 0.6, $hxP + 0.6, $dout + 1.0)}]]
     set xS [expr {$xrc + $hxS}]
     set x7 [expr {$xrc + $hx7}]
-    set xR [expr {$xrc + $hxR}]
+    set xR [expr {($cascode ? max($xrc, [grid5 [expr {$dxr + 1.4}]]) : $xrc) + $hxR}]
 
     # the miller capacitor must clear the zero via stack below it and stay under the
     # top rail, so its size is taken from a trial copy before the rows are set
@@ -420,8 +428,13 @@ proc draw_opamp {name args} {
     set yT1 [expr {3 * $hyT + 0.6}]
     set htail [expr {$tail_rows == 2 ? $yT1 + $hyT : 2 * $hyT}]
     set yQ [expr {$htail + 0.085 + 1.5 + $dy + 0.4}]
-    set left [expr {$yQ + $dy + 0.4 + 2.5 + 2 * $hyP}]
     set yz [expr {2 * $hyS + 1.5}]
+
+    # the cascodes widen the deep n-well over the sink, so the pair rises clear of it
+    if {$cascode} {
+        set yQ [grid5 [expr {max($yQ, 2 * $hyS + 0.085 + 1.5 + $dy + 0.4)}]]
+    }
+    set left [expr {$yQ + $dy + 0.4 + 2.5 + 2 * $hyP}]
     set yR [expr {$yz + 1.6 + $hyR}]
     set right [expr {$yR + $hyR + 3.5 + 2 * $hy7}]
     set ytop [grid5 [expr {max($left, $right, $yz + 3.0 + $cch) + 0.005}]]
@@ -442,7 +455,12 @@ proc draw_opamp {name args} {
     foreach {inst ux uy side} [list \
             MA0 -$hxQ [expr {$yQ + $hyQ}] l MB0 $hxQ [expr {$yQ + $hyQ}] r \
             MB1 -$hxQ [expr {$yQ - $hyQ}] l MA1 $hxQ [expr {$yQ - $hyQ}] r] {
-        dict set quad $inst [mos $inst nfet_01v8_lvt $ux $uy w $wq l $pair_l nf $nu viag$side 100 {*}$drains]
+        dict set quad $inst [mos $inst $pair_type $ux $uy w $wq l $pair_l nf $nu viag$side 100 {*}$drains]
+    }
+    if {$cascode} {
+        set xc [expr {$qx + $hxC}]
+        set g15 [mos M15 nfet_01v8_lvt $xc [expr {$yQ + $hyQ}] w $wc l $cascode_l nf $cascode_nf viagr 100]
+        set g14 [mos M14 nfet_01v8_lvt $xc [expr {$yQ - $hyQ}] w $wc l $cascode_l nf $cascode_nf viagr 100]
     }
     set gP [mos MP pfet_01v8_lvt 0 [expr {$ytop - $hyP}] w [expr {double($mirror_w) / $mirror_nf}] \
         l $mirror_l nf [expr {2 * $mirror_nf}] topc 0 botc 1 viagt 100]
@@ -450,7 +468,7 @@ proc draw_opamp {name args} {
         l $m7_l nf $m7_nf topc 0 botc 1 viagt 100]
 
     # wells: deep n-well under the pair, n-well joining it to the pmos row
-    setbox [expr {-$dx}] [expr {$yQ - $dy}] $dx [expr {$yQ + $dy}]
+    setbox [expr {-$dx}] [expr {$yQ - $dy}] $dxr [expr {$yQ + $dy}]
     sky130::deep_nwell_draw
     set ypb [expr {$ytop - 2 * $hyP - 0.265}]
     rect nwell [expr {-$hxP - 0.265}] [expr {$yQ + $dy - 1.0}] [expr {$hxP + 0.265}] [expr {$ypb + 0.1}]
@@ -494,14 +512,15 @@ proc draw_opamp {name args} {
     # quad levels: stage1 above, mirror in the middle, tail below, in each row
     set lv [expr {min(0.8, ($wq - 0.5) / 2.0)}]
     set tq 1.0
+    set xlevel [expr {$cascode ? [sdx $g15 $cascode_nf] + 0.2 : $qx + 0.2}]
     foreach row {0 1} units [list {MA0 MB0} {MB1 MA1}] {
         set uy [rowy [dict get $quad [lindex $units 0]]]
         set ys1 [expr {$uy + $lv}]
         set ymr $uy
         set ytl [expr {$uy - $lv}]
-        foreach level [list $ys1 $ymr $ytl] {
-            wire m2 0.4 [expr {-$qx - 0.2}] $level [expr {$qx + 0.2}] $level
-        }
+        wire m2 0.4 [expr {-$qx - 0.2}] $ys1 $xlevel $ys1
+        wire m2 0.4 [expr {-$qx - 0.2}] $ymr $xlevel $ymr
+        wire m2 0.4 [expr {-$qx - 0.2}] $ytl [expr {$qx + 0.2}] $ytl
         foreach inst $units {
             set g [dict get $quad $inst]
             set ydrain [expr {[string match MA* $inst] ? $ys1 : $ymr}]
@@ -516,6 +535,28 @@ proc draw_opamp {name args} {
         via2 [expr {-$tq}] $ys1
         via2 $tq $ymr
         via2 0 $ytl
+    }
+
+    # cascodes: sources on the pair's drain levels, drains on a level of their own
+    # toward the middle, gate tabs out to the vcasc trunk on their right
+    if {$cascode} {
+        set xvc [expr {$xc + 2.0}]
+        set yd15 [expr {[rowy $g15] - 2.4}]
+        set yd14 [expr {[rowy $g14] + 2.4}]
+        foreach g [list $g15 $g14] ysource [list [expr {[rowy $g15] + $lv}] [rowy $g14]] ydrain [list $yd15 $yd14] {
+            for {set k 0} {$k <= $cascode_nf} {incr k} {
+                via1 [sdx $g $k] [expr {$k % 2 ? $ydrain : $ysource}]
+            }
+            wire m2 0.4 [sdx $g 1] $ydrain [sdx $g [expr {$cascode_nf - 1}]] $ydrain
+        }
+        set xring [expr {$qx + 2 * $hxC}]
+        rect m1 [expr {$xring - 0.115}] [expr {$yQ - $qy}] [expr {$xring + 0.115}] [expr {$yQ + $qy}]
+        foreach g [list $g15 $g14] side {1 -1} level [list [expr {$yQ + $qy + 0.6}] [expr {$yQ - $qy - 0.6}]] {
+            set yg [gatebar $g $side]
+            rect m1 [expr {$xvc - 0.15}] $yg [expr {$xvc + 0.15}] [expr {$level + $side * 0.15}]
+            via1 $xvc $level
+            via2 $xvc $level
+        }
     }
 
     # quad gates: tabs across the outer ring sides to two levels each side
@@ -575,7 +616,6 @@ proc draw_opamp {name args} {
     via1 $tq $ygP
     via2 $tq $ygP
     via2 $tq $ypm
-    via2 [expr {-$tq}] $yps
     wire m2 0.4 [expr {-$hxP + 0.3}] $ypm [expr {$hxP - 0.3}] $ypm
 
     # stage1 crosses the second stage to its own trunk on the right
@@ -584,8 +624,25 @@ proc draw_opamp {name args} {
     via2 $xg $yps
     set yq [expr {$yQ + $qy}]
     set yqb [expr {$yQ - $qy}]
-    wire m3 0.4 [expr {-$tq}] [expr {$yqb + $hyQ + $lv}] [expr {-$tq}] $yps
-    wire m3 0.4 $tq [expr {$yqb + $hyQ}] $tq $ypm
+    if {$cascode} {
+        wire m3 0.4 [expr {-$tq}] [expr {$yqb + $hyQ + $lv}] [expr {-$tq}] [expr {$yq - $hyQ + $lv}]
+        wire m3 0.4 $tq [expr {$yqb + $hyQ}] $tq [expr {$yq - $hyQ}]
+        wire m3 0.4 $tq $ygP $tq $ypm
+
+        # cascode drains up to stage1 and the mirror
+        set xs1 [expr {$xc - 0.65}]
+        set xmr [expr {$xc + 0.65}]
+        wire m2 0.4 [expr {$hxP - 0.3}] $ypm $xmr $ypm
+        foreach x [list $xs1 $xmr] ya [list $yd15 $yd14] yb [list $yps $ypm] {
+            via2 $x $ya
+            via2 $x $yb
+            wire m3 0.4 $x $ya $x $yb
+        }
+    } else {
+        via2 [expr {-$tq}] $yps
+        wire m3 0.4 [expr {-$tq}] [expr {$yqb + $hyQ + $lv}] [expr {-$tq}] $yps
+        wire m3 0.4 $tq [expr {$yqb + $hyQ}] $tq $ypm
+    }
     set ybot -1.5
     wire m3 0.4 0 [expr {$yq - $hyQ - $lv}] 0 [expr {$split ? $ybot : $yt}]
 
@@ -671,6 +728,10 @@ proc draw_opamp {name args} {
     pin vbs m3 [expr {$xS - 0.2}] $ybot [expr {$xS + 0.2}] [expr {$ybot + 0.4}] 5
     pin vdd m1 [expr {-$hxP}] [expr {$ytop - 0.24}] [expr {$xrc + 2 * $hx7}] [expr {$ytop + 0.24}] 6
     pin vss m1 [expr {-$hxT}] -0.24 [expr {$xrc + 2 * $hxS}] 0.24 7
+    if {$cascode} {
+        wire m3 0.4 $xvc [expr {$yQ - $qy - 0.6}] $xvc $ypin
+        pin vcasc m3 [expr {$xvc - 0.2}] [expr {$ypin - 0.4}] [expr {$xvc + 0.2}] $ypin 8
+    }
     if {$split} {
         pin tail m3 -0.2 $ybot 0.2 [expr {$ybot + 0.4}] 8
         pin tail_drain m3 [expr {$xtdrain - 0.2}] $ybot [expr {$xtdrain + 0.2}] [expr {$ybot + 0.4}] 9
@@ -1200,6 +1261,7 @@ proc tag {name layer x y} {
 proc draw_pixel {} {
     global pins rails
     set op [extent opamp]
+    set casc [extent opamp_cascode]
     set bus [extent opamp_bus]
     newcell pixel
     set arr [draw_array 0 0]
@@ -1214,21 +1276,22 @@ proc draw_pixel {} {
     # a3's output leaves down a gap on its right, 2 um clear of both miller caps.
     set ypins -62.0
     set ypin [lindex $pins(opamp,inp) 4]
+    set ypincasc [lindex $pins(opamp_cascode,inp) 4]
     set ypinbus [lindex $pins(opamp_bus,inp) 4]
     set xinp [lindex [pinxy opamp inp 0 0] 0]
-    set xinn [lindex [pinxy opamp inn 0 0] 0]
+    set xinn [lindex [pinxy opamp_cascode inn 0 0] 0]
     set xdet -12.24
     set x3 [expr {$xspine - $xinp}]
-    set x4 [expr {$x3 + [lindex $bus 0] - 3.0 - [lindex $op 2]}]
+    set x4 [expr {$x3 + [lindex $bus 0] - 3.0 - [lindex $casc 2]}]
     set x2 [expr {$x3 + [lindex $bus 2] + 4.0 - [lindex $op 0]}]
     set x1 [expr {$xdet - $xinn}]
     set xa3o [expr {$x3 + [lindex $bus 2] + 2.0}]
     set ys -53.0
     set place_list [list \
-        xa4 opamp $x4 [expr {$ypins - $ypin}] 0 \
+        xa4 opamp_cascode $x4 [expr {$ypins - $ypincasc}] 0 \
         xa3 opamp_bus $x3 [expr {$ypins - $ypinbus}] 0 \
         xa2 opamp $x2 [expr {$ypins - $ypin}] 0 \
-        xa1 opamp $x1 [expr {-$ypins + $ypin}] v \
+        xa1 opamp_cascode $x1 [expr {-$ypins + $ypincasc}] v \
         xs2 tgate [expr {$xspine + 0.27}] $ys 0 \
         xs3 tgate 1.0 $ys 0 \
         xs1 tgate 6.0 $ys 0 \
@@ -1247,6 +1310,10 @@ proc draw_pixel {} {
     foreach name {tail tail_drain sink_drain} {
         lassign $at(xa3) cell x y
         set p(xa3,$name) [pinxy $cell $name $x $y]
+    }
+    foreach inst {xa1 xa4} {
+        lassign $at($inst) cell x y orient
+        set p($inst,vcasc) [pinxy $cell vcasc $x $y $orient]
     }
     foreach inst {xa1 xa2 xa3 xa4 xs1 xs2 xs3 xs4 xsr} {
         foreach name {vdd vss} {
@@ -1435,6 +1502,20 @@ proc draw_pixel {} {
         via2 $x [expr {($yvhh + $ydet) / 2.0}]
     }
 
+    # vcasc of a1 beside the integrator's input, and of a4 on down the left gap
+    # under the a3o plane, then across above the switch row
+    lassign $p(xa1,vcasc) cx cy
+    set yc [expr {$ry - 1.4}]
+    via2 $cx $cy
+    wire m2 0.4 $cx $cy $cx $yc
+    wire m2 0.4 $cx $yc $rx $yc
+    lassign $p(xa4,vcasc) cx cy
+    set yc [expr {$ylow - 1.6}]
+    wire m2 0.4 $rx $ylast $rx $yc
+    wire m2 0.4 $rx $yc $cx $yc
+    wire m2 0.4 $cx $yc $cx $cy
+    via2 $cx $cy
+
     # supplies: switch rails along their row and one metal1 line over the buffers'
     # top rails, all out to metal2 down the left side
     set xvdd -64.0
@@ -1577,7 +1658,7 @@ proc draw_pixel {} {
     rect m1 [expr {$xvdd - 0.24}] $yvddt [expr {$xvdd + 0.24}] $yvdd
 
     # phi_2 of s2 down the gap left of a3 to its line
-    set xphi2 [expr {$x4 + [lindex $op 2] + 1.8}]
+    set xphi2 [expr {$x4 + [lindex $casc 2] + 1.8}]
     lassign [pinxy tgate phi {*}[lrange $at(xs2) 1 2]] px py
     wire m2 0.26 $px $py $xphi2 $py
     stack $xphi2 $py m2 m4
@@ -1692,6 +1773,10 @@ draw_opamp opamp_bus mirror_w 6 mirror_l 4 mirror_nf 1 tail_n 8 tail_rows 2 m7_w
 writegds opamp_bus
 draw_bias
 writegds readout_bias
+draw_opamp opamp_cascode mirror_w 16 mirror_l 2 mirror_nf 2 tail_n 3 m7_w 32 m7_nf 8 \
+    sink_n 5 rz_l 140 rz_segments 7 cc_w 38.5 cc_l 38.5 \
+    pair_type nfet_01v8 pair_w 20 pair_l 2 pair_nf 2 cascode 1
+writegds opamp_cascode
 draw_pixel
 writegds pixel
 draw_top
