@@ -139,12 +139,62 @@ Noise fault that moved no figure
 
 The first slips tried for the planted noise fault were an input pair at a short length and a slip in the bias filter. A pair length of 0.5 um moved the budget at tt only from 269.5 to 270.1 uV, because the noise is almost all thermal, and L = 0.15 um broke the wiring of the drawn op-amp. Bias-filter slips moved it by 2 uV at most, because the bias reaches A2 and A4 alike and cancels on C1 (noise bench at the corners on patched working copies of commit 25bb40f). The planted fault is a dropped digit in the nulling resistor of the 1x op-amp, which takes the budget to 328 uV at ff_hot (noise bench on a patched copy of commit 905401c).
 
+Sinks starved by the bias mirror
+--------------------------------
+
+One of the 30 fixed-seed mismatch samples made A2 and A4 oscillate at ss_cold when S1 closed, and the drawn cell's pedestal reached 181 mV at mean plus 3 sigma there. The sample's bias PMOS pair (W=2 L=4) differed by 22 mV in threshold, so vbs fell and each sink unit carried 76 nA instead of 109 nA. A4's four sink units then carried 306 nA against its 302 nA tail, and after S1's kick A4 could not pull its output down before its second stage stalled at the rail. The bias PMOS devices are now W=4 L=8 (32 um2 each, half the threshold sigma), and the 1x op-amps have five sink units, so each op-amp's sink exceeds its tail by 198 to 245 nA on the schematic at the four corners (``span`` bench, ``sink_margin_min_na``, schematic run of commit fc5c19a). A3 takes its tail gate vb_bus from a copy on the same PMOS diode as vbs, so a mismatch of the input copy moves its tail and sink together. The pedestal row at all four corners is met with 18.1 to 20.4 mV on the schematic (same run) and none of its samples rings. The fix costs about 0.7 uW (9.28 uW at tt on the schematic).
+
+Overload that rails the integrator
+----------------------------------
+
+A frame above about 1.8 times full scale rails A1's output. At the next frame start Sr and S4 close together, and at ss_cold A1 was still recovering when Sr opened at 9 us, so C2 sampled vh near 1.48 V and the next dark frame read 48 mV high. phi_r now stays high until 13 us and phi_4 until 21 us, with the frame lengthened to 124 us so that Tint stays 100 us. A dark frame after a 10 nA and after a 50 nA frame reads within 0.14 to 0.37 mV of one after a dark frame on the schematic (``frame``, ``dark_after_overload_mv``, schematic run of commit fc5c19a).
+
+Ground and reference steps in the CDS
+-------------------------------------
+
+C2's bottom plate on vss made the CDS take every ground step between its two samples at 0 dB. With the plate on vref and the detector shunt on a detector common tied to vref, the schematic rejects a vss step by 51 to 54 dB, but a vdd step by only 32 to 34 dB and a vref step by 31 to 33 dB (``supply`` bench, schematic, four corners). Both come from the gate-to-drain overlap of the input pairs (about 10 fF per device) onto drains that follow vdd and stay put when vref moves. A1's overlap kicks det and so vin through Cint, A4's kicks the floating vh, and the two kicks have opposite signs at the output. Four attempts were made, each with the supply bench at the four corners:
+
+1. A narrower pair (W=10 L=4) in the shared op-amp took vdd to 40 to 44 dB but left vref at 37.7 dB at ss_cold and would cost A2 50 mV of tail headroom (schematic, working copies).
+2. A1 and A4 moved to a leaf of their own, opamp_cascode, with lvt cascodes on the pair's drains whose gates sit on vref. vdd reached 58 to 61 dB and vref 47 to 52 dB, but the lvt pair under the cascodes kept only 38 mV of Vds less Vdsat at ff_cap_high (schematic, working copies).
+3. As 2 with a standard-threshold pair (nfet_01v8 W=20 L=2), whose higher Vgs leaves the pair 68 to 77 mV of Vds less Vdsat. This is the cell: 52.7, 60.5 and 50.4 dB at tt for vss, vdd and vref on the schematic (schematic run of commit fc5c19a).
+4. On the drawn pixel the same figures were 25, 50 and 24 dB at tt, because vh and det faced vss dummies, shields and substrate (51 and 21 fF). The dummy ring, the row-gap shields beside C2 and planes and shields along the vh and det lines are now tied to vref, which leaves 9.1 and 4.2 fF to vss and gives XX.
+
+The cascode costs A1 about 10 uV of dark noise at every corner (the standard-threshold pair), and A1's unity gain falls by 12 to 14 percent.
+
+Noise band narrowed by a series resistor
+----------------------------------------
+
+About 1 MOhm of res_high_po between A2 and S1 now sets a 1.5 us pole with C1, so A2's and A1's wideband noise is sampled onto C1 through that band and v1 rises slowly enough for A4 to hold v2. A2 and A4 fell from about 85 to 40 uV each at tt, and the resistor adds about 50 uV of its own, which with S1 and S2 makes exactly kT/C1. The resistor's .noise density equals 4kTR within 0.01 percent at every corner (``noise`` bench, ``r1_thermal_ratio``). The budget on the schematic is 190 to 257 uV (ff_hot) with the cascoded A1 (schematic run of commit fc5c19a), and XX on the extracted leaves.
+
+The planted dropped digit in the 1x op-amp's nulling resistor moved the budget to 328 uV at ff_hot before the resistor was added, but only to 259 uV after it (noise bench on a patched schematic copy at ff_hot), because A2's excess noise is now sampled through the narrow band. It stays in the sign-off as a listed miss. The noise row is now guarded by a slipped decimal point in the Miller capacitor of opamp_cascode, which gives 512 uV at ff_hot on the schematic. The same slip in the shared op-amp reaches only A2 and gave 261 uV.
+
+Driver asleep at the end of the sample phase
+--------------------------------------------
+
+In an array, A3 sleeps from the fall of phi_2 until its row is selected. When it sleeps, its output rises to vdd and v2 jumps by about 226 mV through A3's input devices, then returns within 1 mV when A3 wakes (``wake`` bench, schematic, tt). Measured against an always-selected pixel from the end of phi_2 to the settled wake, v2 ends 0.28 to 0.67 mV low over the corners (``v2_sleep_error_mv``, schematic run of commit fc5c19a). The drain switches do not keep the bias gate charge constant either, because A3's tail and sink go from saturation to Vds = 0 when their drains open. For one pixel, vbs dips by 20 to 23 mV and vb_bus by 22 to 30 mV when A3 sleeps, and each rises by 21 to 38 mV when it wakes. The tail gate vb moves by less than 0.05 mV. In the array sixteen drivers sleep together at the fall of phi_2, so the array's bias block must give the drivers' sinks a line of their own or hold the channel charge another way.
+
+Model step of zero length
+-------------------------
+
+The model moved A2's lagging output to vin whenever two events fell in the same time step, because its lag update divided by the elapsed time. With the longer window lead of the series resistor (about 2.3 us) this showed as 0.8 us of false droop in the model testbench. The update now leaves the lag unchanged when no time has passed.
+
+Column line creeping on a sleeping driver
+-----------------------------------------
+
+A wake bench that left the column line floating from the start read a line that had crept up by 0.14 V at 85 C before sel rose, because a sleeping A3's output sits near vdd and the open row switch leaks onto the line. The bench now drives the line from a previous row's switch until 0.25 us before sel rises, as an array does.
+
+Layout of the pixel
+-------------------
+
+Drawing the pixel and its bias as cells of their own met these failures, each found by DRC or LVS and fixed in the script: an upper tail row of opamp_bus left open when its trunk moved, the nwells of the two bias PMOS devices too close (one nwell now spans both), two guard rings sharing a contact line, vb and vbs shorted where their lines ran through A2, a metal3 pad under the col via below minimum area, the readout cell's vdd run started from the pixel's edge pin instead of its rail, and opamp_cascode's vcasc shorted to its tail through metal1 that the gate tabs crossed.
+
 Departures from the architecture
 --------------------------------
 
-The cell differs from the architecture in four places, each for a reason given in an entry above.
+The cell differs from the architecture in five places, each for a reason given in an entry above.
 
-- A3 takes its three-times bias from unit counts (eight tail and twelve sink units on the shared vb and vbs), not from a separate bus bias net, so the bias block has no bus diode to mismatch against the 1x one.
+- A3 takes its three-times bias from unit counts (eight tail and twelve sink units), with its tail on its own line vb_bus as the architecture gives it, from a copy on the same PMOS diode as vbs.
 - The 1x op-amp has three tail units (300 nA) rather than two, which keeps A1's integrating loop above 100 kHz with a 3 pF Cc.
 - Cint's units are drawn at 14.9 um rather than at the 15.65 um unit of C1 and C2, to make up for the fringe and charge sharing of the drawn cell.
 - The planted Miller slip is a misplaced decimal point (about 0.26 pF) entered in both the schematic and the layout script, rather than a dropped digit in the schematic alone.
+- A1 and A4 are a leaf of their own (opamp_cascode), with a standard-threshold pair under lvt cascodes on vref, rather than the shared op-amp.
