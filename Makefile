@@ -47,7 +47,7 @@ ron-check: netlist layout
 	signoff sim $(CONFIG) tgate_ron | tee build/ron_check.txt
 
 # cpu seconds (user and system, ngspice and post script) of each bench at tt
-BENCHES := frame transfer pedestal settle stability hold span startup noise model
+BENCHES := frame transfer pedestal settle stability hold span startup supply wake noise model
 cpu-times: netlist layout
 	@rm -f build/cpu_times.txt
 	@mkdir -p build/cpu

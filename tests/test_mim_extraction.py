@@ -102,3 +102,16 @@ def test_lone_unit_without_plate_capacitor_fails():
     text = case("lone_unit.spice").replace("C0 m3_n1751_n1605# c1_n1711_n1565# 22.3101f\n", "")
     with pytest.raises(MimError, match="no capacitor"):
         mim_extraction.plate_overlap(text)
+
+
+def test_replace_subcircuit_swaps_only_its_own_block():
+    cells = ".subckt bias a b\nC0 a b 1f\n.ends bias\n\n.subckt pixel a b\nC1 a b 2f\n.ends pixel\n"
+    corrected = "* extracted\n.subckt pixel a b\nC1 a b 0.5f\n.ends pixel\n"
+    text = mim_extraction.replace_subcircuit(cells, "pixel", corrected)
+    assert "C1 a b 0.5f" in text and "C1 a b 2f" not in text
+    assert "C0 a b 1f" in text
+
+
+def test_replace_subcircuit_without_the_block_fails():
+    with pytest.raises(MimError):
+        mim_extraction.replace_subcircuit(".subckt bias a b\n.ends bias\n", "pixel", ".subckt pixel a\n.ends pixel\n")

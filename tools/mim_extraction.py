@@ -12,8 +12,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "mim_extraction"
-SCHEMATICS = (ROOT / "cells" / "readout_bias.spice", ROOT / "cells" / "readout_cell.spice")
-TOP = "readout_cell"
+SCHEMATICS = (ROOT / "cells" / "readout_bias.spice", ROOT / "cells" / "pixel.spice")
+TOPS = ("pixel", "readout_bias")
 UNIT = "sky130_fd_pr__cap_mim_m3_1"
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 MAGICRC = PDK / "libs.tech" / "magic" / "sky130A.magicrc"
@@ -273,8 +273,18 @@ def model_capacitance(widths):
 
 # frame rerun
 
+def replace_subcircuit(text, name, replacement):
+    """text with the subcircuit name swapped for the one that replacement holds."""
+    pattern = re.compile(rf"^\.subckt {name}\b.*?^\.ends\b[^\n]*\n", re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    found = pattern.findall(text)
+    new = pattern.findall(replacement)
+    if len(found) != 1 or len(new) != 1:
+        raise MimError(f"expected one subcircuit {name} in each netlist, found {len(found)} and {len(new)}")
+    return pattern.sub(lambda _: new[0], text)
+
+
 def frame_rerun(run_folder, netlist):
-    """net_fullscale_v of the run folder's own frame deck at tt, with the given cell netlist."""
+    """net_fullscale_v of the run folder's own frame deck at tt, with the given cells netlist."""
     deck = (Path(run_folder) / "spec" / "frame" / "tt" / "run.sp").read_text()
     if deck.count(".include cells.spice\n") != 1:
         raise MimError(f"{run_folder}: the frame deck does not include cells.spice exactly once")
@@ -319,20 +329,21 @@ def write_doc(output, command, units, rows, signed_off, corrected):
     lines += [
         "",
         "The overlap of each unit was removed from the parasitic capacitor between its plates in the",
-        "signed-off extraction of readout_cell, with the units counted from the schematic. The",
+        "signed-off extractions of the pixel and its bias, with the units counted from the schematic. The",
         "cap_mim_m3_2 Miller capacitors of the op-amps are left as extracted.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
         "",
-        "   * - Plates",
+        "   * - Cell",
+        "     - Plates",
         "     - Units",
         "     - Extracted (fF)",
         "     - Removed (fF)",
         "     - Left (fF)",
     ]
-    for key, count, value, removed, left in rows:
-        lines += [f"   * - {key[0]}, {key[1]}", f"     - {count}", f"     - {value * 1e15:.2f}",
+    for cell, key, count, value, removed, left in rows:
+        lines += [f"   * - {cell}", f"     - {key[0]}, {key[1]}", f"     - {count}", f"     - {value * 1e15:.2f}",
                   f"     - {removed * 1e15:.2f}", f"     - {left * 1e15:.2f}"]
     lines += [
         "",
@@ -367,8 +378,9 @@ def main(argv):
         return 2
 
     try:
-        units = count_units(read_subcircuits(path.read_text() for path in SCHEMATICS), TOP)
-        widths = sorted({width for sizes in units.values() for width in sizes}, reverse=True)
+        subcircuits = read_subcircuits(path.read_text() for path in SCHEMATICS)
+        units = {top: count_units(subcircuits, top) for top in TOPS}
+        widths = sorted({width for cell in units.values() for sizes in cell.values() for width in sizes}, reverse=True)
         models = model_capacitance(widths)
         overlaps = {}
         table = []
@@ -381,14 +393,19 @@ def main(argv):
             return 0
 
         run_folder = Path(arguments[0])
-        removals = {key: sum(overlaps[width] for width in sizes) for key, sizes in units.items()}
-        text, rows = correct((run_folder / "netlists" / f"{TOP}.spice").read_text(), removals)
-        rows = [(key, len(units[key]), value, removed, left) for key, value, removed, left in rows]
-        for key, count, value, removed, left in rows:
-            print(f"plates {key[0]} {key[1]}: units={count}, extracted_ff={value * 1e15:.2f}, "
+        cells = (run_folder / "spec" / "frame" / "tt" / "cells.spice").read_text()
+        rows = []
+        for top in TOPS:
+            removals = {key: sum(overlaps[width] for width in sizes) for key, sizes in units[top].items()}
+            text, found = correct((run_folder / "netlists" / f"{top}.spice").read_text(), removals)
+            rows += [(top, key, len(units[top][key]), value, removed, left) for key, value, removed, left in found]
+            cells = replace_subcircuit(cells, top, text)
+        for cell, key, count, value, removed, left in rows:
+            print(f"plates {cell} {key[0]} {key[1]}: units={count}, extracted_ff={value * 1e15:.2f}, "
                   f"removed_ff={removed * 1e15:.2f}, left_ff={left * 1e15:.2f}")
-        netlist = BUILD / f"{TOP}.spice"
-        netlist.write_text(text)
+        netlist = BUILD / "cells.spice"
+        netlist.parent.mkdir(parents=True, exist_ok=True)
+        netlist.write_text(cells)
 
         signed_off = post.frame(str(run_folder / "spec" / "frame" / "tt"))["net_fullscale_v"]
         corrected = frame_rerun(run_folder, netlist)
