@@ -970,8 +970,10 @@ proc draw_array {x0 y0} {
     # v2 and a3o step by the previous frame's output when s2 closes, and across a
     # 1.7 um row gap that step reaches det and the floating vh. each gap where c1 or
     # the dummy on a3o faces c2 or cint gets a metal4 line on one unit's strip: v1
-    # beside c1, since v1 ends every frame at vin, and vref under c2.
-    set gap_shields {1 2 up  3 2 down  3 1 up  2 2 up}
+    # beside c1, since v1 ends every frame at vin, and vref under c2. where c1 faces
+    # c2 or cint the gap is split into two lines, each tied to the strip of the unit
+    # it faces, so that vh and det see no v1 and v2 no vref.
+    set gap_shields {1 2 split  3 2 split  3 1 split  2 2 up}
     foreach {ci ri tie} $gap_shields {
         set x [expr {$x0 + [lindex $colx $ci]}]
         set ylo [expr {$y0 + [lindex $rowy $ri]}]
@@ -980,17 +982,25 @@ proc draw_array {x0 y0} {
         set dhi $inset($ci,[expr {$ri + 1}])
         set ya [expr {$ylo + $plate_h - $dlo + 0.45}]
         set yb [expr {$yhi - $plate_h + $dhi - 0.45}]
-        rect m4 [expr {$x + $capm_l - 0.05}] $ya [expr {$x + $plate_r + 0.55}] $yb
-        if {$tie eq "up"} {
-            set d $dhi
-            set yc [expr {$yb - 0.5}]
-            set yd [expr {$yhi - $strip_h + $d + 0.1}]
-        } else {
-            set d $dlo
-            set yc [expr {$ylo + $strip_h - $d - 0.1}]
-            set yd [expr {$ya + 0.5}]
+        set xl [expr {$x + $capm_l - 0.05}]
+        set xr [expr {$x + $plate_r + 0.55}]
+        set xt [expr {$x + $plate_r + 0.45}]
+        set ylower [expr {$ylo + $strip_h - $dlo - 0.1}]
+        set yupper [expr {$yhi - $strip_h + $dhi + 0.1}]
+        if {$tie eq "split"} {
+            set ym [grid5 [expr {($ya + $yb) / 2.0}]]
+            rect m4 $xl $ya $xr [expr {$ym - 0.15}]
+            rect m4 $xl [expr {$ym + 0.15}] $xr $yb
+            rect m4 $xt $ylower [expr {$x + $strip_r - $dlo}] [expr {$ya + 0.3}]
+            rect m4 $xt [expr {$yb - 0.3}] [expr {$x + $strip_r - $dhi}] $yupper
+            continue
         }
-        rect m4 [expr {$x + $plate_r + 0.45}] $yc [expr {$x + $strip_r - $d}] $yd
+        rect m4 $xl $ya $xr $yb
+        if {$tie eq "up"} {
+            rect m4 $xt [expr {$yb - 0.5}] [expr {$x + $strip_r - $dhi}] $yupper
+        } else {
+            rect m4 $xt $ylower [expr {$x + $strip_r - $dlo}] [expr {$ya + 0.5}]
+        }
     }
 
     foreach {net where x up down} $lines {
