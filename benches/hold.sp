@@ -1,5 +1,5 @@
 hold: dark and full-scale values held 1 ms while the integrator keeps running
-.param tint=100u tframe=124u tread=1116u
+.param tint=100u tframe=129u tread=1161u
 .include ../cells/readout_bias.spice
 .include ../cells/pixel.spice
 .include ../cells/readout_cell.spice
@@ -7,12 +7,12 @@ hold: dark and full-scale values held 1 ms while the integrator keeps running
 .include phases.spice
 
 * dark in the first frame, full scale in the frames after it
-idet 0 det pwl(0 0 124u 0 124.01u 5n)
+idet 0 det pwl(0 0 129u 0 129.01u 5n)
 
 .control
 set num_threads=1
 save out phi_3 vdd
-tran 50n 2278u 0 50n
+tran 50n 2368u 0 50n
 set wr_singlescale
 set wr_vecnames
 wrdata hold.dat v(out) v(phi_3) v(vdd)

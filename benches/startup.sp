@@ -1,5 +1,5 @@
 startup: dark frames from power-up, every node at 0 V and vdd ramped over 10 us
-.param tint=100u tframe=124u tread=124u
+.param tint=100u tframe=129u tread=129u
 .include ../cells/readout_bias.spice
 .include ../cells/pixel.spice
 .include ../cells/readout_cell.spice
@@ -23,7 +23,7 @@ cbus out 0 1p
 .control
 set num_threads=1
 save out vl phi_3 vdd xcell.xpixel.v2
-tran 50n 630u 0 50n uic
+tran 50n 659u 0 50n uic
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat v(out) v(vl) v(phi_3) v(vdd) v(xcell.xpixel.v2)

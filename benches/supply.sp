@@ -1,5 +1,5 @@
 supply: steps of vss, vdd, vref and detcom inside the integration of dark frames at tint 100 us
-.param tint=100u tframe=124u tread=124u
+.param tint=100u tframe=129u tread=129u
 .include ../cells/readout_bias.spice
 .include ../cells/pixel.spice
 .include ../cells/readout_cell.spice
@@ -55,7 +55,7 @@ cbus out 0 1p
 .control
 set num_threads=1
 save out vdd vss vref detcom phi_2 phi_3 phi_4 xcell.xpixel.vin xcell.xpixel.vh xcell.xpixel.v2
-tran 50n 1121u 0 50n
+tran 50n 1166u 0 50n
 set wr_singlescale
 set wr_vecnames
 wrdata supply.dat v(out) v(vdd) v(vss) v(vref) v(detcom) v(phi_2) v(phi_3) v(phi_4) v(xcell.xpixel.vin) v(xcell.xpixel.vh) v(xcell.xpixel.v2)

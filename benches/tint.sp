@@ -1,5 +1,5 @@
 tint: a dark and a bright frame against I Tint / Cint
-.param tint=100u tframe={tint + 24u} tread={tint + 24u}
+.param tint=100u tframe={tint + 29u} tread={tint + 29u}
 .include ../cells/readout_bias.spice
 .include ../cells/pixel.spice
 .include ../cells/readout_cell.spice

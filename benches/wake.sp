@@ -1,5 +1,5 @@
 wake: a sleeping column driver selected onto a column line left 0.6 V away by another row
-.param tint=100u tframe=124u tread=124u
+.param tint=100u tframe=129u tread=129u
 .include ../cells/readout_bias.spice
 .include ../cells/pixel.spice
 .include ../cells/readout_cell.spice
@@ -27,7 +27,7 @@ cdet det detcom 0.5p
 vdetcom detcom 0 1.15
 
 * row select 6 us after phi_3 rises and 4 us after phi_r, so their edges have passed
-vsel sel_drive 0 pulse(0 {vdd} 128u 5n 5n 1 2)
+vsel sel_drive 0 pulse(0 {vdd} 133u 5n 5n 1 2)
 rsel sel_drive sel 1k
 
 * column line, driven by the previous row until 0.25 us before sel rises
@@ -37,13 +37,13 @@ ccol col 0 1p
 vprevious previous_drive 0 1.15
 rprevious previous_drive previous 1k
 xprevious previous col sel_previous vdd 0 tgate
-vsel_previous sel_previous_drive 0 pwl(0 {vdd} 127.75u {vdd} 127.755u 0)
+vsel_previous sel_previous_drive 0 pwl(0 {vdd} 132.75u {vdd} 132.755u 0)
 rsel_previous sel_previous_drive sel_previous 1k
 
 .control
 set num_threads=1
 save col sel vdd phi_2 phi_3 vb vbs vb_bus xpixel.v2 xpixel.a3o out_reference xreference.xpixel.v2
-tran 10n 144u 0 50n
+tran 10n 149u 0 50n
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat v(col) v(sel) v(vdd) v(phi_2) v(phi_3) v(vb) v(vbs) v(vb_bus) v(xpixel.v2) v(xpixel.a3o)

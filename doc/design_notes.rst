@@ -147,7 +147,7 @@ One of the 30 fixed-seed mismatch samples made A2 and A4 oscillate at ss_cold wh
 Overload that rails the integrator
 ----------------------------------
 
-A frame above about 1.8 times full scale rails A1's output. At the next frame start Sr and S4 close together, and at ss_cold A1 was still recovering when Sr opened at 9 us, so C2 sampled vh near 1.48 V and the next dark frame read 48 mV high. phi_r now stays high until 13 us and phi_4 until 21 us, with the frame lengthened to 124 us so that Tint stays 100 us. A dark frame after a 10 nA and after a 50 nA frame reads within 0.14 to 0.37 mV of one after a dark frame on the schematic (``frame``, ``dark_after_overload_mv``, schematic run of commit fc5c19a).
+A frame above about 1.8 times full scale rails A1's output. At the next frame start Sr and S4 close together, and at ss_cold A1 was still recovering when Sr opened at 9 us, so C2 sampled vh near 1.48 V and the next dark frame read 48 mV high. phi_r was first held to 13 us and phi_4 to 21 us, which gave 0.14 to 0.37 mV on the schematic (``frame``, ``dark_after_overload_mv``, schematic run of commit fc5c19a) but 1.33 mV at ss_cold on the extracted cell (sign-off run of commit 01752c8). A1 slews its Miller capacitor back from the rail at about 0.1 V/us, and vin was still 0.1 V short when Sr opened at 13 us. The cascoded A1 also settles more slowly, so its integrating time constant reached 1.75 us at ff_cap_high and the 8 us gap to phi_4 was only 4.6 of them. phi_r now stays high until 17 us and phi_4 until 26 us, 5.1 time constants later, in a frame of 129 us that keeps Tint at 100 us.
 
 Ground and reference steps in the CDS
 -------------------------------------

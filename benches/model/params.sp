@@ -5,7 +5,7 @@ model parameters: dark frames and a hold, then a ramp at full-scale slope
 .include ../phases.spice
 
 * At Tint 20 us S2 and S1 close after S4 opens, in the same order as at 100 us. The
-* 80 us frame leaves the held result 38 us without a phase edge. The first transfer
+* 80 us frame leaves the held result 33 us without a phase edge. The first transfer
 * only brings v2 from its operating point to a frame's level, the second is a dark
 * frame after a dark frame, and 5 nA in the third gives the full-scale slope.
 idet 0 det pwl(0 0 160u 0 160.01u 5n)

@@ -77,15 +77,15 @@ The pixel (cells/pixel.spice) has the ports vdd, vss, det, vref, vl, the bias li
 
 ## Timing
 
-Tint runs from the fall of phi_4 to the fall of phi_2. Times are from the start of a 124 us frame with Tint = 100 us. Each phase is driven through 1 kOhm with 5 ns edges in every testbench.
+Tint runs from the fall of phi_4 to the fall of phi_2. Times are from the start of a 129 us frame with Tint = 100 us. Each phase is driven through 1 kOhm with 5 ns edges in every testbench.
 
 | Phase | Rises | Falls | Purpose |
 |---|---|---|---|
-| phi_r (Sr) | 0 | 13 us | reset of Cint, long enough for A1 to leave its rail after an overload |
-| phi_4 (S4) | 0 | 21 us | C2 samples the reset level, more than 5 time constants of A1's integrating loop after Sr opens |
-| phi_3 (S3) | 122 us | 105 us of the next frame | charge transfer and hold; out is valid 5 us after phi_3 rises |
-| phi_2 (S2) | 105.5 us | 121 us | end of Tint |
-| phi_1 (S1) | 106 us | 121.5 us | |
+| phi_r (Sr) | 0 | 17 us | reset of Cint, long enough for A1 to leave its rail after an overload |
+| phi_4 (S4) | 0 | 26 us | C2 samples the reset level, more than 5 time constants of A1's integrating loop after Sr opens |
+| phi_3 (S3) | 127 us | 110 us of the next frame | charge transfer and hold; out is valid 5 us after phi_3 rises |
+| phi_2 (S2) | 110.5 us | 126 us | end of Tint |
+| phi_1 (S1) | 111 us | 126.5 us | |
 
 phi_3 falls first, then phi_2 rises, then phi_1, 0.5 us apart, so A4 holds v2 before S1 moves v1. For a shorter Tint the sample phases move with the end of Tint and start no earlier than 1 us into the frame (benches/phases.spice).
 
