@@ -13,7 +13,7 @@ idet 0 det pwl(0 0 160u 0 160.01u 5n)
 .control
 set num_threads=1
 save out vl vref vdd phi_r phi_2 phi_3 phi_4 xcell.xpixel.vin xcell.xpixel.vh xcell.xpixel.v1 xcell.xpixel.v2 @idet[current]
-tran 50n 208u 0 50n
+tran 50n 216u 0 50n
 set wr_singlescale
 set wr_vecnames
 wrdata params.dat v(out) v(vl) v(vref) v(vdd) v(phi_r) v(phi_2) v(phi_3) v(phi_4) v(xcell.xpixel.vin) v(xcell.xpixel.vh) v(xcell.xpixel.v1) v(xcell.xpixel.v2) @idet[current]
