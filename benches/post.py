@@ -382,13 +382,13 @@ BENCHES = {"frame": frame, "transfer": transfer, "pedestal": pedestal, "settle":
            "headroom": headroom, "stability": stability, "startup": startup}
 
 
-def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
-        print(f"usage: post.py {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+def main(argv, benches=BENCHES, script="post.py"):
+    if len(argv) not in (2, 3) or argv[1] not in benches:
+        print(f"usage: {script} {{{','.join(benches)}}} [FOLDER]", file=sys.stderr)
         return 2
     folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        figures = BENCHES[argv[1]](folder)
+        figures = benches[argv[1]](folder)
     except MeasurementError as error:
         print(f"{argv[1]}: {error}", file=sys.stderr)
         return 1

@@ -7,6 +7,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
+import post  # noqa: E402
 from post import READ_DELAY, phase_edges, probe  # noqa: E402
 from readout.measure import (  # noqa: E402
     MeasurementError,
@@ -157,20 +158,5 @@ def wake(folder):
 BENCHES = {"supply": supply, "wake": wake}
 
 
-def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
-        print(f"usage: post_pixel.py {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
-        return 2
-    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        figures = BENCHES[argv[1]](folder)
-    except MeasurementError as error:
-        print(f"{argv[1]}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(post.main(sys.argv, BENCHES, "post_pixel.py"))

@@ -8,28 +8,13 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, ROOT)
 
+import post  # noqa: E402
 import post_pixel  # noqa: E402
+from test_post import pulse_train, write_wrdata  # noqa: E402
 from readout.measure import MeasurementError, excursion, level_change, rejection_db  # noqa: E402
 
 VDD = 1.8
 FRAME = 124e-6
-
-
-def write_wrdata(path, time, vectors):
-    header = " ".join(["time", *vectors])
-    table = np.column_stack([time, *vectors.values()])
-    with open(path, "w") as handle:
-        handle.write(header + "\n")
-        for row in table:
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
-
-
-def pulse_train(time, highs, width):
-    """VDD while inside any [start, start + width), with 5 ns edges."""
-    level = np.zeros_like(time)
-    for start in highs:
-        level = np.maximum(level, np.clip((time - start) / 5e-9, 0, 1) * np.clip((start + width - time) / 5e-9, 0, 1))
-    return VDD * level
 
 
 def steps_at(time, level, changes):
@@ -270,12 +255,12 @@ def test_excursion_outside_run_fails():
 
 @pytest.mark.parametrize("bench", ["supply", "wake"])
 def test_failed_bench_prints_no_figure(tmp_path, capsys, bench):
-    assert post_pixel.main(["post_pixel.py", bench, str(tmp_path)]) == 1
+    assert post.main(["post_pixel.py", bench, str(tmp_path)], post_pixel.BENCHES, "post_pixel.py") == 1
     assert capsys.readouterr().out == ""
 
 
 def test_bench_prints_its_figures(tmp_path, capsys):
     wake_case(tmp_path)
-    assert post_pixel.main(["post_pixel.py", "wake", str(tmp_path)]) == 0
+    assert post.main(["post_pixel.py", "wake", str(tmp_path)], post_pixel.BENCHES, "post_pixel.py") == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["v2_wake_mv"]) == pytest.approx(-99.0)
