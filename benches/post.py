@@ -293,7 +293,7 @@ def device_vector(vectors, amplifier, device, quantity):
 def headroom(folder):
     """Vds less Vdsat of each op-amp's pair, mirror and tail at both ends of the span.
 
-    A1's input stays at vref, so only its vref end counts toward the worst margin.
+    The inputs of A1 and A4 stay at vref, so only their vref end counts toward the worst margin.
     """
     figures = {}
     worst = []
@@ -308,7 +308,7 @@ def headroom(folder):
                                       - np.abs(device_vector(vectors, amplifier, device, "vdsat")), end)
                              for device in devices)
                 figures[f"margin_{amplifier}_{group}_{tag}_mv"] = 1e3 * margin
-                if amplifier != "a1" or end == SPAN[1]:
+                if amplifier in ("a2", "a3") or end == SPAN[1]:
                     worst.append(1e3 * margin)
         gm = device_vector(vectors, amplifier, "xm1", "gm")
         current = device_vector(vectors, amplifier, "xm1", "id")

@@ -1,34 +1,38 @@
 Readout cell datasheet
 ======================
 
-The readout cell converts a detector current of 0 to 5 nA into a held voltage on a 1 pF column bus, for one pixel of a snapshot infrared focal-plane array on the SKY130 PDK. A capacitive transimpedance amplifier (A1 with Cint and the reset switch Sr) integrates the current for Tint, and a charge-transfer correlated double sampler subtracts the reset level. Full scale is 5 nA for 100 us, a net output of 0.5 V above VL. All four op-amps are two-stage Miller op-amps biased in weak inversion, and every switch is a transmission gate with its own inverter. The extracted cell draws 8.45 uW at 1.8 V and 27 C and occupies 138.5 x 245.1 um (33951 um2), both from the sign-off run of commit f912476.
+The readout cell converts a detector current of 0 to 5 nA into a held voltage on a 1 pF column line, for one pixel of a snapshot infrared focal-plane array on the SKY130 PDK. A capacitive transimpedance amplifier (A1 with Cint and the reset switch Sr) integrates the current for Tint, and a charge-transfer correlated double sampler subtracts the reset level. Full scale is 5 nA for 100 us, a net output of 0.5 V above VL. All four op-amps are two-stage Miller op-amps biased in weak inversion, and every switch is a transmission gate with its own inverter. The cell is a pixel, which an array tiles, and a bias block, which an array shares. The extracted cell draws XXPOWER uW at 1.8 V and 27 C. The pixel occupies XXPIXEL and the bias block XXBIAS (sign-off run of commit XXCOMMIT).
 
 Operation
 ---------
 
-Sr holds A1's output vin at vref while phi_r is high. When Sr opens, the detector current integrates on Cint and vin falls by I Tint / Cint. C2 samples the reset level through S4 after A1 has settled Sr's reset step, and A4 holds that level. At the end of Tint, A4 drives v2 through S2 and A2 drives v1 through S1, so C1 is charged to the difference between the reset level and the integrated level. S2 then opens, which fixes the charge on v2, and S3 pulls v1 to VL. v2 moves to VL plus the net integration voltage, reduced by the charge sharing C1 / (C1 + Cp2), and A3 drives it onto the column bus. C1 holds the result while A1 and C2 start the next frame, so the cell integrates while it is read.
+Sr holds A1's output vin at vref while phi_r is high. When Sr opens, the detector current integrates on Cint and vin falls by I Tint / Cint. C2 samples the reset level through S4 after A1 has settled Sr's reset step, and A4 holds that level. At the end of Tint, A4 drives v2 through S2 and A2 drives v1 through R1 and S1, so C1 is charged to the difference between the reset level and the integrated level. S2 then opens, which fixes the charge on v2, and S3 pulls v1 to VL. v2 moves to VL plus the net integration voltage, reduced by the charge sharing C1 / (C1 + Cp2), and A3 drives it through the row switch onto the column line. C1 holds the result while A1 and C2 start the next frame, so the cell integrates while it is read.
 
 ::
 
                  Sr (phi_r)
               +-----/ -----+
               +-----||-----+  Cint
-              |            |
- det ---------+---|-\      |       +----+  S1            C1            +----+
-                  |  >-----+ vin --| A2 |--/ --+-- v1 ---||--- v2 --+--| A3 |--- out
- vref ------------|+/ A1   |       +----+      |                   |  +----+
-                           |                   / S3                / S2
-                           |                   |                   |
-                           +--/ --+ vh        vl            +----+ |
-                             S4   |                   vh ---| A4 |-+
-                                  C2                        +----+
+              |            |                                                       sel
+ det ---------+---|-\      |       +----+   R1     S1           C1         +----+   |
+                  |  >-----+ vin --| A2 |--/\/\--/ --+-- v1 ---||-- v2 --+--| A3 |--/ --- col
+ vref ------------|+/ A1   |       +----+  1 MOhm    |                   |  +----+  row
+                           |                         / S3                / S2  (on while sel
+                           |                         |                   |      or phi_2)
+                           +--/ --+ vh              vl            +----+ |
+                             S4   |                         vh ---| A4 |-+
+                                  C2                              +----+
                                   |
-                                 vss
+                                 vref
 
-A1, A2 and A4 are one op-amp leaf (opamp) with an nfet_01v8_lvt input pair in an isolated p-well tied to its tail. A3 is its own leaf (opamp_bus) at about three times the current, with its own Miller capacitor and nulling resistor for the 1 pF bus. Every tail is a weak-inversion unit on the ibias gate, and every second-stage sink is a strong-inversion unit on a second gate (vbs), which the bias block copies from ibias and filters through about 1 MOhm and 2 pF. Cint, C1 and C2 are 0.5 pF cap_mim_m3_1 units in one common-centroid array.
+A1 and A4, whose inputs sit at vref, are one leaf (opamp_cascode) with a standard-threshold input pair (nfet_01v8, W=20 L=2) under lvt cascodes whose gates are on vref. The pair's drains then follow vref rather than vdd, so the pair's gate-to-drain overlap no longer couples a supply step onto det and vh. A2 is the same op-amp with an nfet_01v8_lvt pair and no cascodes (opamp), because it follows the whole signal range. A3 is its own leaf (opamp_bus) at about three times the current, with its own Miller capacitor and nulling resistor for the column line. Every input pair sits in an isolated p-well tied to its tail. Every tail is a weak-inversion unit and every second-stage sink a strong-inversion unit on a second gate (vbs), which the bias block copies from ibias and filters through about 1 MOhm and 2 pF. The 1x op-amps have three tail units (300 nA) and five sink units (500 nA). A3 takes its tail gate vb_bus from a copy on the same PMOS diode as vbs, so a mismatch of the bias block's input copy moves A3's tail and sink together.
+
+C2's bottom plate is on vref, the level that A1 holds det and vin to, so a step of the cell's ground between the two samples reaches vin and vh alike. The detector's own capacitance must then return to a detector common that moves with vref. R1, about 1 MOhm of res_high_po in four segments, sets a 1.5 us pole with C1, so A1's and A2's wideband noise is sampled through that band and v1 rises slowly enough for A4 to hold v2. A3 is on while sel or phi_2 is high, switched by transmission gates in the drains of its tail and sink, never at their gates. Its feedback is taken at its own output, before the row switch, so a sleeping driver never sees the column line. C1 and C2 are three 15.65 um cap_mim_m3_1 units each (0.499 pF a unit at tt) and Cint two 14.9 um units (0.453 pF a unit), in one common-centroid array.
 
 Ports
 -----
+
+The readout cell:
 
 .. list-table::
    :header-rows: 1
@@ -44,11 +48,11 @@ Ports
    * - det
      - input
      - held at vref
-     - detector current into the cell, 0 to 5 nA, with its 0.5 pF shunt
+     - detector current into the cell, 0 to 5 nA, with its 0.5 pF shunt on a detector common at vref
    * - vref
      - input
      - 1.15 V
-     - integrator reference and reset level
+     - integrator reference and reset level, C2's bottom plate, the cascode gates of A1 and A4
    * - vl
      - input
      - 0.55 V
@@ -64,12 +68,34 @@ Ports
    * - out
      - output
      - 0.55 to about 1.1 V
-     - VL plus the net integration voltage, on the 1 pF column bus
+     - VL plus the net integration voltage, on the 1 pF column line
+
+The pixel has the same ports except ibias and out, and these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - vb, vbs, vb_bus
+     - input
+     - bias gates
+     - tail gate of A1, A2 and A4, sink gate of every op-amp, and A3's tail gate, from the bias block
+   * - sel
+     - input
+     - 0 or vdd
+     - row select: turns A3 on and closes the row switch
+   * - col
+     - output
+     - 0.55 to about 1.1 V
+     - the column line, driven while sel is high
 
 Timing
 ------
 
-Tint runs from the fall of phi_4 to the fall of phi_2. The charge on v2 is fixed when S2 opens, so the later fall of phi_1 only moves v1. Times below are from the start of a 120 us frame with Tint = 100 us.
+Tint runs from the fall of phi_4 to the fall of phi_2. The charge on v2 is fixed when S2 opens, so the later fall of phi_1 only moves v1. Times below are from the start of a 129 us frame with Tint = 100 us.
 
 .. list-table::
    :header-rows: 1
@@ -80,28 +106,30 @@ Tint runs from the fall of phi_4 to the fall of phi_2. The charge on v2 is fixed
      - Purpose
    * - phi_r (Sr)
      - 0
-     - 9 us
-     - reset of Cint
+     - 17 us
+     - reset of Cint, long enough for A1 to leave its rail after an overload
    * - phi_4 (S4)
      - 0
-     - 17 us
+     - 26 us
      - C2 samples the reset level, more than 5 time constants of A1's integrating loop after Sr opens
    * - phi_3 (S3)
-     - 118 us
-     - 101 us of the next frame
+     - 127 us
+     - 110 us of the next frame
      - charge transfer and hold; out is valid 5 us after phi_3 rises
    * - phi_2 (S2)
-     - 101.5 us
-     - 117 us
+     - 110.5 us
+     - 126 us
      - end of Tint
    * - phi_1 (S1)
-     - 102 us
-     - 117.5 us
+     - 111 us
+     - 126.5 us
      -
 
-phi_3 never overlaps phi_1 or phi_2. phi_3 falls first, then phi_2 rises, then phi_1, 0.5 us apart, so that A4 holds v2 before S1 moves v1. For a shorter Tint the sample phases move with the end of Tint and start no earlier than 1 us into the frame. A2 lags the integrator ramp, so the effective window is 0.6 to 1.0 us shorter than Tint (model bench on the extracted cell, ``model_lead_us``, sign-off run of commit f912476).
+phi_3 never overlaps phi_1 or phi_2. phi_3 falls first, then phi_2 rises, then phi_1, 0.5 us apart, so that A4 holds v2 before S1 moves v1. For a shorter Tint the sample phases move with the end of Tint and start no earlier than 1 us into the frame. A2 lags the integrator ramp and R1 with C1 lags A2, so the effective window is XXLEAD us shorter than Tint (model bench on the extracted cell, ``model_lead_us``, sign-off run of commit XXCOMMIT).
 
-After power-up the first frame is invalid, because the filtered sink gate vbs starts from 0 V and settles with a time constant of about 7 us. The power-up bench on the extracted cell (``make startup`` at commit f912476, every node at 0 V and vdd ramped over 10 us, not judged by a row) reads the first dark frame 0.35 to 0.87 V high over the corners, and every later frame within 1 mV of the settled dark level. v2 reaches 1.83 V during power-up at ff_hot (1.98 V supply).
+In an array, sel must be low while phi_2 is high, and the driver is on during phi_2 so that its isolated well is driven when S2 fixes v2. Selected XXWAKE after phi_3 has risen, a sleeping driver takes its column line from 0.6 V away to within 1 mV of its final value in XXWAKEUS (``wake`` bench on the extracted pixel).
+
+After power-up the first frame is invalid, because the filtered sink gate vbs starts from 0 V and settles with a time constant of about 7 us. The power-up bench on the extracted cell (every node at 0 V and vdd ramped over 10 us, not judged by a row) reads the first dark frame XXSTART high over the corners, and every later frame within 1 mV of the settled dark level. v2 reaches XXSTARTV2 during power-up at ff_hot (1.98 V supply).
 
 Electrical characteristics
 --------------------------
@@ -110,32 +138,36 @@ Every row is judged at the four corners of the specification: tt (1.8 V, 27 C), 
 
 .. include:: characteristics.rst
 
-The dark noise is a .noise estimate through the transfer matrix, because ngspice has no periodic noise analysis and its devices are silent in transient. The pedestal is the mean and 3 sigma of 30 fixed-seed mismatch samples at tt. The area is the bounding box of the drawn cell. The 200 uV dark-noise and 5 uW power stretch rows are missed.
+The dark noise is a .noise estimate through the transfer matrix, because ngspice has no periodic noise analysis and its devices are silent in transient. The pedestal is the mean and 3 sigma of 30 fixed-seed mismatch samples at each corner. The area of the drawn blocks is given under Layout. The 200 uV dark-noise and 5 uW power stretch rows are missed.
 
-The extracted Cint includes the metal4 to metal3 overlap between the plates of each MIM unit, which Magic counts on top of the device model (20.3 fF on each of Cint's two units, measured on a lone unit). Without it the full-scale output reads about 4 percent higher (0.520 V at tt, ``make mim-check`` at commit f912476, doc/mim_extraction.rst), still inside both readout rows.
+The extracted Cint includes the metal4 to metal3 overlap between the plates of each MIM unit, which Magic counts on top of the device model (20.3 fF on each of Cint's two 14.9 um units and 22.3 fF on each 15.65 um unit of C1 and C2, measured on a lone unit). Without it the full-scale output reads about 4 percent higher (XXMIM V at tt, ``make mim-check`` at commit XXCOMMIT, doc/mim_extraction.rst), still inside both readout rows.
+
+Figures that no row judges, on the extracted cell at the four corners (sign-off run of commit XXCOMMIT, and ``signoff sim`` of the supply and wake benches at the same commit):
+
+XXOTHERDS
 
 Noise budget
 ------------
 
 The dark noise follows the modularized transfer-matrix method of Wang, Shi and Xu ("modularized noise analysis method" for a ROIC readout cell, section 4), O(n+1) = H(n+1) (E(n+1) + T(n) {O(n)}), over four stages: the integrator, the two samples, the charge transfer and the output buffer. The package ``budget`` carries each source's complex transfer rather than its power, so that correlated paths add with their signs. A1 is weighted by the difference of its two samples, each through its own network (C2 through S4, and C1 through A2, S1 and S2), Tint apart. The bias block is one source, with a signed transfer into each op-amp, so its noise cancels on C1 where it moves A2 and A4 alike. Each op-amp enters unloaded, by its input-referred density, open-loop gain and closed-loop output impedance, and the budget loads it with the switch and capacitor that it drives. A switch and the op-amp that drives it therefore make one sampled noise.
 
-Source densities come from the committed .noise decks in ``benches/noise/``, which the noise bench runs at each corner on the extracted leaves. Cint in these decks is the drawn device without the array's fringe (0.80 to 1.02 pF over the corners), which gives A1 a slightly higher noise gain than the drawn cell. The bias noise on the tail gate and on the sink gate are added as independent sources. The shares of the sign-off run are:
+Source densities come from the committed .noise decks in ``benches/noise/``, which the noise bench runs at each corner on the extracted leaves. R1 enters as a source of its own, from a .noise deck of its four segments, whose density equals 4kTR within 0.01 percent at every corner, and it is carried in series with A2, S1 and S2 around C1, so R1, S1 and S2 leave exactly kT/C1 between them. The row switch enters between A3's output impedance and the column line. Cint in these decks is the drawn device without the array's fringe (0.80 to 1.02 pF over the corners), which gives A1 a slightly higher noise gain than the drawn cell. The bias noise on the tail gate and on the sink gate are added as independent sources. The shares of the sign-off run are:
 
 .. include:: noise_shares.rst
 
-Most of the noise is thermal noise of each op-amp's output stage, which reaches the sampled nodes over the loop bandwidth. A1 and A3 together are about 70 percent of the variance at every corner. The 255 uV design target is met at three corners and missed at ff_hot.
+Most of the noise is thermal noise of each op-amp's output stage, which reaches the sampled nodes over the loop bandwidth. A1 and A3 together are about 80 percent of the variance at every corner. The 255 uV design target is XXTARGET.
 
 The budget also runs from a parameter table, with each op-amp given by its thermal and flicker coefficients, gain-bandwidth product and DC gain, and each switch by its on and off resistance::
 
     python3 -m budget --table tests/cases/published_table.toml --cint 1p --c1 1.5p --tint 100u
 
-The table in ``tests/cases`` holds the parameters of the reference (its Table 2), for which this command gives 84.4 uV.
+The table in ``tests/cases`` holds the parameters of the reference (its Table 2), with a 1 MOhm series resistor and the cell's row switch added, for which this command gives 104.7 uV.
 
 With Cint fixed at 1 pF and the three capacitors within 4 pF, C1 = C2 can be at most 1.5 pF, and the noise falls monotonically towards that point, which the cell uses (``make c1-sweep``, doc/c1_sweep.rst).
 
 .. image:: c1_sweep.png
 
-Over Tint, the budget is compared with the direct estimate from .noise runs of the three cell configurations on the schematic leaves at tt (``make tint-sweep``, doc/tint_sweep.rst). The two agree within 6 percent from 3.2 to 100 us. At short Tint the direct estimate is higher, because it weights A1's whole spectrum on C2 by one CDS factor while the budget takes each sample through its own network.
+Over Tint, the budget is compared with the direct estimate from .noise runs of the three cell configurations on the schematic leaves at tt (``make tint-sweep``, doc/tint_sweep.rst). The direct estimate reads 10 to 19 percent higher from 0.8 to 100 us, because it weights A1's whole spectrum on C2 by one CDS factor and so leaves out the band that R1 puts on A1's second sample, while the budget takes each sample through its own network.
 
 .. image:: tint_sweep.png
 
@@ -208,9 +240,9 @@ Layout
 
 .. image:: layout.png
 
-The cell is drawn in Magic from one Tcl script with the PDK's device generators. The leaves (opamp, opamp_bus, tgate and the bias block) are cells of their own, and the top cell places them around the MIM array. C1, C2 and Cint share a 5 x 5 array of units in common centroid with a ring of dummies. v2 runs on one metal4 spine from C1's top plates to S2 and A3's input, shielded by lines and a plane driven from out, so its wiring adds about 6 fF that A3 does not bootstrap (extracted netlist of this layout at tt). Metal4 shields in the row gaps of the array, tied to v1 beside C1 and to vss under C2, keep the step of v2 at the start of each sample phase off det and C2's plate, so a dark frame after a full-scale one reads within 0.1 mV of one after a dark frame (frame bench on the extracted cell, sign-off run of commit f912476). Each input pair is a common-centroid quad in its own isolated p-well, and the Miller capacitors are cap_mim_m3_2 over their op-amps. The layout configuration passes DRC and LVS.
+The cell is drawn in Magic from one Tcl script with the PDK's device generators. The leaves (opamp, opamp_cascode, opamp_bus and tgate) are cells of their own, the pixel places them around the MIM array, and the bias block is a cell beside it. The readout cell places the two side by side (pixel left, bias right) and joins their bias lines. The pixel is XXPIXEL and the bias block XXBIAS, which together take XXCELL (sign-off run of commit XXCOMMIT, bounding boxes). C1, C2 and Cint share a 5 x 5 array of units in common centroid with a ring of dummies on vref. v2 runs on one metal4 spine from C1's top plates to S2 and A3's input, shielded by lines and a plane driven from A3's output, so its wiring that A3 does not bootstrap stays small (``settle`` prints ``cp2_share``, XXCP2 on the extracted pixel). The lines of vh and det run between vref planes and shields, the row-gap shields of the array face each unit with its own plate or with vref, and C2's bottom plates join the vref ring. vh keeps XXVHVSS to vss and det XXDETVSS (extracted pixel at tt). Each input pair is a common-centroid quad in its own isolated p-well, with the cascodes of opamp_cascode beside the quad in the same well, and the Miller capacitors are cap_mim_m3_2 over their op-amps. R1's segments lie beside the array. The pixel's bias lines, sel and phi_2 run from edge to edge with their pins on the right edge, and col leaves on the bottom edge. det, vref, vl, phi_r, phi_1, phi_3 and phi_4 are on pins inside the pixel, and the array will need them on its edges. The layout configuration passes DRC (KLayout deck and Magic full rules) and LVS for the pixel, the bias block and the readout cell. Antenna rules are not run.
 
 Open items
 ----------
 
-The items that stay open are listed in ``signoff/pending`` with their best figures: the 255 uV noise target at ff_hot, the peak of v2 at the start of the sample phase after a bright frame (1.51 to 1.58 V against vref plus 0.1 V), and the MIM overlap counted twice by the extraction. Every row of the specification is met.
+The items that stay open are listed in ``signoff/pending`` with their best figures: XXOPEN. Every row of the specification is met on the extracted cell.

@@ -336,8 +336,8 @@ def headroom_case(folder, tails):
 
 @pytest.mark.parametrize("a2, a3", [(0.12, 0.09), (0.09, 0.12)])
 def test_headroom_takes_worst_buffer(tmp_path, a2, a3):
-    # a1's tail is lowest at 0.55 V, which a1 never sees, so it must not count
-    headroom_case(tmp_path, [0.06, a2, a3, 0.2])
+    # a1's and a4's tails are lowest at 0.55 V, which their inputs never see, so they must not count
+    headroom_case(tmp_path, [0.06, a2, a3, 0.07])
     figures = post.headroom(tmp_path)
     assert figures["margin_min_mv"] == pytest.approx(40.0)
     assert figures["margin_a1_tail_055_mv"] == pytest.approx(10.0)
