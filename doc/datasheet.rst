@@ -1,7 +1,7 @@
 Readout cell datasheet
 ======================
 
-The readout cell converts a detector current of 0 to 5 nA into a held voltage on a 1 pF column line, for one pixel of a snapshot infrared focal-plane array on the SKY130 PDK. A capacitive transimpedance amplifier (A1 with Cint and the reset switch Sr) integrates the current for Tint, and a charge-transfer correlated double sampler subtracts the reset level. Full scale is 5 nA for 100 us, a net output of 0.5 V above VL. All four op-amps are two-stage Miller op-amps biased in weak inversion, and every switch is a transmission gate with its own inverter. The cell is a pixel, which an array tiles, and a bias block, which an array shares. The extracted cell draws XXPOWER uW at 1.8 V and 27 C. The pixel occupies XXPIXEL and the bias block XXBIAS (sign-off run of commit XXCOMMIT).
+The readout cell converts a detector current of 0 to 5 nA into a held voltage on a 1 pF column line, for one pixel of a snapshot infrared focal-plane array on the SKY130 PDK. A capacitive transimpedance amplifier (A1 with Cint and the reset switch Sr) integrates the current for Tint, and a charge-transfer correlated double sampler subtracts the reset level. Full scale is 5 nA for 100 us, a net output of 0.5 V above VL. All four op-amps are two-stage Miller op-amps biased in weak inversion, and every switch is a transmission gate with its own inverter. The cell is a pixel, which an array tiles, and a bias block, which an array shares. The extracted cell draws 9.28 uW at 1.8 V and 27 C. The pixel occupies 140.9 x 255.5 um (35988 um2) and the bias block 48.0 x 65.1 um (3126 um2) (sign-off runs of commit 89754b1).
 
 Operation
 ---------
@@ -125,11 +125,11 @@ Tint runs from the fall of phi_4 to the fall of phi_2. The charge on v2 is fixed
      - 126.5 us
      -
 
-phi_3 never overlaps phi_1 or phi_2. phi_3 falls first, then phi_2 rises, then phi_1, 0.5 us apart, so that A4 holds v2 before S1 moves v1. For a shorter Tint the sample phases move with the end of Tint and start no earlier than 1 us into the frame. A2 lags the integrator ramp and R1 with C1 lags A2, so the effective window is XXLEAD us shorter than Tint (model bench on the extracted cell, ``model_lead_us``, sign-off run of commit XXCOMMIT).
+phi_3 never overlaps phi_1 or phi_2. phi_3 falls first, then phi_2 rises, then phi_1, 0.5 us apart, so that A4 holds v2 before S1 moves v1. For a shorter Tint the sample phases move with the end of Tint and start no earlier than 1 us into the frame. A2 lags the integrator ramp and R1 with C1 lags A2, so the effective window is 2.15 to 3.30 us shorter than Tint (model bench on the extracted cell, ``model_lead_us``, sign-off run of commit 89754b1). At Tint below about 10 us that loss is a large share of the window (``make tint-check``: 0.75 of I Tint / Cint at 10 us, 0.07 at 1 us).
 
-In an array, sel must be low while phi_2 is high, and the driver is on during phi_2 so that its isolated well is driven when S2 fixes v2. Selected XXWAKE after phi_3 has risen, a sleeping driver takes its column line from 0.6 V away to within 1 mV of its final value in XXWAKEUS (``wake`` bench on the extracted pixel).
+In an array, sel must be low while phi_2 is high, and the driver is on during phi_2 so that its isolated well is driven when S2 fixes v2. Selected 6 us after phi_3 has risen, a sleeping driver takes its column line from 0.6 V away to within 1 mV of its final value in 2.02 to 2.89 us over the corners (``wake`` bench on the extracted pixel, ``signoff sim`` at commit 89754b1).
 
-After power-up the first frame is invalid, because the filtered sink gate vbs starts from 0 V and settles with a time constant of about 7 us. The power-up bench on the extracted cell (every node at 0 V and vdd ramped over 10 us, not judged by a row) reads the first dark frame XXSTART high over the corners, and every later frame within 1 mV of the settled dark level. v2 reaches XXSTARTV2 during power-up at ff_hot (1.98 V supply).
+After power-up the first frame is invalid, because the filtered sink gate vbs starts from 0 V and settles with a time constant of about 7 us. The power-up bench on the extracted cell (every node at 0 V and vdd ramped over 10 us, not judged by a row) reads the first dark frame 0.55 to 1.31 V high over the corners (``make startup`` at commit 89754b1), and every later frame within 1 mV of the settled dark level. v2 reaches 1.86 V during power-up at ff_hot (1.98 V supply).
 
 Electrical characteristics
 --------------------------
@@ -140,11 +140,56 @@ Every row is judged at the four corners of the specification: tt (1.8 V, 27 C), 
 
 The dark noise is a .noise estimate through the transfer matrix, because ngspice has no periodic noise analysis and its devices are silent in transient. The pedestal is the mean and 3 sigma of 30 fixed-seed mismatch samples at each corner. The area of the drawn blocks is given under Layout. The 200 uV dark-noise and 5 uW power stretch rows are missed.
 
-The extracted Cint includes the metal4 to metal3 overlap between the plates of each MIM unit, which Magic counts on top of the device model (20.3 fF on each of Cint's two 14.9 um units and 22.3 fF on each 15.65 um unit of C1 and C2, measured on a lone unit). Without it the full-scale output reads about 4 percent higher (XXMIM V at tt, ``make mim-check`` at commit XXCOMMIT, doc/mim_extraction.rst), still inside both readout rows.
+The extracted Cint includes the metal4 to metal3 overlap between the plates of each MIM unit, which Magic counts on top of the device model (20.3 fF on each of Cint's two 14.9 um units and 22.3 fF on each 15.65 um unit of C1 and C2, measured on a lone unit). Without it the full-scale output reads about 4 percent higher (0.517 V at tt, ``make mim-check`` at commit 519c0a3, doc/mim_extraction.rst), still inside both readout rows.
 
-Figures that no row judges, on the extracted cell at the four corners (sign-off run of commit XXCOMMIT, and ``signoff sim`` of the supply and wake benches at the same commit):
+Figures that no row judges, on the extracted cell over the four corners (sign-off run of commit 89754b1, and ``signoff sim`` of the supply and wake benches at the same commit):
 
-XXOTHERDS
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Aim
+     - Extracted
+   * - Dark offset above VL (``frame.dark_offset_mv``)
+     - 
+     - 10.5 to 12.3 mV
+   * - Dark frame after a full-scale frame, against one after a dark frame (``frame.dark_after_bright_mv``)
+     - 0.5 mV
+     - -0.15 to 0.06 mV
+   * - Dark frame after a 10 nA and a 50 nA frame, largest change (``frame.dark_after_overload_mv``)
+     - 0.5 mV
+     - -0.26 to 0.22 mV
+   * - Peak of v2 in frames within full scale (``frame.v2_peak_v``)
+     - 1.25 V
+     - 1.20 to 1.27 V
+   * - Pedestal of a 100 us dark frame, mean and 3 sigma of 30 samples (``pedestal.pedestal_100us_mv``)
+     - 20 mV
+     - 18.9 to 21.1 mV
+   * - Rejection of a 20 mV vss step inside the integration (``supply.vss_rejection_db``)
+     - 40 dB
+     - 37.3 to 39.9 dB
+   * - Rejection of a 50 mV vdd step (``supply.vdd_rejection_db``)
+     - 40 dB
+     - 48.8 to 51.3 dB
+   * - Rejection of a 20 mV vref step, detcom on vref (``supply.vref_rejection_db``)
+     - 40 dB
+     - 33.3 to 35.6 dB
+   * - Output change over a detcom step alone (``supply.detcom_transfer``)
+     - Cdet/Cint
+     - 0.46 to 0.58
+   * - Wake onto a column line 0.6 V away, to 1 mV (``wake.wake_us``)
+     - 7 us
+     - 2.02 to 2.89 us
+   * - v2 after sleep and wake, against an always-selected pixel (``wake.v2_sleep_error_mv``)
+     - 
+     - -0.64 to -0.46 mV
+   * - Sink less tail current, least op-amp (``span.sink_margin_min_na``)
+     - 
+     - 197 to 236 nA
+   * - Charge sharing on v2, Cp2 / (C1 + Cp2) (``settle.cp2_share``)
+     - 
+     - 1.13 to 1.39 %
+
 
 Noise budget
 ------------
@@ -155,7 +200,7 @@ Source densities come from the committed .noise decks in ``benches/noise/``, whi
 
 .. include:: noise_shares.rst
 
-Most of the noise is thermal noise of each op-amp's output stage, which reaches the sampled nodes over the loop bandwidth. A1 and A3 together are about 80 percent of the variance at every corner. The 255 uV design target is XXTARGET.
+Most of the noise is thermal noise of each op-amp's output stage, which reaches the sampled nodes over the loop bandwidth. A1 and A3 together are about 80 percent of the variance at every corner. The 255 uV design target is met at every corner, by 1.4 uV at ff_hot.
 
 The budget also runs from a parameter table, with each op-amp given by its thermal and flicker coefficients, gain-bandwidth product and DC gain, and each switch by its on and off resistance::
 
@@ -176,7 +221,7 @@ Model
 
 ``model/readout_cell.sv`` is a real-number SystemVerilog model with the cell's ports and phases, run in Icarus Verilog (``iverilog -g2012``). It integrates the detector current on Cint, samples vin onto C2 as phi_4 falls, lets A2 lag vin by the window lead, fixes C1's charge as phi_2 falls, and moves v2 by the charge share C1 / (C1 + Cp2) as phi_3 rises. Each buffer applies its own gain and offset, the held value droops at a fixed rate, and a seeded Gaussian sample with the budget's total as its sigma is added once a frame. ``model/readout_cell_tb.sv`` checks it against known answers under pytest.
 
-The model bench takes every parameter from block runs at the corner: the buffers' gains and offsets from DC sweeps of each buffer in place in the extracted cell, and Cint, the charge share, the window lead, the dark offset and the droop from a parameter run of the extracted cell at Tint 20 us, which is not the transient that it is compared with. It then runs the model and the extracted cell on 0, 2.5 and 5 nA at Tint 100 us. Parameters of the sign-off run of commit f912476, on the extracted cell:
+The model bench takes every parameter from block runs at the corner: the buffers' gains and offsets from DC sweeps of each buffer in place in the extracted cell, and Cint, the charge share, the window lead, the dark offset and the droop from a parameter run of the extracted cell at Tint 20 us, which is not the transient that it is compared with. It then runs the model and the extracted cell on 0, 2.5 and 5 nA at Tint 100 us. Parameters of the sign-off run of commit 89754b1, on the extracted cell:
 
 .. list-table::
    :header-rows: 1
@@ -187,42 +232,42 @@ The model bench takes every parameter from block runs at the corner: the buffers
      - ff_hot
      - ff_cap_high
    * - Cint from the cell's transfer (pF)
-     - 0.984
-     - 0.874
-     - 0.875
-     - 1.101
+     - 0.975
+     - 0.864
+     - 0.866
+     - 1.093
    * - C1 (pF)
      - 1.574
      - 1.393
      - 1.393
      - 1.766
    * - Cp2 / (C1 + Cp2) (%)
-     - 1.23
-     - 1.40
-     - 1.40
-     - 1.14
+     - 1.22
+     - 1.39
+     - 1.38
+     - 1.13
    * - window lead (us)
-     - 0.78
-     - 0.60
-     - 0.81
-     - 1.04
+     - 2.45
+     - 2.19
+     - 2.15
+     - 3.30
    * - dark offset (mV)
-     - 12.6
-     - 13.8
-     - 14.8
+     - 10.5
+     - 11.4
      - 12.4
+     - 10.5
    * - noise sigma (uV)
-     - 229.1
-     - 203.5
-     - 275.0
-     - 240.5
+     - 212.7
+     - 188.8
+     - 253.5
+     - 223.5
    * - transfer error (% of full scale)
-     - 0.226
-     - 0.253
-     - 0.337
-     - 0.174
+     - 0.213
+     - 0.211
+     - 0.292
+     - 0.201
 
-The model reads 0.5 mV low at every point and its gain is 0.1 to 0.25 percent low. Both grew when the row-gap shields were added to the array (the largest error was 0.164 percent in the sign-off run of commit 9149465), and the cause has not been found. The model also leaves out the coupling of C2 to vin and v1 in the array, which is why Cint from the transfer is above Cint from the ramp of vin, and it does not model the effect of one frame on the next.
+The model reads 0.07 to 0.10 percent of full scale low in the dark and 0.20 to 0.29 percent low at 5 nA, so most of its error is a gain 0.1 to 0.2 percent low. It leaves out the coupling of C2 to vin and v1 in the array, which is why Cint from the transfer is above Cint from the ramp of vin, and it does not model the effect of one frame on the next.
 
 Transfer and frame
 ------------------
@@ -240,9 +285,9 @@ Layout
 
 .. image:: layout.png
 
-The cell is drawn in Magic from one Tcl script with the PDK's device generators. The leaves (opamp, opamp_cascode, opamp_bus and tgate) are cells of their own, the pixel places them around the MIM array, and the bias block is a cell beside it. The readout cell places the two side by side (pixel left, bias right) and joins their bias lines. The pixel is XXPIXEL and the bias block XXBIAS, which together take XXCELL (sign-off run of commit XXCOMMIT, bounding boxes). C1, C2 and Cint share a 5 x 5 array of units in common centroid with a ring of dummies on vref. v2 runs on one metal4 spine from C1's top plates to S2 and A3's input, shielded by lines and a plane driven from A3's output, so its wiring that A3 does not bootstrap stays small (``settle`` prints ``cp2_share``, XXCP2 on the extracted pixel). The lines of vh and det run between vref planes and shields, the row-gap shields of the array face each unit with its own plate or with vref, and C2's bottom plates join the vref ring. vh keeps XXVHVSS to vss and det XXDETVSS (extracted pixel at tt). Each input pair is a common-centroid quad in its own isolated p-well, with the cascodes of opamp_cascode beside the quad in the same well, and the Miller capacitors are cap_mim_m3_2 over their op-amps. R1's segments lie beside the array. The pixel's bias lines, sel and phi_2 run from edge to edge with their pins on the right edge, and col leaves on the bottom edge. det, vref, vl, phi_r, phi_1, phi_3 and phi_4 are on pins inside the pixel, and the array will need them on its edges. The layout configuration passes DRC (KLayout deck and Magic full rules) and LVS for the pixel, the bias block and the readout cell. Antenna rules are not run.
+The cell is drawn in Magic from one Tcl script with the PDK's device generators. The leaves (opamp, opamp_cascode, opamp_bus and tgate) are cells of their own, the pixel places them around the MIM array, and the bias block is a cell beside it. The readout cell places the two side by side (pixel left, bias right) and joins their bias lines. The pixel is 140.9 x 255.5 um and the bias block 48.0 x 65.1 um, which together take 196.9 x 255.5 um (50294 um2) in the readout cell (layout sign-off run of commit 89754b1, bounding boxes). C1, C2 and Cint share a 5 x 5 array of units in common centroid with a ring of dummies on vref. v2 runs on one metal4 spine from C1's top plates to S2 and A3's input, shielded by lines and a plane driven from A3's output, so its wiring that A3 does not bootstrap stays small (``settle`` prints ``cp2_share``, 1.13 to 1.39 percent on the extracted pixel). The lines of vh and det run between vref planes and shields, the row-gap shields of the array face each unit with its own plate or with vref, and C2's bottom plates join the vref ring. vh keeps 9.1 fF to vss and det 4.2 fF (extracted pixel at tt). Each input pair is a common-centroid quad in its own isolated p-well, with the cascodes of opamp_cascode beside the quad in the same well, and the Miller capacitors are cap_mim_m3_2 over their op-amps. R1's segments lie beside the array. The pixel's bias lines, sel and phi_2 run from edge to edge with their pins on the right edge, and col leaves on the bottom edge. det, vref, vl, phi_r, phi_1, phi_3 and phi_4 are on pins inside the pixel, and the array will need them on its edges. The layout configuration passes DRC (KLayout deck and Magic full rules) and LVS for the pixel, the bias block and the readout cell. Antenna rules are not run.
 
 Open items
 ----------
 
-The items that stay open are listed in ``signoff/pending`` with their best figures: XXOPEN. Every row of the specification is met on the extracted cell.
+The items that stay open are listed in ``signoff/pending`` with their best figures: the rejection of vss and vref steps (37.3 and 33.3 dB at worst against 40 dB), the peak of v2 at the start of the sample phase (1.27 V at ss_cold against vref plus 0.1 V), the pedestal of a 100 us frame (21.1 mV at ff_hot against 20 mV), the MIM overlap counted twice by the extraction, and the planted nulling-resistor fault that the noise row no longer catches. The rest of the list is the array that comes next. Every row of the specification is met on the extracted cell.

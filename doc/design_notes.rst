@@ -89,6 +89,8 @@ The schematic's dark-noise estimate was 301 to 366 uV over the corners, worst at
 
 On the schematic, in the sign-off run of commit fac15bf, the estimate lay between 216 uV (ss_cold) and 293 uV (ff_hot). On the extracted leaves, in the sign-off run of commit 7a6db36, the direct estimate gave 216 to 291 uV. The transfer-matrix budget, which takes each of A1's two samples through its own network and lets the bias cancel on C1, gives 204 to 275 uV in the sign-off run of commit 9149465, so the 300 uV limit is met and the 255 uV target is missed at ff_hot. A lower figure needs a different output stage (class AB, or a cascoded sink with less gm for its current) or more supply current.
 
+A fourth attempt, the series resistor R1 before S1 (next entries), narrowed the band in which A2 and A4 are sampled onto C1 and took them from about 104 to 53 to 62 uV at ff_hot. With the cascoded A1 and A4 the budget is 188.8 to 253.6 uV on the extracted leaves (sign-off run of commit 89754b1), so the 255 uV target is met at every corner, by 1.4 uV at ff_hot.
+
 v2 above the supply at the start of the sample phase
 ----------------------------------------------------
 
@@ -100,7 +102,9 @@ The peak comes from a dark frame that follows a bright one. When S2 closes, v1 f
 2. Four more sink units on A4's output gave 1.483 to 1.568 V and 0.8 uW more power, because the peak is set by how fast v1 rises.
 3. Both together (1 MOhm and the extra sink units) gave 1.220 to 1.234 V at the four corners, with full scale 2 percent lower, dark after bright -0.44 to -1.06 mV, INL 0.109 percent at tt, settling unchanged and every phase margin at ss_cold equal or better. Power at tt rose to 9.25 uW. The resistor alone took the budget at ff_hot from 275 to 241 uV, because it narrows the band of A2 and A4 onto C1.
 
-The third attempt needs the resistor drawn, an A4 of its own with its own leaf and layout, and the budget's entries for both, and it is not in the cell. The aim stays open with the drawn cell's 1.50 to 1.58 V.
+The third attempt needs the resistor drawn, an A4 of its own with its own leaf and layout, and the budget's entries for both, and it is not in the cell. The aim stayed open with the drawn cell's 1.50 to 1.58 V.
+
+4. The resistor is now drawn (R1, about 1 MOhm before S1), and the 1x op-amps have five sink units for the reasons of the next entries. v2 peaks at 1.20 to 1.27 V on the extracted cell (sign-off run of commit 89754b1), just over the aim at ss_cold (1.270 V) and ff_hot (1.251 V). Four more sink units on A4 alone, as in the third attempt, would need A4 in a leaf of its own and about 0.7 uW more, which would leave less than 0.1 uW of the 10 uW supply_power limit at tt, so they were not added.
 
 Full-scale output low once drawn
 --------------------------------
@@ -157,14 +161,14 @@ C2's bottom plate on vss made the CDS take every ground step between its two sam
 1. A narrower pair (W=10 L=4) in the shared op-amp took vdd to 40 to 44 dB but left vref at 37.7 dB at ss_cold and would cost A2 50 mV of tail headroom (schematic, working copies).
 2. A1 and A4 moved to a leaf of their own, opamp_cascode, with lvt cascodes on the pair's drains whose gates sit on vref. vdd reached 58 to 61 dB and vref 47 to 52 dB, but the lvt pair under the cascodes kept only 38 mV of Vds less Vdsat at ff_cap_high (schematic, working copies).
 3. As 2 with a standard-threshold pair (nfet_01v8 W=20 L=2), whose higher Vgs leaves the pair 68 to 77 mV of Vds less Vdsat. This is the cell: 52.7, 60.5 and 50.4 dB at tt for vss, vdd and vref on the schematic (schematic run of commit fc5c19a).
-4. On the drawn pixel the same figures were 25, 50 and 24 dB at tt, because vh and det faced vss dummies, shields and substrate (51 and 21 fF). The dummy ring, the row-gap shields beside C2 and planes and shields along the vh and det lines are now tied to vref, which leaves 9.1 and 4.2 fF to vss and gives XX.
+4. On the drawn pixel the same figures were 25, 50 and 24 dB at tt, because vh and det faced vss dummies, shields and substrate (51 and 21 fF). The dummy ring, the row-gap shields beside C2 and planes and shields along the vh and det lines are now tied to vref, which leaves 9.1 and 4.2 fF to vss. The row-gap shields between C1 and C2 were then split so that each unit faces its own plate, which took vh's coupling to v1 from 7.8 to 5.0 fF. The extracted cell gives 37.3 to 39.9 dB for vss, 48.8 to 51.3 dB for vdd and 33.3 to 35.6 dB for vref (``signoff sim`` of the supply bench at commit 89754b1). The rest is about 9 fF from vh to vss along A4's input and under the C2 plates, in row gaps that cannot take a vref plane, and 4 fF from det to vss. The vss and vref aims stay open in the pending list.
 
 The cascode costs A1 about 10 uV of dark noise at every corner (the standard-threshold pair), and A1's unity gain falls by 12 to 14 percent.
 
 Noise band narrowed by a series resistor
 ----------------------------------------
 
-About 1 MOhm of res_high_po between A2 and S1 now sets a 1.5 us pole with C1, so A2's and A1's wideband noise is sampled onto C1 through that band and v1 rises slowly enough for A4 to hold v2. A2 and A4 fell from about 85 to 40 uV each at tt, and the resistor adds about 50 uV of its own, which with S1 and S2 makes exactly kT/C1. The resistor's .noise density equals 4kTR within 0.01 percent at every corner (``noise`` bench, ``r1_thermal_ratio``). The budget on the schematic is 190 to 257 uV (ff_hot) with the cascoded A1 (schematic run of commit fc5c19a), and XX on the extracted leaves.
+About 1 MOhm of res_high_po between A2 and S1 now sets a 1.5 us pole with C1, so A2's and A1's wideband noise is sampled onto C1 through that band and v1 rises slowly enough for A4 to hold v2. A2 and A4 fell from about 85 to 40 uV each at tt, and the resistor adds about 50 uV of its own, which with S1 and S2 makes exactly kT/C1. The resistor's .noise density equals 4kTR within 0.01 percent at every corner (``noise`` bench, ``r1_thermal_ratio``). The budget on the schematic is 190 to 257 uV (ff_hot) with the cascoded A1 (schematic run of commit fc5c19a), and 188.8 to 253.6 uV on the extracted leaves (sign-off run of commit 89754b1).
 
 The planted dropped digit in the 1x op-amp's nulling resistor moved the budget to 328 uV at ff_hot before the resistor was added, but only to 259 uV after it (noise bench on a patched schematic copy at ff_hot), because A2's excess noise is now sampled through the narrow band. It stays in the sign-off as a listed miss. The noise row is now guarded by a slipped decimal point in the Miller capacitor of opamp_cascode, which gives 512 uV at ff_hot on the schematic. The same slip in the shared op-amp reaches only A2 and gave 261 uV.
 

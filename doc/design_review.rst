@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who were given only the requirements and the plan. Each fault below was shown with a failing case worked by hand. A second reading of the plan added B1, a review of the first schematic cell added C1 to C9, and a review of the drawn cell's departures from the architecture added D1 to D4. A review of the drawn cell at corners and mismatch samples that no bench had run added E1 to E4, and a review of the array plan added F1, F2 and F4, which the pixel must answer (F3 belongs to the array). The last column names the bench and the figure that now covers each case. Figures of C1 to D4 are from the sign-off run of commit f912476, before the pixel was split from its bias, and those of E1 to F4 from the sign-off run of commit 01752c8 on the extracted pixel and bias (four corners, rows with temperatures at -40 C and 85 C), unless they say schematic or name another run.
+The plan was reviewed before design work by reviewers who had no part in it and who were given only the requirements and the plan. Each fault below was shown with a failing case worked by hand. A second reading of the plan added B1, a review of the first schematic cell added C1 to C9, and a review of the drawn cell's departures from the architecture added D1 to D4. A review of the drawn cell at corners and mismatch samples that no bench had run added E1 to E4, and a review of the array plan added F1, F2 and F4, which the pixel must answer (F3 belongs to the array). The last column names the bench and the figure that now covers each case. Figures of C1 to D4 are from the sign-off run of commit f912476, before the pixel was split from its bias, and those of E1 to F4 from the sign-off run of commit 89754b1 on the extracted pixel and bias (four corners, rows with temperatures at -40 C and 85 C), unless they say schematic or name another run.
 
 .. list-table::
    :header-rows: 1
@@ -131,34 +131,34 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - One of the 30 fixed-seed mismatch samples makes A2 and A4 oscillate at ss_cold when S1 closes (304 mV of pedestal, 181 mV at mean plus 3 sigma). The bias PMOS pair differs by 22 mV in threshold, vbs falls, and A4's sink carries 306 nA against its 302 nA tail, so A4 cannot slew down after S1's kick.
      - Serious
      - Bias PMOS devices of 32 um2 (half the threshold sigma), five sink units in the 1x op-amps, and A3's tail gate from the same PMOS diode as vbs. The pedestal row runs its 30 samples at all four corners.
-     - ``pedestal`` (``dark_mv``) at four corners: XXE1PED. ``span`` prints each op-amp's sink less its tail (``sink_margin_*_na``), XXE1SPAN, and ``make mismatch`` records it over 100 samples at each corner (doc/mismatch.rst): XXE1MM.
+     - ``pedestal`` (``dark_mv``) at four corners: 17.1 to 19.0 mV at mean plus 3 sigma (ff_hot), with no sample ringing (the largest reads 15.7 mV). ``span`` prints each op-amp's sink less its tail (``sink_margin_*_na``), at least 197 nA at every corner (ff_cap_high), and ``make mismatch`` records it over 100 samples at each corner (doc/mismatch.rst): XXE1MM.
    * - E2
      - Above about 1.8 times full scale A1 rails, Sr opens before A1 has recovered, and the next dark frame reads 48 mV high at ss_cold.
      - Serious
      - phi_r held to 17 us and phi_4 to 26 us, in a 129 us frame that keeps Tint at 100 us. 13 and 21 us were tried first and left 1.33 mV at ss_cold on the extracted cell.
-     - ``frame`` adds a 10 nA and a 50 nA frame, each followed by a dark frame, and prints ``dark_after_overload_mv``: XXE2, against an aim of 0.5 mV.
+     - ``frame`` adds a 10 nA and a 50 nA frame, each followed by a dark frame, and prints ``dark_after_overload_mv``: -0.26 to 0.22 mV over the corners, against an aim of 0.5 mV.
    * - E3
      - C2's bottom plate on vss makes the CDS take a ground step inside the integration at 0 dB, and a 50 mV supply step gives 1.35 mV at tt.
      - Serious
      - C2's bottom plate on vref, A1 and A4 with their pair drains cascoded to vref (opamp_cascode), and the dummies, shields and planes around vh and det on vref. Five attempts are recorded in the design notes.
-     - ``supply`` steps vss, vdd and vref inside the integration and prints each rejection at every corner: XXE3 on the extracted cell, against an aim of 40 dB. The missed aims stand in the pending list.
+     - ``supply`` steps vss, vdd and vref inside the integration and prints each rejection at every corner: 37.3 to 39.9 dB for vss, 48.8 to 51.3 dB for vdd and 33.3 to 35.6 dB for vref (``signoff sim`` of the extracted cell at commit 89754b1), and 48.4 to 52.0, 58.1 to 62.1 and 47.4 to 51.5 dB on the schematic on the extracted cell, against an aim of 40 dB. The missed aims stand in the pending list.
    * - E4
      - At Tint 100 us vh floats through the steps of S1 and S2, and the pedestal is 25.4 mV at mean plus 3 sigma at ff_hot.
      - Margin
      - The series resistor before S1 slows the step on v1.
-     - ``pedestal`` prints ``pedestal_100us_mv`` over the same 30 samples: XXE4 at mean plus 3 sigma, against an aim of 20 mV.
+     - ``pedestal`` prints ``pedestal_100us_mv`` over the same 30 samples: 18.9 to 21.1 mV (ff_hot) on the extracted cell and 17.9 to 20.2 mV on the schematic at mean plus 3 sigma, against an aim of 20 mV.
    * - F1
      - An array's A3 is asleep when S2 fixes the charge on v2, so its isolated well floats and moves v2 on wake by 8 to 15 mV.
      - Serious
      - A3 is on while sel or phi_2 is high, so its well is driven when S2 opens and again when v2 is read.
-     - ``wake`` compares v2 of a pixel that sleeps after phi_2 and wakes at sel with an always-selected pixel: XXF1 from the end of phi_2 to the settled wake (``v2_sleep_error_mv``). The array bench's chain error belongs to the array.
+     - ``wake`` compares v2 of a pixel that sleeps after phi_2 and wakes at sel with an always-selected pixel: -0.64 to -0.46 mV over the corners on the extracted pixel from the end of phi_2 to the settled wake (``v2_sleep_error_mv``). The array bench's chain error belongs to the array.
    * - F2
      - Waking a row by the gates of its drivers dumps a fifth of the shared bias charge.
      - Serious
      - A3 is switched by switches in the drains of its tail and sink, and takes its tail gate from vb_bus. This holds only in part, because the tail and sink go from saturation to Vds = 0 when their drains open.
-     - ``wake`` prints the dip and the rise of vb, vbs and vb_bus: XXF2 for one pixel. The array's bias must give its sixteen drivers lines that the pixels' own op-amps do not share (pending list).
+     - ``wake`` prints the dip and the rise of vb, vbs and vb_bus: vbs and vb_bus dip by 18.8 to 21.9 and 22.8 to 30.4 mV when one driver sleeps and rise by 21.5 to 25.3 and 28.8 to 39.4 mV when it wakes, and vb rises by 4.0 to 5.4 mV on the extracted pixel (0.05 mV or less on the schematic), from the sel and phi_2 lines that run beside it for one pixel. The array's bias must give its sixteen drivers lines that the pixels' own op-amps do not share (pending list).
    * - F4
      - With C2 on vref, a vref step pushes the detector shunt's charge through Cint, so vin moves 1.55 times the step and vh once, about 5 dB of rejection.
      - Margin
      - The detector shunt returns to a detector common, which the benches tie to vref.
-     - ``supply`` ties detcom to vref for its vref step, and steps detcom alone to print ``detcom_transfer``: XXF4, which is Cdet/Cint as expected.
+     - ``supply`` ties detcom to vref for its vref step, and steps detcom alone to print ``detcom_transfer``: 0.46 to 0.58 on the extracted cell (``signoff sim`` at commit 89754b1), which is Cdet/Cint as expected.
