@@ -274,11 +274,11 @@ Transfer and frame
 
 .. image:: transfer_tt.png
 
-The transfer curve is the transfer bench at tt on the extracted cell (11 frames, 0 to 5 nA back to back, run by ``make transfer-plot`` at commit f912476).
+The transfer curve is the transfer bench at tt on the extracted cell (11 frames, 0 to 5 nA back to back, run by ``make transfer-plot`` at commit eed94ff).
 
 .. image:: frame_tt.png
 
-Dark, dark, full-scale and dark frames at tt on the extracted cell (``make frame`` at commit f912476).
+Dark, dark, full-scale, dark, 10 nA, dark, 50 nA and dark frames at tt on the extracted cell (``make frame`` at commit eed94ff). An overloaded frame reads v2 and out at the rail, and the dark frame after it reads within 0.3 mV of one after a dark frame.
 
 Layout
 ------

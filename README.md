@@ -117,7 +117,7 @@ Runs recorded by make targets, on the extracted cell unless the row says otherwi
 
 ![Dark, dark, full-scale, dark, 10 nA, dark, 50 nA and dark frames at tt](doc/frame_tt.png)
 
-The plot is made by `make frame` from the frame bench at tt on the extracted cell.
+The plot is made by `make frame` from the frame bench at tt on the extracted cell (commit eed94ff).
 
 ## Ports
 
