@@ -106,7 +106,7 @@ Runs recorded by make targets, on the extracted cell unless the row says otherwi
 | Target | Figure | Result |
 |---|---|---|
 | `make mismatch` (100 samples at each corner, 519c0a3) | mean plus 3 sigma of both pedestals, and each op-amp's sink less tail at mean less 4 sigma | XXMM (doc/mismatch.rst) |
-| `make crossings` (add3bc7) | every row's figure at ss with MIM high (1.62 V, -40 C), ff at 1.62 V and 85 C with MIM low, and passives against transistors both ways | XXCX (doc/crossings.rst) |
+| `make crossings` (add3bc7) | every row's figure at ss with MIM high (1.62 V, -40 C), ff at 1.62 V and 85 C with MIM low, and passives against transistors both ways | none of 54 entries missed; least phase margin 65.8 deg (A3, ff at 1.62 V and 85 C with MIM low), settling at most 2.88 us (the same corner), full scale 0.438 to 0.561 V, least Vds less Vdsat over the span 67.6 mV (schematic, ff_cap_high) against 50 mV (doc/crossings.rst) |
 | `make ron-check` (89754b1) | switch on-resistance over 0.5 to 1.2 V, and off-leakage | at most 37.6 kOhm at ss_cold, 10.1 kOhm at tt, 9.5 kOhm at ff_cap_high, 4.4 kOhm at ff_hot; leakage at most 0.98 pA (ff_cap_high) |
 | `make tint-check` (tt, 89754b1) | net output of a 5 nA frame against I Tint / 1 pF | 0.069 at Tint 1 us, 0.750 at 10 us, 0.990 at 100 us; R1 and A2 delay v1 by about 2.5 us, which a short Tint loses |
 | `make startup` (four corners, 89754b1) | dark frames from power-up, every node at 0 V and vdd ramped over 10 us | first frame 0.55 to 1.31 V high; within 1 mV from the second frame at every corner; v2 at most 1.86 V (ff_hot) |
