@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who were given only the requirements and the plan. Each fault below was shown with a failing case worked by hand. A second reading of the plan added B1, a review of the first schematic cell added C1 to C9, and a review of the drawn cell's departures from the architecture added D1 to D4. A review of the drawn cell at corners and mismatch samples that no bench had run added E1 to E4, and a review of the array plan added F1, F2 and F4, which the pixel must answer (F3 belongs to the array). The last column names the bench and the figure that now covers each case. Figures of C1 to D4 are from the sign-off run of commit f912476, before the pixel was split from its bias, and those of E1 to F4 from the sign-off run of commit 89754b1 on the extracted pixel and bias (four corners, rows with temperatures at -40 C and 85 C), unless they say schematic or name another run.
+The plan was reviewed before design work by reviewers who had no part in it and who were given only the requirements and the plan. Each fault below was shown with a failing case worked by hand. A second reading of the plan added B1, a review of the first schematic cell added C1 to C9, and a review of the drawn cell's departures from the architecture added D1 to D4. A review of the drawn cell at corners and mismatch samples that no bench had run added E1 to E4, and a review of the array plan added F1, F2 and F4, which the pixel must answer (F3 belongs to the array). The repairs changed the architecture (the cascoded A1 and A4, the 129 us frame, R1 and the pixel's sleeping driver), and one fresh reviewer, given the requirements and the plan as built, added G1 to G3 with schematic runs of its own. The last column names the bench and the figure that now covers each case. Figures of C1 to D4 are from the sign-off run of commit f912476, before the pixel was split from its bias, and those of E1 to F4 from the sign-off run of commit 89754b1 on the extracted pixel and bias (four corners, rows with temperatures at -40 C and 85 C), unless they say schematic or name another run.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,18 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Margin
      - The detector shunt returns to a detector common, which the benches tie to vref.
      - ``supply`` ties detcom to vref for its vref step, and steps detcom alone to print ``detcom_transfer``: 0.46 to 0.58 on the extracted cell (``signoff sim`` at commit 89754b1), which is Cdet/Cint as expected.
+   * - G1
+     - The sample phases are tied to the frame start (phi_3 falls at 10 us plus Tint), while the array reads row r from 24 r to 24 (r + 1) us of the next frame. For any Tint under 91 us phi_3 falls before the last rows are read (at Tint 50 us, at 60 us), so S2 writes the next reset level onto v2 under rows 2 and 3, and "no sel while phi_3 is low" fails.
+     - Serious
+     - Not fixed in the cell, whose benches run Tint of 10, 20 and 100 us with the phases of benches/phases.spice. The timing generator must tie the sample phases to the end of the frame (phi_2 falling 3 us before it, phi_4 Tint earlier, phi_r 9 us before phi_4) or start the rows from the rise of phi_3, and keep 24 us rows on the 250 ns grid.
+     - Pending list (``short_tint_schedule``), for the timing generator and its self-checking bench.
+   * - G2
+     - The wake bench sleeps the driver 7 us, as row 0 does, but row 3 sleeps about 75 us. In the review's run (schematic, dark frame at Tint 10 us, sel 75 us after phi_2 falls) v2 drifts 96 to 122 mV above an always-selected pixel while asleep and ends 0.98 mV (tt) and 1.37 mV (ff_hot) high after the wake, against -0.76 to -0.37 mV after 7 us, so rows 0 and 3 differ by up to 2 mV.
+     - Margin
+     - Not fixed. The array's model needs a sleep-time term or a bound on the spread, and the wake bench a run at the longest sleep.
+     - Pending list (``wake_long_sleep``); the wake bench prints ``v2_sleep_error_mv`` for the 7 us sleep.
+   * - G3
+     - A3's twelve sink units still sit on vbs with every sink of A1, A2 and A4. With sixteen pixels on one bias block (review run, schematic, tt, no row selected), vbs steps by +46 and -43 mV at the edges of phi_2 (+21 and -19 mV with one pixel), is still 7.4 mV low 23 us after phi_2 falls, and the held dark v2 ends 0.9 to 1.45 mV higher than with one pixel.
+     - Margin
+     - Not fixed in the pixel, whose ports are the plan's. The array's bias block must give the drivers' sinks a filtered line of their own, and the array bench must print the step of vbs and the change of v2.
+     - Pending list (``array_bias``); the wake bench prints the dips of one pixel.
