@@ -149,13 +149,13 @@ phi_3 falls first, then phi_2 rises, then phi_1, 0.5 us apart, so A4 holds v2 be
 
 ## Use
 
-The main job builds the netlists from the schematics and the layout from its script, and runs the frame bench at tt on the extracted cell, with the plot above. It takes about XX minutes on one core:
+The main job builds the netlists from the schematics and the layout from its script, and runs the frame bench at tt on the extracted cell, with the plot above. It takes about 30 s on a fresh clone (31.7 s of wall time at commit a0c31b4):
 
 ```
 make frame
 ```
 
-The tests build the netlists and the layout from source, run the measurement tests, run both sign-off configurations whole and print the open items. They take about XX minutes on 8 cores:
+The tests build the netlists and the layout from source, run the measurement tests, run both sign-off configurations whole and print the open items. They take about 10 minutes on 8 cores (`.ci/run` on a clean clone with an empty HOME took 554 s at commit 66dd6dc, with other runs sharing the machine):
 
 ```
 make test
