@@ -175,7 +175,7 @@ The planted dropped digit in the 1x op-amp's nulling resistor moved the budget t
 Driver asleep at the end of the sample phase
 --------------------------------------------
 
-In an array, A3 sleeps from the fall of phi_2 until its row is selected. When it sleeps, its output rises to vdd and v2 jumps by about 226 mV through A3's input devices, then returns within 1 mV when A3 wakes (``wake`` bench, schematic, tt). Measured against an always-selected pixel from the end of phi_2 to the settled wake, v2 ends 0.28 to 0.67 mV low over the corners (``v2_sleep_error_mv``, schematic run of commit fc5c19a). The drain switches do not keep the bias gate charge constant either, because A3's tail and sink go from saturation to Vds = 0 when their drains open. For one pixel, vbs dips by 20 to 23 mV and vb_bus by 22 to 30 mV when A3 sleeps, and each rises by 21 to 38 mV when it wakes. The tail gate vb moves by less than 0.05 mV on the schematic, but by 4.0 to 5.4 mV on the extracted pixel, because the sel and phi_2 lines run beside the bias lines from edge to edge (``wake`` bench, ``signoff sim`` at commit 89754b1). In the array sixteen drivers sleep together at the fall of phi_2, so the array's bias block must give the drivers' sinks a line of their own or hold the channel charge another way.
+In an array, A3 sleeps from the fall of phi_2 until its row is selected. When it sleeps, its output rises to vdd and v2 jumps by about 227 mV through A3's input devices, then returns within 1 mV when A3 wakes (``wake`` bench, schematic run of commit 89754b1, tt). Measured against an always-selected pixel from the end of phi_2 to the settled wake, v2 ends 0.37 to 0.76 mV low over the corners (``v2_sleep_error_mv``, schematic run of commit 89754b1), and 0.46 to 0.64 mV low on the extracted pixel. A longer sleep, as in the last row of an array, leaves it about 1 to 1.4 mV high instead (design review G2). The drain switches do not keep the bias gate charge constant either, because A3's tail and sink go from saturation to Vds = 0 when their drains open. For one pixel, vbs dips by 20 to 23 mV and vb_bus by 22 to 30 mV when A3 sleeps, and each rises by 21 to 38 mV when it wakes. The tail gate vb moves by less than 0.05 mV on the schematic, but by 4.0 to 5.4 mV on the extracted pixel, because the sel and phi_2 lines run beside the bias lines from edge to edge (``wake`` bench, ``signoff sim`` at commit 89754b1). In the array sixteen drivers sleep together at the fall of phi_2, so the array's bias block must give the drivers' sinks a line of their own or hold the channel charge another way.
 
 Model step of zero length
 -------------------------
