@@ -146,7 +146,7 @@ The first slips tried for the planted noise fault were an input pair at a short 
 Sinks starved by the bias mirror
 --------------------------------
 
-One of the 30 fixed-seed mismatch samples made A2 and A4 oscillate at ss_cold when S1 closed, and the drawn cell's pedestal reached 181 mV at mean plus 3 sigma there. The sample's bias PMOS pair (W=2 L=4) differed by 22 mV in threshold, so vbs fell and each sink unit carried 76 nA instead of 109 nA. A4's four sink units then carried 306 nA against its 302 nA tail, and after S1's kick A4 could not pull its output down before its second stage stalled at the rail. The bias PMOS devices are now W=4 L=8 (32 um2 each, half the threshold sigma), and the 1x op-amps have five sink units, so each op-amp's sink exceeds its tail by 198 to 245 nA on the schematic at the four corners (``span`` bench, ``sink_margin_min_na``, schematic run of commit fc5c19a). A3 takes its tail gate vb_bus from a copy on the same PMOS diode as vbs, so a mismatch of the input copy moves its tail and sink together. The pedestal row at all four corners is met with 18.1 to 20.4 mV on the schematic (same run) and none of its samples rings. The fix costs about 0.7 uW (9.28 uW at tt on the schematic).
+One of the 30 fixed-seed mismatch samples made A2 and A4 oscillate at ss_cold when S1 closed, and the drawn cell's pedestal reached 181 mV at mean plus 3 sigma there. The sample's bias PMOS pair (W=2 L=4) differed by 22 mV in threshold, so vbs fell and each sink unit carried 76 nA instead of 109 nA. A4's four sink units then carried 306 nA against its 302 nA tail, and after S1's kick A4 could not pull its output down before its second stage stalled at the rail. The bias PMOS devices are now W=4 L=8 (32 um2 each, half the threshold sigma), and the 1x op-amps have five sink units, so each op-amp's sink exceeds its tail by 198 to 245 nA on the schematic at the four corners (``span`` bench, ``sink_margin_min_na``, schematic run of commit fc5c19a). Over 100 mismatch samples at each corner of the extracted cell the least margin is 98.7 nA at mean less 4 sigma (A2 at ss_cold) and 150.6 nA in the lowest sample (``make mismatch`` at commit 519c0a3, doc/mismatch.rst). A3 takes its tail gate vb_bus from a copy on the same PMOS diode as vbs, so a mismatch of the input copy moves its tail and sink together. The pedestal row at all four corners is met with 18.1 to 20.4 mV on the schematic (same run) and none of its samples rings. The fix costs about 0.7 uW (9.28 uW at tt on the schematic).
 
 Overload that rails the integrator
 ----------------------------------

@@ -131,7 +131,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - One of the 30 fixed-seed mismatch samples makes A2 and A4 oscillate at ss_cold when S1 closes (304 mV of pedestal, 181 mV at mean plus 3 sigma). The bias PMOS pair differs by 22 mV in threshold, vbs falls, and A4's sink carries 306 nA against its 302 nA tail, so A4 cannot slew down after S1's kick.
      - Serious
      - Bias PMOS devices of 32 um2 (half the threshold sigma), five sink units in the 1x op-amps, and A3's tail gate from the same PMOS diode as vbs. The pedestal row runs its 30 samples at all four corners.
-     - ``pedestal`` (``dark_mv``) at four corners: 17.1 to 19.0 mV at mean plus 3 sigma (ff_hot), with no sample ringing (the largest reads 15.7 mV). ``span`` prints each op-amp's sink less its tail (``sink_margin_*_na``), at least 197 nA at every corner (ff_cap_high), and ``make mismatch`` records it over 100 samples at each corner (doc/mismatch.rst): XXE1MM.
+     - ``pedestal`` (``dark_mv``) at four corners: 17.1 to 19.0 mV at mean plus 3 sigma (ff_hot), with no sample ringing (the largest reads 15.7 mV). ``span`` prints each op-amp's sink less its tail (``sink_margin_*_na``), at least 197 nA at every corner (ff_cap_high), and ``make mismatch`` records it over 100 samples at each corner (doc/mismatch.rst): the least op-amp keeps 98.7 nA at mean less 4 sigma (A2, ss_cold) and 150.6 nA in its lowest sample, and the 10 us pedestal is 18.6 to 20.8 mV at mean plus 3 sigma of 100 samples (commit 519c0a3).
    * - E2
      - Above about 1.8 times full scale A1 rails, Sr opens before A1 has recovered, and the next dark frame reads 48 mV high at ss_cold.
      - Serious

@@ -105,7 +105,7 @@ Runs recorded by make targets, on the extracted cell unless the row says otherwi
 
 | Target | Figure | Result |
 |---|---|---|
-| `make mismatch` (100 samples at each corner, 519c0a3) | mean plus 3 sigma of both pedestals, and each op-amp's sink less tail at mean less 4 sigma | XXMM (doc/mismatch.rst) |
+| `make mismatch` (100 samples at each corner, 519c0a3) | mean plus 3 sigma of both pedestals, and each op-amp's sink less tail at mean less 4 sigma | 10 us pedestal 18.6 to 20.8 mV and 100 us pedestal 20.5 to 22.8 mV at mean plus 3 sigma (ff_hot worst); sink less tail at mean less 4 sigma at least 98.7 nA (A2, ss_cold), lowest sample 150.6 nA (doc/mismatch.rst) |
 | `make crossings` (add3bc7) | every row's figure at ss with MIM high (1.62 V, -40 C), ff at 1.62 V and 85 C with MIM low, and passives against transistors both ways | none of 54 entries missed; least phase margin 65.8 deg (A3, ff at 1.62 V and 85 C with MIM low), settling at most 2.88 us (the same corner), full scale 0.438 to 0.561 V, least Vds less Vdsat over the span 67.6 mV (schematic, ff_cap_high) against 50 mV (doc/crossings.rst) |
 | `make ron-check` (89754b1) | switch on-resistance over 0.5 to 1.2 V, and off-leakage | at most 37.6 kOhm at ss_cold, 10.1 kOhm at tt, 9.5 kOhm at ff_cap_high, 4.4 kOhm at ff_hot; leakage at most 0.98 pA (ff_cap_high) |
 | `make tint-check` (tt, 89754b1) | net output of a 5 nA frame against I Tint / 1 pF | 0.069 at Tint 1 us, 0.750 at 10 us, 0.990 at 100 us; R1 and A2 delay v1 by about 2.5 us, which a short Tint loses |
