@@ -155,7 +155,7 @@ The main job builds the netlists from the schematics and the layout from its scr
 make frame
 ```
 
-The tests build the netlists and the layout from source, run the measurement tests, run both sign-off configurations whole and print the open items. They take about 10 minutes on 8 cores (`.ci/run` on a clean clone with an empty HOME took 554 s at commit 66dd6dc, with other runs sharing the machine):
+The tests build the netlists and the layout from source, run the measurement tests, run both sign-off configurations whole and print the open items. They take about 5 minutes on 8 cores (`.ci/run` on a clean clone with an empty HOME took 280 s at commit 0e7cf38, 379 tests and both sign-off runs):
 
 ```
 make test
