@@ -19,6 +19,7 @@ from readout.measure import (  # noqa: E402
     gain_margin,
     mean_over,
     phase_margin,
+    read_operating_point,
     read_wrdata,
     settling_time,
     value_at,
@@ -232,24 +233,6 @@ def span(folder):
     figures["follow_error_mv"] = max(figures[f"follow_error_{buffer}_mv"] for buffer in BUFFERS)
     figures.update(sink_margins(read_operating_point(os.path.join(folder, "sink.dat"))))
     return figures
-
-
-def read_operating_point(path):
-    """Named values of a one-point wrdata file (an op written with wr_vecnames)."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasurementError(f"no data file {path}: {error}") from error
-    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
-        raise MeasurementError(f"{path} is not one header and one row of equal length")
-    try:
-        values = [float(value) for value in lines[1]]
-    except ValueError as error:
-        raise MeasurementError(f"{path}: unreadable number: {error}") from error
-    if not all(math.isfinite(value) for value in values):
-        raise MeasurementError(f"{path}: nan or inf in the data")
-    return dict(zip(lines[0], values))
 
 
 SINK_AMPLIFIERS = ("a1", "a2", "a3", "a4")

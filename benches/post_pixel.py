@@ -7,8 +7,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-import post  # noqa: E402
-from post import READ_DELAY, phase_edges, probe  # noqa: E402
+from post import READ_DELAY, main, phase_edges, probe  # noqa: E402
 from readout.measure import (  # noqa: E402
     MeasurementError,
     excursion,
@@ -159,4 +158,4 @@ BENCHES = {"supply": supply, "wake": wake}
 
 
 if __name__ == "__main__":
-    sys.exit(post.main(sys.argv, BENCHES, "post_pixel.py"))
+    sys.exit(main(sys.argv, BENCHES, "post_pixel.py"))

@@ -101,16 +101,20 @@ class OpAmp:
         return cls(frequency, thermal + flicker / frequency, open_loop_table(frequency, gain_db, gbw), {})
 
 
+def require_positive(record, kind, names):
+    for name in names:
+        value = getattr(record, name)
+        if not is_number(value) or not math.isfinite(value) or value <= 0:
+            raise BudgetError(f"{kind} {name} must be a positive number")
+
+
 @dataclass(frozen=True)
 class Switch:
     on_resistance: float
     off_resistance: float
 
     def __post_init__(self):
-        for name in ("on_resistance", "off_resistance"):
-            value = getattr(self, name)
-            if not is_number(value) or not math.isfinite(value) or value <= 0:
-                raise BudgetError(f"switch {name} must be a positive number")
+        require_positive(self, "switch", ("on_resistance", "off_resistance"))
         if self.off_resistance <= self.on_resistance:
             raise BudgetError("switch off resistance is not above its on resistance")
 
@@ -123,10 +127,7 @@ class Resistor:
     density: float
 
     def __post_init__(self):
-        for name in ("resistance", "density"):
-            value = getattr(self, name)
-            if not is_number(value) or not math.isfinite(value) or value <= 0:
-                raise BudgetError(f"resistor {name} must be a positive number")
+        require_positive(self, "resistor", ("resistance", "density"))
 
 
 @dataclass(frozen=True, eq=False)

@@ -43,6 +43,24 @@ def read_wrdata(path):
     return table[:, 0], vectors
 
 
+def read_operating_point(path):
+    """Named values of a one-point wrdata file (an op written with wr_vecnames)."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"no data file {path}: {error}") from error
+    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
+        raise MeasurementError(f"{path} is not one header and one row of equal length")
+    try:
+        values = [float(value) for value in lines[1]]
+    except ValueError as error:
+        raise MeasurementError(f"{path}: unreadable number: {error}") from error
+    if not all(math.isfinite(value) for value in values):
+        raise MeasurementError(f"{path}: nan or inf in the data")
+    return dict(zip(lines[0], values))
+
+
 def vector(vectors, name):
     if name not in vectors:
         raise MeasurementError(f"vector {name} missing (have {', '.join(sorted(vectors))})")

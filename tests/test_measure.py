@@ -11,6 +11,7 @@ from readout.measure import (
     gain_margin,
     mean_over,
     phase_margin,
+    read_operating_point,
     read_wrdata,
     settling_time,
     value_at,
@@ -179,3 +180,24 @@ def test_gain_margin_stops_where_feedthrough_takes_over():
     minimum = np.min(np.abs(loop[frequency > 1e4]))
     assert gain_margin(frequency, loop) == pytest.approx(-20 * math.log10(minimum), abs=0.05)
     assert gain_margin(frequency, loop) > 30
+
+
+def test_operating_point_by_name(tmp_path):
+    path = tmp_path / "op.dat"
+    path.write_text(" ibias i(vforce_a1) i(vground_a1)\n 5e-01 -5.0e-07 8.0e-07\n")
+    point = read_operating_point(path)
+    assert point["i(vforce_a1)"] == pytest.approx(-5e-7)
+    assert point["i(vground_a1)"] == pytest.approx(8e-7)
+
+
+@pytest.mark.parametrize("text", ["a b\n1 2\n3 4\n", "a b\n1\n", "a b\n1 nan\n", "a b\n1 x\n"])
+def test_garbled_operating_point_fails(tmp_path, text):
+    path = tmp_path / "op.dat"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        read_operating_point(path)
+
+
+def test_missing_operating_point_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        read_operating_point(tmp_path / "none.dat")
