@@ -89,7 +89,7 @@ The schematic's dark-noise estimate was 301 to 366 uV over the corners, worst at
 
 On the schematic, in the sign-off run of commit fac15bf, the estimate lay between 216 uV (ss_cold) and 293 uV (ff_hot). On the extracted leaves, in the sign-off run of commit 7a6db36, the direct estimate gave 216 to 291 uV. The transfer-matrix budget, which takes each of A1's two samples through its own network and lets the bias cancel on C1, gives 204 to 275 uV in the sign-off run of commit 9149465, so the 300 uV limit is met and the 255 uV target is missed at ff_hot. A lower figure needs a different output stage (class AB, or a cascoded sink with less gm for its current) or more supply current.
 
-A fourth attempt, the series resistor R1 before S1 (next entries), narrowed the band in which A2 and A4 are sampled onto C1 and took them from about 104 to 53 to 62 uV at ff_hot. With the cascoded A1 and A4 the budget is 188.8 to 253.6 uV on the extracted leaves (sign-off run of commit 89754b1), so the 255 uV target is met at every corner, by 1.4 uV at ff_hot.
+A fourth attempt, the series resistor R1 before S1 (next entries), narrowed the band in which A2 and A4 are sampled onto C1 and took them from about 104 uV each to 52 uV (A2) and 61 uV (A4) at ff_hot (sign-off run of commit 89754b1). With the cascoded A1 and A4 the budget is 188.8 to 253.6 uV on the extracted leaves (sign-off run of commit 89754b1), so the 255 uV target is met at every corner, by 1.4 uV at ff_hot.
 
 v2 above the supply at the start of the sample phase
 ----------------------------------------------------
@@ -158,8 +158,8 @@ Ground and reference steps in the CDS
 
 C2's bottom plate on vss made the CDS take every ground step between its two samples at 0 dB. With the plate on vref and the detector shunt on a detector common tied to vref, the schematic rejects a vss step by 51 to 54 dB, but a vdd step by only 32 to 34 dB and a vref step by 31 to 33 dB (``supply`` bench, schematic, four corners). Both come from the gate-to-drain overlap of the input pairs (about 10 fF per device) onto drains that follow vdd and stay put when vref moves. A1's overlap kicks det and so vin through Cint, A4's kicks the floating vh, and the two kicks have opposite signs at the output. Four attempts were made, each with the supply bench at the four corners:
 
-1. A narrower pair (W=10 L=4) in the shared op-amp took vdd to 40 to 44 dB but left vref at 37.7 dB at ss_cold and would cost A2 50 mV of tail headroom (schematic, working copies).
-2. A1 and A4 moved to a leaf of their own, opamp_cascode, with lvt cascodes on the pair's drains whose gates sit on vref. vdd reached 58 to 61 dB and vref 47 to 52 dB, but the lvt pair under the cascodes kept only 38 mV of Vds less Vdsat at ff_cap_high (schematic, working copies).
+1. A narrower pair (W=10 L=4) in the shared op-amp took vdd to 40 to 44 dB but left vref at 37.7 dB at ss_cold and would cost A2 50 mV of tail headroom (supply bench on the schematic, working copies of commit 60029c0).
+2. A1 and A4 moved to a leaf of their own, opamp_cascode, with lvt cascodes on the pair's drains whose gates sit on vref. vdd reached 58 to 61 dB and vref 47 to 52 dB, but the lvt pair under the cascodes kept only 38 mV of Vds less Vdsat at ff_cap_high (schematic, working copies of commit 60029c0).
 3. As 2 with a standard-threshold pair (nfet_01v8 W=20 L=2), whose higher Vgs leaves the pair 68 to 77 mV of Vds less Vdsat. This is the cell: 52.7, 60.5 and 50.4 dB at tt for vss, vdd and vref on the schematic (schematic run of commit fc5c19a).
 4. On the drawn pixel the same figures were 25, 50 and 24 dB at tt, because vh and det faced vss dummies, shields and substrate (51 and 21 fF). The dummy ring, the row-gap shields beside C2 and planes and shields along the vh and det lines are now tied to vref, which leaves 9.1 and 4.2 fF to vss. The row-gap shields between C1 and C2 were then split so that each unit faces its own plate, which took vh's coupling to v1 from 7.8 to 5.0 fF. The extracted cell gives 37.3 to 39.9 dB for vss, 48.8 to 51.3 dB for vdd and 33.3 to 35.6 dB for vref (``signoff sim`` of the supply bench at commit 89754b1). The rest is about 9 fF from vh to vss along A4's input and under the C2 plates, in row gaps that cannot take a vref plane, and 4 fF from det to vss. The vss and vref aims stay open in the pending list.
 
@@ -170,7 +170,7 @@ Noise band narrowed by a series resistor
 
 About 1 MOhm of res_high_po between A2 and S1 now sets a 1.5 us pole with C1, so A2's and A1's wideband noise is sampled onto C1 through that band and v1 rises slowly enough for A4 to hold v2. A2 and A4 fell from about 85 to 40 uV each at tt, and the resistor adds about 50 uV of its own, which with S1 and S2 makes exactly kT/C1. The resistor's .noise density equals 4kTR within 0.01 percent at every corner (``noise`` bench, ``r1_thermal_ratio``). The budget on the schematic is 190 to 257 uV (ff_hot) with the cascoded A1 (schematic run of commit fc5c19a), and 188.8 to 253.6 uV on the extracted leaves (sign-off run of commit 89754b1).
 
-The planted dropped digit in the 1x op-amp's nulling resistor moved the budget to 328 uV at ff_hot before the resistor was added, but only to 259 uV after it (noise bench on a patched schematic copy at ff_hot), because A2's excess noise is now sampled through the narrow band. It stays in the sign-off as a listed miss. The noise row is now guarded by a slipped decimal point in the Miller capacitor of opamp_cascode, which gives 512 uV at ff_hot on the schematic. The same slip in the shared op-amp reaches only A2 and gave 261 uV.
+The planted dropped digit in the 1x op-amp's nulling resistor moved the budget to 328 uV at ff_hot before the resistor was added, but only to 259 uV after it (noise bench on a patched schematic copy of commit 60029c0 at ff_hot), because A2's excess noise is now sampled through the narrow band. It stays in the sign-off as a listed miss. The noise row is now guarded by a slipped decimal point in the Miller capacitor of opamp_cascode, which gives 512 uV at ff_hot on the schematic and 376 to 512 uV on the extracted leaves (noise bench on patched copies of commit ca5686a, and the fault check of the sign-off run of commit 89754b1). The same slip in the shared op-amp reaches only A2 and gave 261 uV (patched schematic copy of commit ca5686a).
 
 Driver asleep at the end of the sample phase
 --------------------------------------------
@@ -180,12 +180,17 @@ In an array, A3 sleeps from the fall of phi_2 until its row is selected. When it
 Model step of zero length
 -------------------------
 
-The model moved A2's lagging output to vin whenever two events fell in the same time step, because its lag update divided by the elapsed time. With the longer window lead of the series resistor (about 2.3 us) this showed as 0.8 us of false droop in the model testbench. The update now leaves the lag unchanged when no time has passed.
+The model moved A2's lagging output to vin whenever two events fell in the same time step, because its lag update divided by the elapsed time. With the longer window lead of the series resistor (about 2.3 us) this showed as 0.8 us of false droop in the model testbench (Icarus, working copy of commit 60029c0). The update now leaves the lag unchanged when no time has passed.
 
 Column line creeping on a sleeping driver
 -----------------------------------------
 
-A wake bench that left the column line floating from the start read a line that had crept up by 0.14 V at 85 C before sel rose, because a sleeping A3's output sits near vdd and the open row switch leaks onto the line. The bench now drives the line from a previous row's switch until 0.25 us before sel rises, as an array does.
+A wake bench that left the column line floating from the start read a line that had crept up by 0.14 V at 85 C before sel rose (wake deck on the schematic, working copy of commit bc02c52), because a sleeping A3's output sits near vdd and the open row switch leaks onto the line. The bench now drives the line from a previous row's switch until 0.25 us before sel rises, as an array does.
+
+Run lengths and figures after the retiming
+------------------------------------------
+
+Moving the sample phases by 4 and then 9 us broke three measurements, each found when its run failed or printed a wrong figure. The model's parameter deck ended 4 us before its last read at Tint 20 us, so the model bench stopped with "time 0.000212 lies outside the run" (sign-off run of commit 519c0a3, not kept), and it now runs to 216 us. The crossings table printed a headroom margin of -12.3 mV at the ss corners (``make crossings`` at commit 519c0a3), from A4's tail with its input at 0.55 V, which the cascoded A4 never sees because its input stays at vref. The headroom figure now counts only the vref end for A1 and A4, as it did for A1, and the crossings give 67.6 mV at worst (commit add3bc7). The frame plot and the MIM check read the old probe names of the one-level cell, and now take the flattened names of the pixel and correct the pixel's and the bias block's extractions one at a time.
 
 Layout of the pixel
 -------------------
