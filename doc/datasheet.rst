@@ -138,6 +138,8 @@ Every row is judged at the four corners of the specification: tt (1.8 V, 27 C), 
 
 .. include:: characteristics.rst
 
+The reset state of ``pm_integrator`` is measured with its stimulus on vref, which also drives C2's bottom plate (joined to vin through S4 in that state) and A1's cascode gates, so part of the stimulus reaches A1's output around the amplifier and its figure reads above the loop's own margin. The figures of ``pm_integrator`` above are those of that measurement, not A1's margin in reset.
+
 The dark noise is a .noise estimate through the transfer matrix, because ngspice has no periodic noise analysis and its devices are silent in transient. The pedestal is the mean and 3 sigma of 30 fixed-seed mismatch samples at each corner. The area of the drawn blocks is given under Layout. The 200 uV dark-noise and 5 uW power stretch rows are missed.
 
 The extracted Cint includes the metal4 to metal3 overlap between the plates of each MIM unit, which Magic counts on top of the device model (20.3 fF on each of Cint's two 14.9 um units and 22.3 fF on each 15.65 um unit of C1 and C2, measured on a lone unit). Without it the full-scale output reads about 4 percent higher (0.517 V at tt, ``make mim-check`` at commit 519c0a3, doc/mim_extraction.rst), still inside both readout rows.
@@ -278,7 +280,7 @@ The transfer curve is the transfer bench at tt on the extracted cell (11 frames,
 
 .. image:: frame_tt.png
 
-Dark, dark, full-scale, dark, 10 nA, dark, 50 nA and dark frames at tt on the extracted cell (``make frame`` at commit eed94ff). An overloaded frame reads v2 and out at the rail, and the dark frame after it reads within 0.3 mV of one after a dark frame.
+Dark, dark, full-scale, dark, 10 nA, dark, 50 nA and dark frames at tt on the extracted cell (``make frame`` at commit eed94ff). An overloaded frame does not reliably read at the rail. The current that flows between the falls of phi_r and phi_4 also lowers the reset level that C2 samples, so the 50 nA frame reads below the 10 nA frame, and a strong enough overload reads back inside the signal range. A reading inside the range therefore does not show that a pixel is not saturated. The dark frame after an overloaded frame reads within 0.3 mV of one after a dark frame.
 
 Layout
 ------

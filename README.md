@@ -43,7 +43,7 @@ The extracted column is the sign-off, `signoff run signoff/readout_cell.toml` at
 | Nonlinearity (`nonlinearity`) | 0.5 % | 0.011 % (ss_cold) | met | 0.024 % (ff_hot) | met |
 | Dark pedestal, mean and 3 sigma of 30 samples at each corner (`dark_pedestal`) | 25 mV | 18.1 to 20.4 mV (ff_hot) | met | 17.1 to 19.0 mV (ff_hot) | met |
 | CDS settling to 1 mV (`cds_settling`) | 5 us | 2.77 us (tt, 85 C) | met | 3.03 us (tt, 85 C) | met |
-| Phase margin A1, reset and integration (`pm_integrator`) | 55 deg | 84.0 deg (ff_hot, 85 C) | met | 83.8 deg (ff_hot, 85 C) | met |
+| Phase margin A1, reset and integration (`pm_integrator`), stimulus on vref | 55 deg | 84.0 deg (ff_hot, 85 C), reads high in reset | met | 83.8 deg (ff_hot, 85 C), reads high in reset | met |
 | Phase margin A2 (`pm_signal_buffer`) | 55 deg | 85.2 deg (ff_hot, 85 C) | met | 85.1 deg (ff_hot, 85 C) | met |
 | Phase margin A3 on the bus (`pm_output_buffer`) | 55 deg | 67.1 deg (ff_hot, 85 C) | met | 66.1 deg (ff_hot, 85 C) | met |
 | Phase margin A4 (`pm_reset_buffer`) | 55 deg | 81.5 deg (ff_hot, 85 C) | met | 81.5 deg (ff_hot, 85 C) | met |
@@ -54,6 +54,8 @@ The extracted column is the sign-off, `signoff run signoff/readout_cell.toml` at
 | Dark noise, stretch | 200 uV | 257 uV | missed, stretch | 254 uV | missed, stretch |
 | Supply power, stretch | 5 uW | 9.27 uW | missed, stretch | 9.28 uW | missed, stretch |
 | Area, stretch | none | | | 35988 um2 pixel, 3126 um2 bias | reported |
+
+The reset state of `pm_integrator` is measured with its stimulus on vref, which also drives C2's bottom plate (joined to vin through S4 in that state) and A1's cascode gates, so its figure reads above the loop's own margin. The row's figures are those of that measurement, not A1's margin in reset.
 
 Cint is drawn 9 percent smaller than its 1.0 pF so that the drawn cell, whose MIM units gain about 28 fF of fringe each and whose v2 carries its wiring, reads near 0.5 V at tt. The schematic has neither, so its full-scale figures read about 8 percent high and miss readout_typical and, at ss_cold, readout_corners. Only the extracted column is signed off. Magic's extraction also counts the metal4 to metal3 overlap between the plates of every MIM unit on top of the device model, 22.3 fF on a 15.65 um unit. `make mim-check` removes it from the extracted pixel and bias and reads 0.517 V at tt against 0.495 V signed off (doc/mim_extraction.rst, commit 519c0a3, which holds the same cell), so the silicon value is taken to lie between the two readings. The item stands in `signoff/pending`.
 
