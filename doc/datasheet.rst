@@ -280,7 +280,7 @@ The transfer curve is the transfer bench at tt on the extracted cell (11 frames,
 
 .. image:: frame_tt.png
 
-Dark, dark, full-scale, dark, 10 nA, dark, 50 nA and dark frames at tt on the extracted cell (``make frame`` at commit eed94ff). An overloaded frame does not reliably read at the rail. The current that flows between the falls of phi_r and phi_4 also lowers the reset level that C2 samples, so the 50 nA frame reads below the 10 nA frame, and a strong enough overload reads back inside the signal range. A reading inside the range therefore does not show that a pixel is not saturated. The dark frame after an overloaded frame reads within 0.3 mV of one after a dark frame.
+Dark, dark, full-scale, dark, 10 nA, dark, 50 nA and dark frames at tt on the extracted cell (``make frame`` at commit eed94ff). An overloaded frame does not reliably read at the rail. The current that flows between the falls of phi_r and phi_4 also lowers the reset level that C2 samples, so the 50 nA frame reads below the 10 nA frame, and a strong enough overload reads back inside the signal range. The dark frame after an overloaded frame reads within 0.3 mV of one after a dark frame.
 
 Layout
 ------

@@ -43,7 +43,7 @@ The extracted column is the sign-off, `signoff run signoff/readout_cell.toml` at
 | Nonlinearity (`nonlinearity`) | 0.5 % | 0.011 % (ss_cold) | met | 0.024 % (ff_hot) | met |
 | Dark pedestal, mean and 3 sigma of 30 samples at each corner (`dark_pedestal`) | 25 mV | 18.1 to 20.4 mV (ff_hot) | met | 17.1 to 19.0 mV (ff_hot) | met |
 | CDS settling to 1 mV (`cds_settling`) | 5 us | 2.77 us (tt, 85 C) | met | 3.03 us (tt, 85 C) | met |
-| Phase margin A1, reset and integration (`pm_integrator`), stimulus on vref | 55 deg | 84.0 deg (ff_hot, 85 C), reads high in reset | met | 83.8 deg (ff_hot, 85 C), reads high in reset | met |
+| Phase margin A1, reset and integration (`pm_integrator`), stimulus on vref, so reset reads high (below) | 55 deg | 84.0 deg (ff_hot, 85 C) | met | 83.8 deg (ff_hot, 85 C) | met |
 | Phase margin A2 (`pm_signal_buffer`) | 55 deg | 85.2 deg (ff_hot, 85 C) | met | 85.1 deg (ff_hot, 85 C) | met |
 | Phase margin A3 on the bus (`pm_output_buffer`) | 55 deg | 67.1 deg (ff_hot, 85 C) | met | 66.1 deg (ff_hot, 85 C) | met |
 | Phase margin A4 (`pm_reset_buffer`) | 55 deg | 81.5 deg (ff_hot, 85 C) | met | 81.5 deg (ff_hot, 85 C) | met |
